@@ -1,0 +1,279 @@
+=============
+Design review
+=============
+
+The block is a two-way Doherty power stage for 28 GHz on SG13G2. Each path
+ends in a differential stack of npn13G2, every base is fed from a replica bias
+loop on VDD, and a transformer combiner forms the balun to the 50 ohm output.
+The upper device of each stack must stay under 1.4 V (BVCEO minimum, SG13G2
+Process Specification, Bipolar Parameters). That limit ties the stack height,
+the base capacitors, VCC and R_opt together, and they are chosen at the
+wcs, 125 C and the bcs, -40 C corners.
+
+The design review read the architecture before anything was built. Its cases
+were worked with small ngspice decks of a stand-in half cell (four npn13G2 of
+Nx = 10 in each position, ideal passives). The numbers below belong to that
+stand-in, not to our cells. So far only the power cell ``pa_cell`` exists,
+as a schematic and a generated layout that the signoff run takes through DRC,
+LVS and PEX. Nearly every covering test is therefore not built yet. For each
+one we name the step of the architecture that adds it and the key of its open
+row in the pending list.
+
+Findings of the design review
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 22 17 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - O1
+     - At 5 dB compression the lower bases draw 0.45 mA per half at typical
+       and 1.2 mA at wcs and 125 C, and 500 ohm from a 2.5 mA reference lets
+       them sag 0.07 V and 0.14 V. Half-cell Psat falls from 11.3 to 10.0 dBm
+       and from 10.5 to 8.7 dBm.
+     - High
+     - Every base is fed at a differential virtual ground from a replica loop
+       with an sg13_lv_pmos pass device on VDD, sized for the base current at
+       wcs and 125 C. Load-pull runs with this bias.
+     - Bias-node droop and feed current at Psat drive in ``cw28``. Load-pull
+       with the real bias network.
+     - The loop is drawn in ``pa_cell`` (PMOS pass device on VDD at the
+       lower-base virtual ground, NMOS/PMOS amplifier, npn13G2 reference
+       diode fed through rppd). Its bias bench and droop transient are not
+       built yet and stay open in the power-cell step (``bench:bias``,
+       ``bench:droop``). The ``cw28`` figures come with the output stage
+       (``bench:cw28``), the load-pull with the power-cell closure study
+       (``tool:loadpull``).
+   * - O2
+     - The best typical point under 1.4 V gave 12.6 dBm per half but 1.505 V
+       at bcs and -40 C. A 110 fF upper-base capacitor held 1.36 V there and
+       left 10.8 dBm at wcs and 125 C, about 14.8 dBm for the block before
+       losses.
+     - High
+     - Stack height, base capacitors, VCC and R_opt are chosen at wcs and
+       125 C for Psat and at bcs and -40 C for stress. The closure study
+       compares the two-device stack, a third stacked device at a higher VCC
+       and an upper-base rail above VCC before the combiner is sized. The
+       optuna study names these corners and takes stress as a constraint.
+     - The power-cell closure study with its per-corner table. The psat and
+       vce_stress rows at every corner.
+     - Not built yet. The power-cell closure study (``tool:loadpull``), the
+       optuna study in the drivers, interstage and splitter step
+       (``tool:optimize``), and the rows on the whole core laid out
+       (``doherty28:spec:psat``, ``doherty28:spec:vce_stress``).
+   * - O3
+     - A conjugate-matched half cell into 15 ohm gave 15.1 dB at typical,
+       9.6 dB at wcs and 125 C with constant bias (11.1 dB with PTAT) and
+       19.8 dB at bcs and -40 C. Two such stages turn 18 dB at typical into
+       7 to 10 dB at the hot corner.
+     - High
+     - Class-AB stages take a PTAT current, the typical target is 23 dB, and
+       a pre-driver ahead of the split is planned. K and mu are held at bcs
+       and -40 C, where the gain is about 14 dB higher.
+     - Stage gain at wcs and 125 C from the power-cell bench. The gain,
+       k_factor and mu_factor rows at every corner.
+     - Not built yet. The ``pa_cell`` reference is fed from VDD through rppd
+       and is not PTAT yet (``pa_cell:ptat``). No pending row names the
+       power-cell gain print. The rows come with the drivers, interstage and
+       splitter step and its ``sp`` bench (``cell:driver``, ``bench:sp``,
+       ``doherty28:spec:gain``, ``doherty28:spec:k_factor``,
+       ``doherty28:spec:mu_factor``).
+   * - O4
+     - With the centre-tapped primary modelled as two coupled 190 pH halves
+       (k = 0.7), the upper device's peak Vce at bcs and -40 C rose from
+       1.41 V with an ideal 2f0 short to 1.50 V, and to 1.54 V with 30 pH more
+       in the tap lead.
+     - Medium
+     - Load-pull uses the combiner's common-mode termination. The transformer
+       model splits every centre-tapped winding into two coupled halves with
+       the tap lead.
+     - The load-pull stress screen with the modelled primary. The vce_stress
+       row on the full block.
+     - Not built yet. The power-cell closure study (``tool:loadpull``), the
+       transformer model and drawn coils (``tool:transformer``), and the row
+       on the whole core (``doherty28:spec:vce_stress``).
+   * - O5
+     - TopMetal2 and TopMetal1 (3800 and 3700 ppm/K) are 1.37 times as
+       resistive at 125 C, and the passive chain loses about 0.9 dB more at
+       the hot corners. RSTM2 can reach 14.5 against 11 mohm/sq.
+     - Medium
+     - The model computes resistance from rho(T). A robustness run repeats
+       the limiting rows at maximum sheet resistance and with each k 0.05
+       lower.
+     - The transformer model against its closed form at 27 and 125 C. The
+       robustness run.
+     - Not built yet. The transformer model and drawn coils
+       (``tool:transformer``). The robustness run (``check:robustness``)
+       needs the limiting rows and cannot run before the whole core is laid
+       out.
+   * - L1
+     - With the upper base at VCC the mid-node DC falls from 0.75 V at 125 C
+       to 0.59 V at -40 C, and the upper device peaked at 1.47 V at bcs and
+       -40 C (1.41 V at VCC 1.40 V). A 0.15 pF base capacitor gave 1.24 V
+       there but 10.5 dBm at wcs and 125 C.
+     - High
+     - As O2. Load-pull screens loads at the limiting corners at Psat drive,
+       and the Psat budget is stated at wcs and 125 C.
+     - As O2.
+     - As O2.
+   * - L2
+     - An auxiliary reference of Nx = 1 at 6 uA through 1 kohm let the
+       auxiliary base fall from 0.71 to 0.39 V at 0.6 V drive, and the cell
+       gave -18 dBm and 2 mA against 12.3 dBm and 37 mA with a stiff class-C
+       bias. The main reference sagged from 0.79 to 0.62 V, costing 2.9 dB.
+     - High
+     - As O1, with the class-C offset placed inside the auxiliary loop.
+     - As O1, and the Doherty-action figures of ``cw28``.
+     - The main loop is drawn in ``pa_cell``, its benches are not built yet
+       (``bench:bias``, ``bench:droop``). The auxiliary cell and its loop come
+       with the output stage (``cell:aux_cell``, ``bench:cw28``,
+       ``check:doherty_action``).
+   * - L3
+     - At its class-C rest point the auxiliary cell's output resistance stayed
+       positive from 1 to 300 GHz. Conducting at 5 mA per half it was
+       negative from about 35 to 90 GHz, down to -7.5 ohm at typical and
+       -22 ohm at bcs and -40 C near 60 GHz.
+     - High
+     - Own checks hold each cell at class-AB bias in the combiner model,
+       stable from 1 to 150 GHz. The ``sp`` bench runs again with the
+       auxiliary cell biased on. ``cw28`` fails any non-harmonic output line
+       above -40 dBc at Psat drive.
+     - Those three checks, as ``[[goal]]`` entries or tests with the benches
+       that produce them.
+     - Not built yet. The stability and spurious checks come with the output
+       stage and ``cw28`` (``check:stability_150g``, ``check:spurious``), the
+       second ``sp`` run with the drivers, interstage and splitter step
+       (``check:sp_aux_on``).
+   * - L4
+     - With Psat read at 5 dB compression, a stand-in without any Doherty
+       action scored 1.75 at typical, 1.71 and 1.49 on the back-off ratio, so
+       the class-AB auxiliary fault could not fail.
+     - High
+     - The locked definition takes Psat at the peak of collector efficiency
+       near saturation, where the same stand-in scored 1.08, 1.10 and 1.07.
+       The Doherty-action figure is a second target of the fault.
+     - The class-AB auxiliary fault at every corner once ``cw28`` exists. The
+       Doherty-action goal.
+     - The locked limits take Psat at the efficiency peak. The fault and the
+       goal are not built yet and come with the auxiliary cell and ``cw28``
+       in the output-stage step (``fault:aux_class_ab``,
+       ``check:doherty_action``).
+   * - L5
+     - The stand-in expanded 4.4 dB at typical, and its 5 dB compression point
+       needed 1.03 V of drive against 0.62 V from peak gain. A sweep ending
+       at 1.2 V missed it at bcs and 125 C.
+     - Medium
+     - The lock names each reference. Psat is read at the efficiency peak,
+       P1dB is the first fall 1 dB below small-signal gain after any
+       expansion, and the expansion is printed. A sweep that does not reach
+       every point it reports fails the run.
+     - Tests of the ``cw28`` post script with a sweep that stops short, which
+       must fail.
+     - Not built yet. The post script and its tests come with the output
+       stage and ``cw28`` (``bench:cw28``, ``doherty28:spec:p1db``).
+   * - B1
+     - Eight npn13G2 took 1.3 s per drive point and 56 took 9.2 s. The
+       first plan's 960 points came to 56 to 74 minutes on 2 cores before DRC, LVS
+       and extraction.
+     - High
+     - At most 10 points per sweep by a bracketing search and a 0.5 ps step
+       (9.2 s fell to 5.6 s), about 650 points in all. Seconds per point are
+       measured on the extracted core, and CI prints its wall time.
+     - The wall time of each CI run in its log. A count of drive points
+       printed by each bench.
+     - Not built yet. The counts come with each bench (``bench:cw28``,
+       ``bench:cw37``, ``bench:mc``). Seconds per point wait for the whole
+       core laid out (``cell:doherty28_core``). Cases 1 and 3 below change
+       the count.
+   * - B2
+     - Pout/Pin of the stand-in into 15 ohm fell from 11.1 dB at typical to
+       7.0 dB at wcs and 125 C (9.0 dB with a PTAT-like current), and the hot
+       top metal adds about 1 dB of loss. The lineup came to 8.6 to 12.6 dB.
+     - High
+     - As O3.
+     - As O3.
+     - As O3. The ``pa_cell`` reference is not PTAT yet (``pa_cell:ptat``).
+   * - B3
+     - The stand-in's Psat at 5 dB compression fell from 12.0 dBm at typical
+       to 9.0 dBm at wcs and 125 C (8.4 dBm at VCC 1.4 V), because the
+       collector never fell below 0.95 V. The planned 17 dBm became 13.0 to
+       13.5 dBm.
+     - High
+     - As O2, with R_opt also taken at wcs and 125 C, a Psat line for each
+       corner, and the metal temperature coefficient in the model.
+     - As O2.
+     - As O2, and the transformer model (``tool:transformer``).
+   * - B4
+     - With 300 fF on the upper base the upper device peaked at 1.49 V at bcs
+       and -40 C and VCC 1.45 V, and at 1.65 V into 30 ohm (2 R_opt) at
+       typical. 200 fF held 1.30 V at the cold corner but cost 0.9 dB at
+       typical.
+     - High
+     - As O2. A load-pull load counts only if the cell also meets the stress
+       rows at twice that load.
+     - As O2, and the load-pull stress screen at 2 R_opt.
+     - Not built yet. The power-cell closure study (``tool:loadpull``) and
+       the stress rows (``doherty28:spec:vce_stress``,
+       ``doherty28:spec:vcb_stress``).
+   * - B5
+     - At Psat drive the peak collector current was 2.3 mA per 0.07 x 0.9 um2
+       stripe at typical and 3.1 mA at bcs and -40 C, at a Vce of 0.24 to
+       0.30 V. The model is stated valid below 3 mA per Nx and from 0.4 to
+       2.0 V.
+     - Medium
+     - Cells are sized so that the peak current stays inside the model's
+       range at every corner. ``cw28`` prints peak and mean current per
+       stripe for every HBT.
+     - An own goal on the peak current per stripe.
+     - Not built yet. The goal comes with the output stage and ``cw28``
+       (``check:stripe_current``).
+
+Cases from the second review
+============================
+
+A second review read the architecture alone, with nothing simulated, and found
+three more cases. Each rule below is held in the plan because the parts it
+governs are not built. Cases 1 and 3 add simulated time and drive points, and
+the compute budget of B1 must be recounted with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 35 28
+
+   * - Case
+     - Failing case
+     - Rule
+     - Status
+   * - 1
+     - The 0.6 ns transients end before the bias loops respond, so large-signal
+       rows can pass falsely. A 1 mA shortfall into 50 pF drops the base
+       12 mV in 0.6 ns but about 200 mV in 10 ns.
+     - ``cw28`` iterates the bias-node starting voltages until their cycle
+       averages stop drifting, and fails a point that is still drifting. The
+       compute budget is recounted with the iterations.
+     - Not built yet. It comes with ``cw28`` in the output-stage step
+       (``review:bias_settling``).
+   * - 2
+     - A reversed transformer winding in the whole block passes LVS and every
+       row, because LVS sees a winding as a metal link and the rows use
+       separate transformer models.
+     - The winding check always runs on ``doherty28``. It traces each winding
+       end to its core port and compares the drawn sense with the model's,
+       and it is tested with one swapped secondary.
+     - Not built yet. It comes with the whole block with transformers
+       (``review:winding_sense``, ``check:winding``).
+   * - 3
+     - A bracketing search can miss the first 1 dB gain drop of a Doherty
+       stage whose gain dips and recovers. With -1.2 dB at 10.5 dBm and
+       -0.7 dB at 12 dBm, the search reports a P1dB of 14 dBm.
+     - ``cw28`` and ``mc`` scan the gain upward from small signal in output
+       steps of at most 1 dB, then refine the first crossing. The drive
+       points are recounted.
+     - Not built yet. It comes with ``cw28`` in the output-stage step and ``mc``
+       in the mismatch step (``review:p1db_scan``, ``bench:mc``).

@@ -1,0 +1,531 @@
+"""Layout generator of pa_cell, run as: klayout -zz -r layout/pa_cell.py -rd design=FILE -rd output=GDS."""
+
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
+
+from doherty import design as design_file  # noqa: E402
+from sg13g2 import Canvas, MIN_SPACE, snap, via_stack  # noqa: E402
+
+DEVICE_GAP = 0.5            # between npn13G2 outlines
+ROW_PITCH = 11.2            # lower emitter line to upper emitter line
+STRIPE_PITCH = 1.85         # npn13G2 emitter pitch
+STRAP_HALF = 0.25           # half width of the M3 straps between levels
+PAD_HALF = 0.31             # half width of the via pads on the bars
+RING_WIDTH = 1.0
+RING_MARGIN = 2.5
+TRACK_WIDTH = 1.0
+TRACK_PITCH = 1.8
+ACCESS = 0.3                # width of an M3 access line
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# NPN13G2 PINS
+
+def npn_pins(canvas, cell):
+    """Collector bar, base bar and emitter bar of an npn13G2 PCell, in its own coordinates."""
+    metal1 = canvas.shapes_of(cell, "Metal1")
+    metal2 = canvas.shapes_of(cell, "Metal2")
+    collector = max(metal1, key=lambda box: box.center().y)
+    base = min(metal1, key=lambda box: box.center().y)
+    emitter = max(metal2, key=lambda box: box.width())
+    return collector, base, emitter
+
+
+class Npn:
+    def __init__(self, canvas, nx, x, y):
+        self.cell = canvas.pcell("npn13G2", {"Nx": nx})
+        self.nx = nx
+        self.x = x
+        self.y = y
+        canvas.place(self.cell, x, y)
+        collector, base, emitter = npn_pins(canvas, self.cell)
+        self.collector = collector.moved(x, y)
+        self.base = base.moved(x, y)
+        self.emitter = emitter.moved(x, y)
+        outline = self.cell.dbbox()
+        self.outline = outline.moved(x, y)
+
+    def stripes(self):
+        return [self.x + STRIPE_PITCH * i for i in range(self.nx)]
+
+    @staticmethod
+    def width(canvas, nx):
+        return canvas.pcell("npn13G2", {"Nx": nx}).dbbox().width()
+
+    @staticmethod
+    def left(canvas, nx):
+        return -canvas.pcell("npn13G2", {"Nx": nx}).dbbox().left
+
+
+def strip(canvas, layer, devices, bar):
+    """One piece of metal along a bar of several devices."""
+    first = getattr(devices[0], bar)
+    last = getattr(devices[-1], bar)
+    return canvas.box(layer, first.left, first.bottom, last.right, first.top)
+
+
+def between_stripes(devices):
+    """x of the gaps between emitter stripes and between neighbouring devices of one half."""
+    places = []
+    for index, device in enumerate(devices):
+        stripes = device.stripes()
+        places += [(a + b) / 2 for a, b in zip(stripes, stripes[1:])]
+        if index + 1 < len(devices):
+            places.append((stripes[-1] + devices[index + 1].stripes()[0]) / 2)
+    return places
+
+
+def bar_stack(canvas, devices, bar, top_metal):
+    for x in between_stripes(devices):
+        box = getattr(devices[0], bar)
+        via_stack(canvas, "Metal1", top_metal, x - PAD_HALF, box.bottom, x + PAD_HALF, box.top, thin=True)
+
+
+def ground_dummy(canvas, dummy):
+    """Tie every terminal of a dummy together on Metal2."""
+    left = max(dummy.base.left, dummy.collector.left)
+    right = min(dummy.base.right, dummy.collector.right)
+    canvas.box("Metal2", left, dummy.base.bottom, right, dummy.collector.top)
+    for bar in (dummy.base, dummy.collector):
+        via_stack(canvas, "Metal1", "Metal2", left, bar.bottom, right, bar.top, thin=True)
+    return left, right
+
+
+# LOOP DEVICES
+
+class Pin:
+    def __init__(self, net, x0, x1, y, bottom="Metal2"):
+        self.net = net
+        self.x0 = x0
+        self.x1 = x1
+        self.y = y                  # where the access line starts
+        self.bottom = bottom        # metal under the start
+
+
+class Mos:
+    """An SG13_dev MOS with its source comb above, drain comb below and gate contact on the left."""
+
+    def __init__(self, canvas, kind, size, x, y, source, drain, gate):
+        params = {"w": f"{size.w:g}u", "l": f"{size.l:g}u", "ng": size.ng}
+        self.cell = canvas.pcell(kind, params)
+        canvas.place(self.cell, x, y)
+        finger = size.finger_w
+        stripes = sorted({round(box.center().x + x, 3) for box in canvas.shapes_of(self.cell, "Metal1")
+                          if abs(box.height() - finger) < 1e-3})
+        polys = sorted(canvas.shapes_of(self.cell, "GatPoly"), key=lambda box: box.left)
+        if len(stripes) != size.ng + 1 or not polys:
+            raise LayoutError(f"{kind} PCell drew {len(stripes)} source and drain stripes for ng = {size.ng}")
+        half = 0.145
+        top = y + finger
+        sources = stripes[0::2]
+        drains = stripes[1::2]
+
+        # source comb
+        for sx in sources:
+            canvas.box("Metal1", sx - half, top - 0.29, sx + half, top)
+            via_stack(canvas, "Metal1", "Metal2", sx - half, top - 0.29, sx + half, top)
+            canvas.box("Metal2", sx - half, top - 0.29, sx + half, top + 0.9)
+        self.source_bar = canvas.box("Metal2", sources[0] - half, top + 0.3, sources[-1] + half, top + 0.9)
+
+        # drain comb
+        for dx in drains:
+            canvas.box("Metal1", dx - half, y, dx + half, y + 0.29)
+            via_stack(canvas, "Metal1", "Metal2", dx - half, y, dx + half, y + 0.29)
+            canvas.box("Metal2", dx - half, y - 0.9, dx + half, y + 0.29)
+        self.drain_bar = canvas.box("Metal2", drains[0] - half, y - 0.9, drains[-1] + half, y - 0.3)
+
+        # gate bar and contact
+        poly_left = polys[0].left + x
+        poly_right = polys[-1].right + x
+        canvas.box("GatPoly", poly_left - 1.2, y - 0.5, poly_right, y - 0.18)
+        contact_x = poly_left - 1.2 + 0.07
+        canvas.box("Cont", contact_x, y - 0.42, contact_x + 0.16, y - 0.26)
+        canvas.box("Metal1", contact_x - 0.3, y - 0.62, contact_x + 0.16 + 0.05, y - 0.18)
+        gate_pad = (contact_x - 0.3, y - 0.62, contact_x + 0.21, y - 0.18)
+        via_stack(canvas, "Metal1", "Metal2", *gate_pad)
+        canvas.box("Metal2", *gate_pad)
+
+        self.left = contact_x - 0.3
+        self.right = stripes[-1] + half
+        self.pins = [Pin(gate, gate_pad[0], gate_pad[2], gate_pad[1])]
+        if size.ng >= 8:
+            # wide device: source and drain each rise over half of the width
+            split = (sources[0] + sources[-1]) / 2
+            self.pins += [Pin(source, sources[0] - half, split - 0.15, self.source_bar[1]),
+                          Pin(drain, split + 0.15, drains[-1] + half, self.drain_bar[1])]
+        else:
+            self.pins += [Pin(source, sources[0] - half, sources[0] + half, self.source_bar[1]),
+                          Pin(drain, drains[-1] - half, drains[-1] + half, self.drain_bar[1])]
+
+
+class Rppd:
+    """A straight rppd with its upper end reached from above and its lower end through a jog to the right."""
+
+    def __init__(self, canvas, size, x, y, upper, lower):
+        self.cell = canvas.pcell("rppd", {"w": f"{size.w:g}u", "l": f"{size.l:g}u", "b": 0})
+        canvas.place(self.cell, x, y)
+        pins = sorted(canvas.shapes_of(self.cell, "Metal1"), key=lambda box: box.center().y)
+        low, high = pins[0].moved(x, y), pins[-1].moved(x, y)
+        via_stack(canvas, "Metal1", "Metal2", high.left, high.bottom, high.right, high.top)
+        canvas.box("Metal2", high.left, high.bottom, high.right, high.top + 0.3)
+        via_stack(canvas, "Metal1", "Metal2", low.left, low.bottom, low.right, low.top)
+        jog_right = high.right + 0.9
+        canvas.box("Metal2", low.left, low.bottom, jog_right, low.top)
+        self.left = x + self.cell.dbbox().left
+        self.right = jog_right
+        self.pins = [
+            Pin(upper, high.left, min(high.right, high.left + 0.6), high.bottom),
+            Pin(lower, jog_right - 0.45, jog_right - 0.05, low.bottom),
+        ]
+
+
+class Cmim:
+    """A cap_cmim whose bottom plate reaches up on Metal5 on the left and top plate on the right."""
+
+    def __init__(self, canvas, size, x, y, top_net, bottom_net, tracks):
+        self.cell = canvas.pcell("cmim", {"w": f"{size.w:g}u", "l": f"{size.l:g}u"})
+        canvas.place(self.cell, x, y)
+        w, l = size.w, size.l
+        plate = canvas.shapes_of(self.cell, "TopMetal1")[0].moved(x, y)
+        canvas.box("Metal5", x - 0.6, y + l, x + 3.0, tracks[bottom_net])
+        landing = (plate.right - 2.0, y + l + 1.2, plate.right, y + l + 3.0)
+        canvas.box("TopMetal1", landing[0], plate.top - 1.0, landing[2], landing[3])
+        canvas.box("Metal5", landing[0], landing[1], landing[2], tracks[top_net])
+        via_stack(canvas, "Metal5", "TopMetal1", *landing)
+        self.left = x - 0.6
+        self.right = x + w + 0.6
+        self.plates = [(bottom_net, x - 0.6, x + 3.0), (top_net, landing[0], landing[2])]
+
+
+# GENERATOR
+
+def generate(design, output):
+    cell = design.pa_cell
+    if cell.stack != 2:
+        raise LayoutError(f"pa_cell.stack = {cell.stack}: the layout generator draws a stack of 2 only")
+    if cell.nx < 2:
+        raise LayoutError("pa_cell.hbt.nx = 1: the layout generator needs two stripes or more per device")
+
+    canvas = Canvas("pa_cell")
+
+    # ARRAY PLACEMENT
+    # Each row: dummy, P half, centre, N half, dummy. The reference sits in the centre of the lower row.
+    device_width = Npn.width(canvas, cell.nx)
+    dummy_width = Npn.width(canvas, cell.dummy_nx)
+    centre_width = Npn.width(canvas, cell.reference_nx) + 2 * DEVICE_GAP + 2.0
+    rows = []
+    for level in (1, 2):
+        y = (level - 1) * ROW_PITCH
+        cursor = 0.0
+        row = {"y": y, "P": [], "N": []}
+        row["dummy_left"] = Npn(canvas, cell.dummy_nx, cursor + Npn.left(canvas, cell.dummy_nx), y)
+        cursor += dummy_width + DEVICE_GAP
+        for _ in range(cell.devices):
+            row["P"].append(Npn(canvas, cell.nx, cursor + Npn.left(canvas, cell.nx), y))
+            cursor += device_width + DEVICE_GAP
+        centre = cursor + centre_width / 2 - DEVICE_GAP
+        row["centre"] = centre
+        cursor += centre_width
+        for _ in range(cell.devices):
+            row["N"].append(Npn(canvas, cell.nx, cursor + Npn.left(canvas, cell.nx), y))
+            cursor += device_width + DEVICE_GAP
+        row["dummy_right"] = Npn(canvas, cell.dummy_nx, cursor + Npn.left(canvas, cell.dummy_nx), y)
+        cursor += dummy_width
+        row["width"] = cursor
+        rows.append(row)
+    lower, upper = rows
+    centre = lower["centre"]
+    reference = Npn(canvas, cell.reference_nx, centre, lower["y"])
+
+    # LOWER ROW
+    # One emitter strip on Metal2 carries GND across the whole row, dummies and reference included.
+    every = [lower["dummy_left"], *lower["P"], reference, *lower["N"], lower["dummy_right"]]
+    ground_strip = strip(canvas, "Metal2", every, "emitter")
+    for dummy in (lower["dummy_left"], lower["dummy_right"]):
+        ground_dummy(canvas, dummy)
+    for half in ("P", "N"):
+        devices = lower[half]
+        strip(canvas, "Metal1", devices, "collector")
+        strip(canvas, "Metal1", devices, "base")
+        bar_stack(canvas, devices, "base", "Metal4")
+
+    # UPPER ROW
+    for half in ("P", "N"):
+        devices = upper[half]
+        strip(canvas, "Metal2", devices, "emitter")
+        strip(canvas, "Metal1", devices, "collector")
+        strip(canvas, "Metal1", devices, "base")
+        bar_stack(canvas, devices, "base", "Metal4")
+        bar_stack(canvas, devices, "collector", "Metal4")
+    for side in ("dummy_left", "dummy_right"):
+        low_left, low_right = ground_dummy(canvas, lower[side])
+        ground_dummy(canvas, upper[side])
+        middle = (low_left + low_right) / 2
+        strap = (middle - 0.6, lower[side].base.bottom, middle + 0.6, upper[side].collector.top)
+        canvas.box("Metal3", *strap)
+        for dummy in (lower[side], upper[side]):
+            via_stack(canvas, "Metal2", "Metal3", strap[0], dummy.emitter.bottom, strap[2], dummy.emitter.top)
+
+    # STRAPS BETWEEN LEVELS
+    for half in ("P", "N"):
+        for low, high in zip(lower[half], upper[half]):
+            for x in low.stripes():
+                canvas.box("Metal3", x - STRAP_HALF, low.collector.bottom, x + STRAP_HALF, high.emitter.top)
+                via_stack(canvas, "Metal1", "Metal3", x - STRAP_HALF, low.collector.bottom,
+                          x + STRAP_HALF, low.collector.top)
+                via_stack(canvas, "Metal2", "Metal3", x - STRAP_HALF, high.emitter.bottom + 0.1,
+                          x + STRAP_HALF, high.emitter.top - 0.1)
+
+    # METAL4 BUSES
+    buses = {}
+    device_bottom = lower["P"][0].outline.bottom
+    upper_top = upper["P"][0].outline.top
+    band = 3.6                  # half width of the free band at the centre
+    vertical_offset = 2.5       # base verticals sit this far either side of the centre
+    for half, sign in (("P", -1), ("N", 1)):
+        first, last = lower[half][0], lower[half][-1]
+        x0, x1 = sorted((first.base.left, last.base.right))
+        buses[f"IN{half}"] = canvas.box("Metal4", x0, device_bottom - 2.5, x1, first.base.top)
+        first, last = upper[half][0], upper[half][-1]
+        x0, x1 = sorted((first.collector.left, last.collector.right))
+        buses[f"OUT{half}"] = canvas.box("Metal4", x0, first.collector.bottom, x1, upper_top + 2.0)
+        x0, x1 = sorted((first.base.left, last.base.right))
+        vertical = (centre + sign * vertical_offset - 0.75, centre + sign * vertical_offset + 0.75)
+        if half == "P":
+            x1 = vertical[1]
+        else:
+            x0 = vertical[0]
+        buses[f"BASE2{half}"] = canvas.box("Metal4", x0, upper["y"] - 4.3, x1, first.base.top)
+    for name in ("OUTP", "OUTN", "INP", "INN"):
+        box = buses[name]
+        if abs(box[0] - centre) < band or abs(box[2] - centre) < band:
+            raise LayoutError(f"{name} bus reaches into the centre band")
+
+    # CASCODE BASES
+    # Feed resistors in the centre of the upper row, split capacitors above it.
+    feed = cell.cascode_feed
+    cap = cell.cascode_cap
+    cap_gap = 2.0
+    cap_bottom = upper_top + 2.0 + 4.0
+    for half, sign in (("P", -1), ("N", 1)):
+        vertical_x = centre + sign * vertical_offset
+        canvas.box("Metal4", vertical_x - 0.75, upper["y"] - 4.3, vertical_x + 0.75, cap_bottom - 1.2)
+
+        resistor = canvas.pcell("rppd", {"w": f"{feed.w:g}u", "l": f"{feed.l:g}u", "b": 0})
+        body = resistor.dbbox()
+        if sign < 0:
+            rx = centre - 0.6 - body.right
+        else:
+            rx = centre + 0.6 - body.left
+        ry = upper["y"] - feed.l / 2
+        canvas.place(resistor, rx, ry)
+        pins = sorted((box.moved(rx, ry) for box in canvas.shapes_of(resistor, "Metal1")),
+                      key=lambda box: box.center().y)
+        low, high = pins[0], pins[-1]
+        inner = (high.right - 0.62, high.right) if sign < 0 else (high.left, high.left + 0.62)
+        if abs((inner[0] + inner[1]) / 2 - vertical_x) < 0.75 + 0.31 + 0.3:
+            raise LayoutError("the cascode feed resistor is too narrow to reach both nets")
+        via_stack(canvas, "Metal1", "Metal4", vertical_x - 0.6, low.bottom, vertical_x + 0.6, low.top)
+        via_stack(canvas, "Metal1", "Metal5", inner[0], high.bottom, inner[1], high.top + 0.2)
+        canvas.box("Metal1", inner[0], high.bottom, inner[1], high.top + 0.2)
+        canvas.box("Metal5", min(inner[0], centre - 0.5), high.bottom, max(inner[1], centre + 0.5), high.top + 0.2)
+
+        mim_x = centre - cap_gap / 2 - cap.w if sign < 0 else centre + cap_gap / 2
+        canvas.place(canvas.pcell("cmim", {"w": f"{cap.w:g}u", "l": f"{cap.l:g}u"}), mim_x, cap_bottom)
+        landing = (vertical_x - 0.82, cap_bottom - 2.94, vertical_x + 0.82, cap_bottom - 1.3)
+        canvas.box("TopMetal1", landing[0], landing[1], landing[2], cap_bottom + 0.5)
+        canvas.box("Metal5", *landing)
+        via_stack(canvas, "Metal5", "TopMetal1", *landing)
+        via_stack(canvas, "Metal4", "Metal5", vertical_x - 0.75, landing[1], vertical_x + 0.75, landing[3])
+    canvas.box("Metal5", centre - cap_gap / 2 - 0.6, cap_bottom - 0.6, centre + cap_gap / 2 + 0.6, cap_bottom + cap.l + 0.6)
+    canvas.box("Metal5", centre - 0.5, upper["y"] - feed.l / 2, centre + 0.5, cap_bottom)
+    canvas.label("Metal5", "VCAS2", centre, cap_bottom + cap.l / 2)
+
+    # REFERENCE DIODE
+    ref_x = (reference.x - PAD_HALF, reference.x + PAD_HALF)
+    via_stack(canvas, "Metal1", "Metal3", ref_x[0], reference.collector.bottom, ref_x[1], reference.collector.top, thin=True)
+    via_stack(canvas, "Metal1", "Metal3", ref_x[0], reference.base.bottom, ref_x[1], reference.base.top, thin=True)
+
+    # LOOP ROW AND CHANNEL
+    nets = ["GND", "VDD", "VBIAS", "VREF", "GATE", "MIRROR", "TAIL"]
+    channel_top = device_bottom - 2.5 - 1.2
+    tracks = {net: channel_top - index * TRACK_PITCH for index, net in enumerate(nets)}
+    loop_top = tracks[nets[-1]] - TRACK_WIDTH - 2.0
+    canvas.box("Metal3", ref_x[0], tracks["VREF"] - TRACK_WIDTH, ref_x[1], reference.collector.top)
+    pins = [Pin("VREF", ref_x[0], ref_x[1], tracks["VREF"] - TRACK_WIDTH, bottom=None)]
+
+    loop = cell
+    devices = []
+    x = centre + 4.0
+    nmos_height = loop.pair.finger_w
+    for name, net_drain, net_gate in (("MIN", "GATE", "VREF"), ("MFB", "MIRROR", "VBIAS")):
+        device = Mos(canvas, "nmos", loop.pair, x + 1.2, loop_top - nmos_height - 1.0, "TAIL", net_drain, net_gate)
+        devices.append(device)
+        x = device.right + 2.0
+
+    # ptap beside the pair
+    tap = (x, loop_top - nmos_height - 1.0, x + 1.0, loop_top - 1.0)
+    canvas.box("Activ", *tap)
+    canvas.box("pSD", tap[0] - 0.1, tap[1] - 0.1, tap[2] + 0.1, tap[3] + 0.1)
+    canvas.box("Metal1", *tap)
+    canvas.box("Substrate", *tap)
+    contacts(canvas, *tap)
+    via_stack(canvas, "Metal1", "Metal2", *tap)
+    canvas.box("Metal2", *tap)
+    pins.append(Pin("GND", tap[0] + 0.2, tap[2] - 0.2, tap[1]))
+    x = tap[2] + 3.0
+
+    # PMOS group in one NWell, with an ntap before and after each device
+    well_left = x
+
+    def ntap_at(x):
+        ntap = (x + 0.6, loop_top - 6.0, x + 1.6, loop_top - 1.0)
+        canvas.box("Activ", *ntap)
+        canvas.box("Metal1", *ntap)
+        contacts(canvas, *ntap)
+        via_stack(canvas, "Metal1", "Metal2", *ntap)
+        canvas.box("Metal2", *ntap)
+        pins.append(Pin("VDD", ntap[0] + 0.2, ntap[2] - 0.2, ntap[1]))
+        return ntap
+
+    ntap = ntap_at(x)
+    x = ntap[2] + 1.5
+    for name, kind_size, net_drain, net_gate in (("MLD", loop.mirror, "MIRROR", "MIRROR"),
+                                                 ("MLO", loop.mirror, "GATE", "MIRROR"),
+                                                 ("MPASS", loop.pass_device, "VBIAS", "GATE")):
+        height = kind_size.finger_w
+        device = Mos(canvas, "pmos", kind_size, x + 1.2, loop_top - height - 1.0, "VDD", net_drain, net_gate)
+        devices.append(device)
+        x = ntap_at(device.right + 1.0)[2] + 1.5
+    well_right = x - 0.5
+    well_bottom = loop_top - max(loop.mirror.finger_w, loop.pass_device.finger_w) - 1.0 - 1.6
+    canvas.box("NWell", well_left, min(well_bottom, ntap[1] - 0.6), well_right, loop_top + 0.2)
+    x += 2.0
+
+    for name, size, upper_net, lower_net in (("RREF", loop.reference_resistor, "VDD", "VREF"),
+                                              ("RTAIL", loop.tail, "TAIL", "GND"),
+                                              ("RBLEED", loop.bleed, "VBIAS", "GND")):
+        resistor = Rppd(canvas, size, x + 0.5, loop_top - size.l - 1.0, upper_net, lower_net)
+        devices.append(resistor)
+        x = resistor.right + 2.5
+
+    for device in devices:
+        pins += device.pins
+
+    # bypass capacitors left of the centre
+    caps = []
+    cap_x = centre - 6.0
+    for size, top_net in ((loop.bypass, "VBIAS"), (loop.supply_bypass, "VDD")):
+        cap_x -= size.w + 1.2
+        capacitor = Cmim(canvas, size, cap_x, loop_top - 4.0 - size.l, top_net, "GND", tracks)
+        caps.append(capacitor)
+        cap_x -= 4.0
+    loop_bottom = min(loop_top - 4.0 - size.l for size in (loop.bypass, loop.supply_bypass)) - 0.6
+
+    # ACCESS LINES
+    # Each pin rises on Metal3 to its net's Metal4 track.
+    spans = {}
+    for pin in pins:
+        track = tracks[pin.net]
+        if pin.bottom == "Metal2":
+            via_stack(canvas, "Metal2", "Metal3", pin.x0, pin.y, pin.x1, pin.y + 0.3, thin=True)
+        canvas.box("Metal3", pin.x0, pin.y, pin.x1, track)
+        via_stack(canvas, "Metal3", "Metal4", pin.x0, track - TRACK_WIDTH, pin.x1, track, thin=True)
+        low, high = spans.get(pin.net, (pin.x0, pin.x1))
+        spans[pin.net] = (min(low, pin.x0), max(high, pin.x1))
+    for capacitor in caps:
+        for net, x0, x1 in capacitor.plates:
+            via_stack(canvas, "Metal4", "Metal5", x0, tracks[net] - TRACK_WIDTH, x1, tracks[net])
+            low, high = spans.get(net, (x0, x1))
+            spans[net] = (min(low, x0), max(high, x1))
+
+    # RING AND GROUND
+    left = min(rows[0]["dummy_left"].outline.left, min(c.left for c in caps)) - RING_MARGIN
+    right = max(rows[0]["dummy_right"].outline.right, x) + RING_MARGIN
+    bottom = loop_bottom - RING_MARGIN
+    top = cap_bottom + cap.l + 0.6 + RING_MARGIN
+    ring = ring_around(canvas, left, bottom, right, top)
+    spans["GND"] = (left - RING_WIDTH, right + RING_WIDTH)
+    for net, (x0, x1) in spans.items():
+        canvas.box("Metal4", x0, tracks[net] - TRACK_WIDTH, x1, tracks[net])
+    for side in (ring["left"], ring["right"]):
+        via_stack(canvas, "Metal1", "Metal4", side[0], tracks["GND"] - TRACK_WIDTH, side[2], tracks["GND"])
+        via_stack(canvas, "Metal1", "Metal2", side[0], ground_strip[1], side[2], ground_strip[3])
+    canvas.box("Metal2", left - RING_WIDTH, ground_strip[1], ground_strip[0] + 0.1, ground_strip[3])
+    canvas.box("Metal2", ground_strip[2] - 0.1, ground_strip[1], right + RING_WIDTH, ground_strip[3])
+
+    # PORT LABELS
+    for name in ("INP", "INN"):
+        box = buses[name]
+        canvas.label("Metal4", name, (box[0] + box[2]) / 2, box[1] + 0.5)
+    for name in ("OUTP", "OUTN"):
+        box = buses[name]
+        canvas.label("Metal4", name, (box[0] + box[2]) / 2, box[3] - 0.5)
+    for net in ("VBIAS", "VDD"):
+        canvas.label("Metal4", net, spans[net][0] + 0.3, tracks[net] - TRACK_WIDTH / 2)
+    canvas.label("Metal1", "GND", left - RING_WIDTH / 2, (bottom + top) / 2)
+
+    canvas.write(output)
+    return canvas
+
+
+def contacts(canvas, x0, y0, x1, y1):
+    size, space, margin = 0.16, 0.2, 0.1
+    nx = max(1, int((x1 - x0 - 2 * margin - size) // (size + space)) + 1)
+    ny = max(1, int((y1 - y0 - 2 * margin - size) // (size + space)) + 1)
+    start_x = x0 + (x1 - x0 - (nx - 1) * (size + space) - size) / 2
+    start_y = y0 + (y1 - y0 - (ny - 1) * (size + space) - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx = start_x + i * (size + space)
+            cy = start_y + j * (size + space)
+            canvas.box("Cont", cx, cy, cx + size, cy + size)
+
+
+def ring_around(canvas, left, bottom, right, top):
+    """A contacted ptap ring whose inner edge is the given box."""
+    w = RING_WIDTH
+    sides = {
+        "bottom": (left - w, bottom - w, right + w, bottom),
+        "top": (left - w, top, right + w, top + w),
+        "left": (left - w, bottom, left, top),
+        "right": (right, bottom, right + w, top),
+    }
+    for box in sides.values():
+        canvas.box("Activ", *box)
+        canvas.box("Substrate", *box)
+        canvas.box("Metal1", *box)
+        contacts(canvas, *box)
+    canvas.box("pSD", left - w - 0.1, bottom - w - 0.1, right + w + 0.1, bottom + 0.1)
+    canvas.box("pSD", left - w - 0.1, top - 0.1, right + w + 0.1, top + w + 0.1)
+    canvas.box("pSD", left - w - 0.1, bottom - 0.1, left + 0.1, top + 0.1)
+    canvas.box("pSD", right - 0.1, bottom - 0.1, right + w + 0.1, top + 0.1)
+    return sides
+
+
+def main():
+    arguments = globals()
+    design_path = arguments.get("design", design_file.DEFAULT_PATH)
+    output = arguments.get("output", "build/gds/pa_cell.gds")
+    try:
+        design = design_file.load(design_path)
+        partial = output + ".partial.gds"
+        os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+        generate(design, partial)
+        os.replace(partial, output)
+    except (design_file.DesignError, LayoutError, ValueError) as error:
+        sys.stderr.write(f"pa_cell layout: {error}\n")
+        if os.path.exists(output + ".partial.gds"):
+            os.remove(output + ".partial.gds")
+        sys.exit(1)
+    print(f"wrote {output}")
+
+
+main()
