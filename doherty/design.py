@@ -13,7 +13,7 @@ MOS_L_UM = (0.13, 10.0)
 MOS_FINGER_W_UM = (0.15, 10.0)
 MOS_FINGERS = (1, 64)
 RPPD_UM = (0.5, 100.0)
-CMIM_UM = (1.14, 73.0)
+CMIM_UM = (1.14, 100.0)
 CMIM_F_PER_UM2 = 1.5e-15
 CMIM_MAX_F = 8e-12
 STACK = (2, 3)
@@ -125,7 +125,7 @@ def _mos(data, key, where):
         raise DesignError(f"{here}: finger width {mos.finger_w:.3f} um lies outside "
                           f"{MOS_FINGER_W_UM[0]} to {MOS_FINGER_W_UM[1]}")
     # The PCell draws fingers off the 10 nm grid without contacts.
-    if abs(mos.finger_w * 100 - round(mos.finger_w * 100)) > 1e-6 or not _on_grid(mos.l):
+    if any(abs(value * 100 - round(value * 100)) > 1e-6 for value in (mos.finger_w, mos.l)):
         raise DesignError(f"{here}: finger width {mos.finger_w} um and length {mos.l} um must lie on the 10 nm grid")
     return mos
 
@@ -172,11 +172,13 @@ def parse(data, path=Path("<memory>")):
 def load(path=DEFAULT_PATH):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_bytes().decode("utf-8")
     except FileNotFoundError:
         raise DesignError(f"{path}: design file not found") from None
     except OSError as error:
         raise DesignError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise DesignError(f"{path}: not UTF-8 text") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -520,7 +520,7 @@ def main():
         os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
         generate(design, partial)
         os.replace(partial, output)
-    except (design_file.DesignError, LayoutError, ValueError) as error:
+    except Exception as error:  # noqa: BLE001, every failure must leave no partial GDS
         sys.stderr.write(f"pa_cell layout: {error}\n")
         if os.path.exists(output + ".partial.gds"):
             os.remove(output + ".partial.gds")

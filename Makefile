@@ -1,0 +1,52 @@
+# Builds every view of the block from design/doherty28.toml and signs it off.
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+DESIGN := design/doherty28.toml
+CONFIG := signoff/doherty28.toml
+
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all deps views schematic layout lock signoff test clean
+
+all: views signoff
+
+views: deps schematic layout
+
+# PYTHON PACKAGES
+deps: build/.deps
+
+build/.deps: pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test]"
+	mkdir -p build && touch $@
+
+# SCHEMATIC
+# The committed copy is what signoff compares; build/ holds the fresh one.
+schematic: build/schematic/pa_cell.spice
+
+build/schematic/pa_cell.spice: $(DESIGN) doherty/design.py doherty/schematic.py doherty/__main__.py
+	$(PYTHON) -m doherty schematic --design $(DESIGN) --out $@
+
+# LAYOUT
+layout: build/gds/pa_cell.gds
+
+build/gds/pa_cell.gds: $(DESIGN) doherty/design.py layout/pa_cell.py layout/sg13g2.py
+	$(KLAYOUT) -zz -r layout/pa_cell.py -rd design=$(DESIGN) -rd output=$@
+
+# SIGN-OFF
+# The limits are a copy of the locked file; 'make lock' renews it.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+signoff: views
+	signoff run $(CONFIG)
+
+test: views
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+import re
+
+import pytest
+
+from doherty import design
+from doherty.design import DesignError
+
+
+def rejects(data, entry):
+    with pytest.raises(DesignError, match=re.escape(entry)):
+        design.parse(data)
+
+
+# FILE LEVEL
+
+def test_committed_design_loads():
+    loaded = design.load()
+    assert loaded.path == design.DEFAULT_PATH
+    assert loaded.study_run
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(DesignError, match=re.escape(str(path)) + ".*not found"):
+        design.load(path)
+
+
+def test_garbled_toml(cases):
+    with pytest.raises(DesignError, match=r"design_garbled\.toml: not valid TOML .*line 21"):
+        design.load(cases / "design_garbled.toml")
+
+
+def test_file_not_utf8(tmp_path):
+    path = tmp_path / "latin1.toml"
+    path.write_bytes(design.DEFAULT_PATH.read_bytes().replace(b"start values", b"start values \xb5"))
+    with pytest.raises(DesignError, match=re.escape(str(path))):
+        design.load(path)
+
+
+# STRUCTURE
+
+def test_missing_table(design_data):
+    del design_data["pa_cell"]["loop"]
+    rejects(design_data, "pa_cell: missing table [loop]")
+
+
+def test_missing_entry(design_data):
+    del design_data["pa_cell"]["hbt"]["devices"]
+    rejects(design_data, "pa_cell.hbt: missing entry 'devices'")
+
+
+def test_string_for_number(variant):
+    rejects(variant("pa_cell.vdd", "1.2"), "pa_cell.vdd: '1.2' is not a number")
+
+
+def test_boolean_for_number(variant):
+    rejects(variant("pa_cell.hbt.devices", True), "pa_cell.hbt.devices: True is not a number")
+
+
+# RANGES
+
+@pytest.mark.parametrize("nx", [0, 11])
+def test_nx_outside_pcell_range(variant, nx):
+    rejects(variant("pa_cell.hbt.nx", nx), f"pa_cell.hbt.nx = {nx}")
+
+
+@pytest.mark.parametrize("nx", [1, 10])
+def test_nx_at_pcell_edges(variant, nx):
+    assert design.parse(variant("pa_cell.hbt.nx", nx)).pa_cell.nx == nx
+
+
+def test_vdd_past_lv_mos_limit(variant):
+    rejects(variant("pa_cell.vdd", 1.25), "pa_cell.vdd = 1.25")
+
+
+def test_vdd_at_lv_mos_limit(variant):
+    assert design.parse(variant("pa_cell.vdd", 1.2)).pa_cell.vdd == 1.2
+
+
+def test_cmim_over_8_pf(variant):
+    # 74 um square is 8.21 pF
+    rejects(variant("pa_cell.loop.bypass", {"w": 74.0, "l": 74.0}), "exceeds the cap_cmim limit")
+
+
+def test_cmim_under_8_pf(variant):
+    # 73 um square is 7.99 pF
+    design.parse(variant("pa_cell.loop.bypass", {"w": 73.0, "l": 73.0}))
+
+
+def test_mos_finger_off_grid(variant):
+    # 4.01 um over 2 fingers puts each finger at 2.005 um
+    rejects(variant("pa_cell.loop.pair", {"w": 4.01, "l": 1.0, "ng": 2}), "pa_cell.loop.pair: finger width")
+
+
+@pytest.mark.parametrize("stack", [1, 4])
+def test_stack_rejected(variant, stack):
+    rejects(variant("pa_cell.stack", stack), f"pa_cell.stack = {stack}")
+
+
+@pytest.mark.parametrize("stack", [2, 3])
+def test_stack_accepted(variant, stack):
+    assert design.parse(variant("pa_cell.stack", stack)).pa_cell.stack == stack
