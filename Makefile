@@ -1,5 +1,3 @@
-# Builds every view of the block from design/doherty28.toml and signs it off.
-
 PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk

@@ -14,10 +14,10 @@ The design review read the architecture before anything was built. Its cases
 were worked with small ngspice decks of a stand-in half cell (four npn13G2 of
 Nx = 10 in each position, ideal passives). The numbers below belong to that
 stand-in, not to our cells. So far only the power cell ``pa_cell`` exists,
-as a schematic and a generated layout that the signoff run takes through DRC,
-LVS and PEX. Nearly every covering test is therefore not built yet. For each
-one we name the step of the architecture that adds it and the key of its open
-row in the pending list.
+as a generated schematic and a generated layout that pass DRC, LVS and PEX in
+the sign-off run of CI. Nearly every covering test is therefore not built yet.
+For each one we name the step of the architecture that adds it and the key of
+its open row in the pending list.
 
 Findings of the design review
 =============================
@@ -47,7 +47,9 @@ Findings of the design review
        lower-base virtual ground, NMOS/PMOS amplifier, npn13G2 reference
        diode fed through rppd). Its bias bench and droop transient are not
        built yet and stay open in the power-cell step (``bench:bias``,
-       ``bench:droop``). The ``cw28`` figures come with the output stage
+       ``bench:droop``). The upper bases take their bias from the VCAS2 port
+       through rppd, and the source behind that port is not chosen yet
+       (``pa_cell:upper_base_feed``). The ``cw28`` figures come with the output stage
        (``bench:cw28``), the load-pull with the power-cell closure study
        (``tool:loadpull``).
    * - O2
@@ -79,8 +81,9 @@ Findings of the design review
      - Stage gain at wcs and 125 C from the power-cell bench. The gain,
        k_factor and mu_factor rows at every corner.
      - Not built yet. The ``pa_cell`` reference is fed from VDD through rppd
-       and is not PTAT yet (``pa_cell:ptat``). No pending row names the
-       power-cell gain print. The rows come with the drivers, interstage and
+       and is not PTAT yet (``pa_cell:ptat``). The stage gain of ``pa_cell``
+       comes with the power-cell closure study (``pa_cell:stage_gain``). The
+       rows come with the drivers, interstage and
        splitter step and its ``sp`` bench (``cell:driver``, ``bench:sp``,
        ``doherty28:spec:gain``, ``doherty28:spec:k_factor``,
        ``doherty28:spec:mu_factor``).
@@ -187,8 +190,8 @@ Findings of the design review
        measured on the extracted core, and CI prints its wall time.
      - The wall time of each CI run in its log. A count of drive points
        printed by each bench.
-     - Not built yet. The counts come with each bench (``bench:cw28``,
-       ``bench:cw37``, ``bench:mc``). Seconds per point wait for the whole
+     - CI prints its own wall time at the end of its log. The counts come
+       with each bench (``bench:cw28``, ``bench:cw37``, ``bench:mc``). Seconds per point wait for the whole
        core laid out (``cell:doherty28_core``). Cases 1 and 3 below change
        the count.
    * - B2

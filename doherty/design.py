@@ -1,5 +1,3 @@
-"""Reading and checking the design file that every view is generated from."""
-
 import math
 import tomllib
 from dataclasses import dataclass

@@ -1,5 +1,3 @@
-"""SPICE subcircuits of the cells, written from the design file alone."""
-
 from pathlib import Path
 
 HALVES = ("P", "N")

@@ -1,5 +1,3 @@
-"""Layout generator of pa_cell, run as: klayout -zz -r layout/pa_cell.py -rd design=FILE -rd output=GDS."""
-
 import os
 import sys
 
@@ -8,7 +6,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 
 from doherty import design as design_file  # noqa: E402
-from sg13g2 import Canvas, MIN_SPACE, snap, via_stack  # noqa: E402
+from sg13g2 import Canvas, via_stack  # noqa: E402
 
 DEVICE_GAP = 0.5            # between npn13G2 outlines
 ROW_PITCH = 11.2            # lower emitter line to upper emitter line
@@ -371,14 +369,7 @@ def generate(design, output):
         x = device.right + 2.0
 
     # ptap beside the pair
-    tap = (x, loop_top - nmos_height - 1.0, x + 1.0, loop_top - 1.0)
-    canvas.box("Activ", *tap)
-    canvas.box("pSD", tap[0] - 0.1, tap[1] - 0.1, tap[2] + 0.1, tap[3] + 0.1)
-    canvas.box("Metal1", *tap)
-    canvas.box("Substrate", *tap)
-    contacts(canvas, *tap)
-    via_stack(canvas, "Metal1", "Metal2", *tap)
-    canvas.box("Metal2", *tap)
+    tap = well_tap(canvas, (x, loop_top - nmos_height - 1.0, x + 1.0, loop_top - 1.0), substrate=True)
     pins.append(Pin("GND", tap[0] + 0.2, tap[2] - 0.2, tap[1]))
     x = tap[2] + 3.0
 
@@ -386,12 +377,7 @@ def generate(design, output):
     well_left = x
 
     def ntap_at(x):
-        ntap = (x + 0.6, loop_top - 6.0, x + 1.6, loop_top - 1.0)
-        canvas.box("Activ", *ntap)
-        canvas.box("Metal1", *ntap)
-        contacts(canvas, *ntap)
-        via_stack(canvas, "Metal1", "Metal2", *ntap)
-        canvas.box("Metal2", *ntap)
+        ntap = well_tap(canvas, (x + 0.6, loop_top - 6.0, x + 1.6, loop_top - 1.0), substrate=False)
         pins.append(Pin("VDD", ntap[0] + 0.2, ntap[2] - 0.2, ntap[1]))
         return ntap
 
@@ -474,6 +460,19 @@ def generate(design, output):
 
     canvas.write(output)
     return canvas
+
+
+def well_tap(canvas, box, substrate):
+    """A contacted tap brought up to Metal2: ptap to the substrate, or ntap inside an NWell."""
+    canvas.box("Activ", *box)
+    if substrate:
+        canvas.box("pSD", box[0] - 0.1, box[1] - 0.1, box[2] + 0.1, box[3] + 0.1)
+        canvas.box("Substrate", *box)
+    canvas.box("Metal1", *box)
+    contacts(canvas, *box)
+    via_stack(canvas, "Metal1", "Metal2", *box)
+    canvas.box("Metal2", *box)
+    return box
 
 
 def contacts(canvas, x0, y0, x1, y1):

@@ -1,5 +1,3 @@
-"""SG13G2 layers, rules and drawing helpers for the KLayout generators."""
-
 import math
 
 import pya

@@ -72,4 +72,4 @@ Each half is a common-emitter npn13G2 under a common-base npn13G2, each position
 | VDD | 1.2 V supply of the bias loop |
 | GND | ground and substrate, with the ptap guard ring |
 
-In the layout the two halves are mirrored about the reference diode, which sits at the centroid of the lower row, with a shorted dummy at each end of each row. The upper-base capacitors and their feed resistors sit on the centre line, and the loop with its bypass capacitors lies below the array. A ptap ring surrounds the cell.
+In the layout the two halves are mirrored about the reference diode, which sits at the centroid of the lower row, with a shorted dummy at each end of each row. Each half alone is not centred on the reference, so a linear gradient moves the two half currents in opposite directions while their sum tracks the reference. Interleaving the halves would cancel that too, at the cost of crossing the RF wiring. The upper-base capacitors and their feed resistors sit on the centre line, and the loop with its bypass capacitors lies below the array. A ptap ring surrounds the cell.
