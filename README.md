@@ -1,6 +1,6 @@
 # tekra-doherty
 
-A sizing tool for a two-way 28 GHz Doherty power stage with its driver, and the stage itself on IHP SG13G2. Phased-array front ends are usually sized by hand in spreadsheets, with the combiner and the active cells sized apart, so back-off efficiency is lost at the seams and no figure can be traced from its equation to the extracted layout. Here one design file (`design/doherty28.toml`) sizes the whole stage, every schematic and layout is generated from it, and the block is signed off after extraction over corners and mismatch.
+A sizing tool for a two-way 28 GHz Doherty power stage with its driver, and the stage itself on IHP SG13G2. Phased-array front ends are usually sized by hand in spreadsheets, with the combiner and the active cells sized apart, so back-off efficiency is lost at the seams and no figure can be traced from its equation to the extracted layout. Here one design file (`design/doherty28.toml`) sizes the whole stage, every schematic and layout is generated from it, and the block is to be signed off after extraction over corners and mismatch.
 
 The block is being built in steps. The first central cell, `pa_cell`, is in place: a differential stacked npn13G2 power cell with its replica bias loop, drawn by a generator and clean in DRC, LVS and extraction. Everything not built yet is listed in `signoff/pending`.
 
