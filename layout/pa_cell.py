@@ -240,14 +240,12 @@ def generate(design, output):
         rows.append(row)
     lower, upper = rows
     centre = lower["centre"]
-    reference = Npn(canvas, cell.reference_nx, centre, lower["y"])
+    reference = Npn(canvas, cell.reference_nx, centre - STRIPE_PITCH * (cell.reference_nx - 1) / 2, lower["y"])
 
     # LOWER ROW
     # One emitter strip on Metal2 carries GND across the whole row, dummies and reference included.
     every = [lower["dummy_left"], *lower["P"], reference, *lower["N"], lower["dummy_right"]]
     ground_strip = strip(canvas, "Metal2", every, "emitter")
-    for dummy in (lower["dummy_left"], lower["dummy_right"]):
-        ground_dummy(canvas, dummy)
     for half in ("P", "N"):
         devices = lower[half]
         strip(canvas, "Metal1", devices, "collector")
@@ -272,6 +270,7 @@ def generate(design, output):
             via_stack(canvas, "Metal2", "Metal3", strap[0], dummy.emitter.bottom, strap[2], dummy.emitter.top)
 
     # STRAPS BETWEEN LEVELS
+    # One Metal3 strap over each emitter stripe joins a lower collector to the upper emitter.
     for half in ("P", "N"):
         for low, high in zip(lower[half], upper[half]):
             for x in low.stripes():
