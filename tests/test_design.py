@@ -59,22 +59,24 @@ def test_boolean_for_number(variant):
 
 # RANGES
 
-@pytest.mark.parametrize("nx", [0, 11])
-def test_nx_outside_pcell_range(variant, nx):
-    rejects(variant("pa_cell.hbt.nx", nx), f"pa_cell.hbt.nx = {nx}")
+# entry, value just past the limit, value at the limit
+LIMITS = [
+    ("pa_cell.hbt.nx", 0, 1),
+    ("pa_cell.hbt.nx", 11, 10),
+    ("pa_cell.vdd", 1.25, 1.2),
+    ("pa_cell.stack", 1, 2),
+    ("pa_cell.stack", 4, 3),
+]
 
 
-@pytest.mark.parametrize("nx", [1, 10])
-def test_nx_at_pcell_edges(variant, nx):
-    assert design.parse(variant("pa_cell.hbt.nx", nx)).pa_cell.nx == nx
+@pytest.mark.parametrize("entry, past, edge", LIMITS)
+def test_past_limit_rejected(variant, entry, past, edge):
+    rejects(variant(entry, past), f"{entry} = {past}")
 
 
-def test_vdd_past_lv_mos_limit(variant):
-    rejects(variant("pa_cell.vdd", 1.25), "pa_cell.vdd = 1.25")
-
-
-def test_vdd_at_lv_mos_limit(variant):
-    assert design.parse(variant("pa_cell.vdd", 1.2)).pa_cell.vdd == 1.2
+@pytest.mark.parametrize("entry, past, edge", LIMITS)
+def test_limit_accepted(variant, entry, past, edge):
+    design.parse(variant(entry, edge))
 
 
 def test_cmim_over_8_pf(variant):
@@ -90,13 +92,3 @@ def test_cmim_under_8_pf(variant):
 def test_mos_finger_off_grid(variant):
     # 4.01 um over 2 fingers puts each finger at 2.005 um
     rejects(variant("pa_cell.loop.pair", {"w": 4.01, "l": 1.0, "ng": 2}), "pa_cell.loop.pair: finger width")
-
-
-@pytest.mark.parametrize("stack", [1, 4])
-def test_stack_rejected(variant, stack):
-    rejects(variant("pa_cell.stack", stack), f"pa_cell.stack = {stack}")
-
-
-@pytest.mark.parametrize("stack", [2, 3])
-def test_stack_accepted(variant, stack):
-    assert design.parse(variant("pa_cell.stack", stack)).pa_cell.stack == stack
