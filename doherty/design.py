@@ -48,6 +48,7 @@ class PaCell:
     vdd: float
     nx: int
     devices: int
+    columns: str
     dummy_nx: int
     reference_nx: int
     reference_resistor: Plate
@@ -128,6 +129,22 @@ def _mos(data, key, where):
     return mos
 
 
+def _columns(data, where, devices):
+    """Column order of the array: P and N for the halves, R for the reference column."""
+    if "columns" not in data:
+        raise DesignError(f"{where}: missing entry 'columns'")
+    columns = data["columns"]
+    if not isinstance(columns, str) or set(columns) - set("PNR"):
+        raise DesignError(f"{where}.columns = {columns!r}: use only P, N and R")
+    if columns.count("R") != 1:
+        raise DesignError(f"{where}.columns = {columns!r}: needs exactly one R")
+    for half in "PN":
+        if columns.count(half) != devices:
+            raise DesignError(f"{where}.columns = {columns!r}: {columns.count(half)} {half} columns "
+                              f"for devices = {devices}")
+    return columns
+
+
 def parse(data, path=Path("<memory>")):
     """Check a design already read into a dict and return its sizes."""
     if not isinstance(data, dict):
@@ -143,6 +160,8 @@ def parse(data, path=Path("<memory>")):
     cascode = _table(cell, "cascode", where)
     loop = _table(cell, "loop", where)
 
+    devices = _number(hbt, "devices", f"{where}.hbt", *DEVICES, integer=True)
+
     return Design(
         path=Path(path),
         study_run=study["run"],
@@ -150,7 +169,8 @@ def parse(data, path=Path("<memory>")):
             stack=_number(cell, "stack", where, *STACK, integer=True),
             vdd=_number(cell, "vdd", where, 0.1, LV_MOS_MAX_V),
             nx=_number(hbt, "nx", f"{where}.hbt", *NPN_NX, integer=True),
-            devices=_number(hbt, "devices", f"{where}.hbt", *DEVICES, integer=True),
+            devices=devices,
+            columns=_columns(hbt, f"{where}.hbt", devices),
             dummy_nx=_number(hbt, "dummy_nx", f"{where}.hbt", *NPN_NX, integer=True),
             reference_nx=_number(reference, "nx", f"{where}.reference", *NPN_NX, integer=True),
             reference_resistor=_plate(reference, "resistor", f"{where}.reference", RPPD_UM),

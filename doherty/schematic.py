@@ -29,12 +29,16 @@ def _mos(name, kind, drain, gate, source, bulk, mos):
             f"w={_um(mos.w)} l={_um(mos.l)} ng={mos.ng} m=1")
 
 
-def stack_nets(cell, half):
-    """Collector, base and emitter nets of each level of one half, lowest first."""
+def stack_nets(cell, half, column):
+    """Collector, base and emitter nets of each level of one column of a half, lowest first.
+
+    Each column is its own stack, because the interleaved halves leave no room for a bus
+    joining the inner nodes of a half.
+    """
     nets = []
     for level in range(1, cell.stack + 1):
-        emitter = "GND" if level == 1 else f"MID{level - 1}{half}"
-        collector = f"OUT{half}" if level == cell.stack else f"MID{level}{half}"
+        emitter = "GND" if level == 1 else f"MID{level - 1}{half}{column}"
+        collector = f"OUT{half}" if level == cell.stack else f"MID{level}{half}{column}"
         base = f"IN{half}" if level == 1 else f"BASE{level}{half}"
         nets.append((collector, base, emitter))
     return nets
@@ -52,9 +56,10 @@ def pa_cell(design):
         "* STACKED HALVES",
     ]
     for half in HALVES:
-        for level, (collector, base, emitter) in enumerate(stack_nets(cell, half), start=1):
-            for index in range(1, cell.devices + 1):
-                lines.append(_npn(f"Q{level}{half}{index}", collector, base, emitter, cell.nx))
+        for level in range(1, cell.stack + 1):
+            for column in range(1, cell.devices + 1):
+                collector, base, emitter = stack_nets(cell, half, column)[level - 1]
+                lines.append(_npn(f"Q{level}{half}{column}", collector, base, emitter, cell.nx))
 
     lines += ["", "* UPPER BASES ON SPLIT CAPACITORS"]
     for level in range(2, cell.stack + 1):

@@ -17,7 +17,14 @@ RING_WIDTH = 1.0
 RING_MARGIN = 2.5
 TRACK_WIDTH = 1.0
 TRACK_PITCH = 1.8
-ACCESS = 0.3                # width of an M3 access line
+BAND_IN = 2.0               # height of each input band
+BAND_BASE = 1.2             # height of each upper-base band
+BAND_OUT = 2.5              # height of each output band
+BAND_SPACE = 2.0            # between the P and N bands of one bus, against their fringe coupling
+RISER_STEP = 4              # a riser at every fourth gap between emitter stripes
+OUT_RISER_HALF = 0.5
+HALVES = ("P", "N")
+BUS_METAL = {"P": "Metal4", "N": "Metal5"}
 
 
 class LayoutError(RuntimeError):
@@ -84,6 +91,17 @@ def bar_stack(canvas, devices, bar, top_metal):
     for x in between_stripes(devices):
         box = getattr(devices[0], bar)
         via_stack(canvas, "Metal1", top_metal, x - PAD_HALF, box.bottom, x + PAD_HALF, box.top, thin=True)
+
+
+def risers(canvas, metal, device, bar, to_y, half_width):
+    """A strip of metal along one bar of a device, with narrow risers from it to a band at to_y.
+
+    The risers are few and narrow because they cross the other half's band.
+    """
+    box = getattr(device, bar)
+    canvas.box(metal, box.left, box.bottom, box.right, box.top)
+    for x in between_stripes([device])[::RISER_STEP]:
+        canvas.box(metal, x - half_width, box.center().y, x + half_width, to_y)
 
 
 def ground_dummy(canvas, dummy):
@@ -202,6 +220,38 @@ class Cmim:
         self.plates = [(bottom_net, x - 0.6, x + 3.0), (top_net, landing[0], landing[2])]
 
 
+# ARRAY PLACEMENT
+
+def place_row(canvas, columns, nx, dummy_nx, centre_width, y):
+    """One row of npn13G2 in the given column order, with a dummy at each end.
+
+    P and N columns take devices of Nx = nx, and the R column is left free, centre_width wide.
+    """
+    row = {"y": y, "P": [], "N": [], "columns": []}
+    cursor = 0.0
+    for letter in ("D", *columns, "D"):
+        if letter == "R":
+            row["centre"] = cursor + centre_width / 2
+            cursor += centre_width + DEVICE_GAP
+            continue
+        size = dummy_nx if letter == "D" else nx
+        device = Npn(canvas, size, cursor + Npn.left(canvas, size), y)
+        if letter == "D":
+            row["dummy_right" if "dummy_left" in row else "dummy_left"] = device
+        else:
+            row[letter].append(device)
+            row["columns"].append((letter, device))
+        cursor += Npn.width(canvas, size) + DEVICE_GAP
+    row["width"] = cursor - DEVICE_GAP
+    return row
+
+
+def span(devices, bar):
+    """x extent of one bar over several devices."""
+    return (min(getattr(device, bar).left for device in devices),
+            max(getattr(device, bar).right for device in devices))
+
+
 # GENERATOR
 
 def generate(design, output):
@@ -214,52 +264,61 @@ def generate(design, output):
     canvas = Canvas("pa_cell")
 
     # ARRAY PLACEMENT
-    # Each row: dummy, P half, centre, N half, dummy. The reference sits in the centre of the lower row.
-    device_width = Npn.width(canvas, cell.nx)
-    dummy_width = Npn.width(canvas, cell.dummy_nx)
+    # Both rows take the same column order, so each lower collector meets its own upper emitter.
     centre_width = Npn.width(canvas, cell.reference_nx) + 2 * DEVICE_GAP + 2.0
-    rows = []
-    for level in (1, 2):
-        y = (level - 1) * ROW_PITCH
-        cursor = 0.0
-        row = {"y": y, "P": [], "N": []}
-        row["dummy_left"] = Npn(canvas, cell.dummy_nx, cursor + Npn.left(canvas, cell.dummy_nx), y)
-        cursor += dummy_width + DEVICE_GAP
-        for _ in range(cell.devices):
-            row["P"].append(Npn(canvas, cell.nx, cursor + Npn.left(canvas, cell.nx), y))
-            cursor += device_width + DEVICE_GAP
-        centre = cursor + centre_width / 2 - DEVICE_GAP
-        row["centre"] = centre
-        cursor += centre_width
-        for _ in range(cell.devices):
-            row["N"].append(Npn(canvas, cell.nx, cursor + Npn.left(canvas, cell.nx), y))
-            cursor += device_width + DEVICE_GAP
-        row["dummy_right"] = Npn(canvas, cell.dummy_nx, cursor + Npn.left(canvas, cell.dummy_nx), y)
-        cursor += dummy_width
-        row["width"] = cursor
-        rows.append(row)
+    rows = [place_row(canvas, cell.columns, cell.nx, cell.dummy_nx, centre_width, (level - 1) * ROW_PITCH)
+            for level in (1, 2)]
     lower, upper = rows
     centre = lower["centre"]
     reference = Npn(canvas, cell.reference_nx, centre - STRIPE_PITCH * (cell.reference_nx - 1) / 2, lower["y"])
+    device_bottom = lower["P"][0].outline.bottom
+    upper_top = upper["P"][0].outline.top
+
+    # BUS BANDS
+    # The halves cross each other along every bus, so the P half runs on Metal4 and the N half on
+    # Metal5. The N half's band lies further from the row, and its drops pass over the P band.
+    in_top = device_bottom - 0.6
+    out_bottom = upper_top + 0.5
+    bands = {
+        ("IN", "P"): (in_top - BAND_IN, in_top),
+        ("IN", "N"): (in_top - 2 * BAND_IN - BAND_SPACE, in_top - BAND_IN - BAND_SPACE),
+        ("BASE2", "P"): (upper["y"] - 4.2, upper["y"] - 4.2 + BAND_BASE),
+        ("BASE2", "N"): (upper["y"] - 8.2, upper["y"] - 8.2 + BAND_BASE),
+        ("OUT", "P"): (out_bottom, out_bottom + BAND_OUT),
+        ("OUT", "N"): (out_bottom + BAND_OUT + BAND_SPACE, out_bottom + 2 * BAND_OUT + BAND_SPACE),
+    }
+    vertical_offset = 2.5       # upper-base verticals sit this far either side of the centre
+    verticals = {"P": centre - vertical_offset, "N": centre + vertical_offset}
+    buses = {}
 
     # LOWER ROW
     # One emitter strip on Metal2 carries GND across the whole row, dummies and reference included.
-    every = [lower["dummy_left"], *lower["P"], reference, *lower["N"], lower["dummy_right"]]
+    every = [lower["dummy_left"], *(device for _, device in lower["columns"]), reference, lower["dummy_right"]]
+    every.sort(key=lambda device: device.x)
     ground_strip = strip(canvas, "Metal2", every, "emitter")
-    for half in ("P", "N"):
-        devices = lower[half]
-        strip(canvas, "Metal1", devices, "collector")
-        strip(canvas, "Metal1", devices, "base")
-        bar_stack(canvas, devices, "base", "Metal4")
+    for half, device in lower["columns"]:
+        metal = BUS_METAL[half]
+        bar_stack(canvas, [device], "base", metal)
+        risers(canvas, metal, device, "base", bands["IN", half][0], PAD_HALF)
+    for half in HALVES:
+        x0, x1 = span(lower[half], "base")
+        y0, y1 = bands["IN", half]
+        buses[f"IN{half}"] = canvas.box(BUS_METAL[half], x0, y0, x1, y1)
 
     # UPPER ROW
-    for half in ("P", "N"):
-        devices = upper[half]
-        strip(canvas, "Metal2", devices, "emitter")
-        strip(canvas, "Metal1", devices, "collector")
-        strip(canvas, "Metal1", devices, "base")
-        bar_stack(canvas, devices, "base", "Metal4")
-        bar_stack(canvas, devices, "collector", "Metal4")
+    # Bases drop between the straps to their band below the row; collectors rise to theirs above it.
+    for half, device in upper["columns"]:
+        metal = BUS_METAL[half]
+        bar_stack(canvas, [device], "base", metal)
+        bar_stack(canvas, [device], "collector", metal)
+        risers(canvas, metal, device, "base", bands["BASE2", half][0], PAD_HALF)
+        risers(canvas, metal, device, "collector", bands["OUT", half][1], OUT_RISER_HALF)
+    for half in HALVES:
+        x0, x1 = span(upper[half], "collector")
+        buses[f"OUT{half}"] = canvas.box(BUS_METAL[half], x0, bands["OUT", half][0], x1, bands["OUT", half][1])
+        x0, x1 = span(upper[half], "base")
+        x0, x1 = min(x0, verticals[half] - 0.75), max(x1, verticals[half] + 0.75)
+        buses[f"BASE2{half}"] = canvas.box(BUS_METAL[half], x0, bands["BASE2", half][0], x1, bands["BASE2", half][1])
     for side in ("dummy_left", "dummy_right"):
         low_left, low_right = ground_dummy(canvas, lower[side])
         ground_dummy(canvas, upper[side])
@@ -271,49 +330,30 @@ def generate(design, output):
 
     # STRAPS BETWEEN LEVELS
     # One Metal3 strap over each emitter stripe joins a lower collector to the upper emitter.
-    for half in ("P", "N"):
-        for low, high in zip(lower[half], upper[half]):
-            for x in low.stripes():
-                canvas.box("Metal3", x - STRAP_HALF, low.collector.bottom, x + STRAP_HALF, high.emitter.top)
-                via_stack(canvas, "Metal1", "Metal3", x - STRAP_HALF, low.collector.bottom,
-                          x + STRAP_HALF, low.collector.top)
-                via_stack(canvas, "Metal2", "Metal3", x - STRAP_HALF, high.emitter.bottom + 0.1,
-                          x + STRAP_HALF, high.emitter.top - 0.1)
-
-    # METAL4 BUSES
-    buses = {}
-    device_bottom = lower["P"][0].outline.bottom
-    upper_top = upper["P"][0].outline.top
-    band = 3.6                  # half width of the free band at the centre
-    vertical_offset = 2.5       # base verticals sit this far either side of the centre
-    for half, sign in (("P", -1), ("N", 1)):
-        first, last = lower[half][0], lower[half][-1]
-        x0, x1 = sorted((first.base.left, last.base.right))
-        buses[f"IN{half}"] = canvas.box("Metal4", x0, device_bottom - 2.5, x1, first.base.top)
-        first, last = upper[half][0], upper[half][-1]
-        x0, x1 = sorted((first.collector.left, last.collector.right))
-        buses[f"OUT{half}"] = canvas.box("Metal4", x0, first.collector.bottom, x1, upper_top + 2.0)
-        x0, x1 = sorted((first.base.left, last.base.right))
-        vertical = (centre + sign * vertical_offset - 0.75, centre + sign * vertical_offset + 0.75)
-        if half == "P":
-            x1 = vertical[1]
-        else:
-            x0 = vertical[0]
-        buses[f"BASE2{half}"] = canvas.box("Metal4", x0, upper["y"] - 4.3, x1, first.base.top)
-    for name in ("OUTP", "OUTN", "INP", "INN"):
-        box = buses[name]
-        if abs(box[0] - centre) < band or abs(box[2] - centre) < band:
-            raise LayoutError(f"{name} bus reaches into the centre band")
+    for (_, low), (_, high) in zip(lower["columns"], upper["columns"]):
+        for x in low.stripes():
+            canvas.box("Metal3", x - STRAP_HALF, low.collector.bottom, x + STRAP_HALF, high.emitter.top)
+            via_stack(canvas, "Metal1", "Metal3", x - STRAP_HALF, low.collector.bottom,
+                      x + STRAP_HALF, low.collector.top)
+            via_stack(canvas, "Metal2", "Metal3", x - STRAP_HALF, high.emitter.bottom + 0.1,
+                      x + STRAP_HALF, high.emitter.top - 0.1)
 
     # CASCODE BASES
-    # Feed resistors in the centre of the upper row, split capacitors above it.
+    # Feed resistors in the centre of the upper row, split capacitors above the output bands. Each
+    # base rises on its own metal past its feed resistor, then on TopMetal1 over both output bands.
     feed = cell.cascode_feed
     cap = cell.cascode_cap
     cap_gap = 2.0
-    cap_bottom = upper_top + 2.0 + 4.0
+    cap_bottom = bands["OUT", "N"][1] + 2.0
+    pad_bottom = upper["y"] + 1.2
     for half, sign in (("P", -1), ("N", 1)):
-        vertical_x = centre + sign * vertical_offset
-        canvas.box("Metal4", vertical_x - 0.75, upper["y"] - 4.3, vertical_x + 0.75, cap_bottom - 1.2)
+        metal = BUS_METAL[half]
+        vertical_x = verticals[half]
+        pad = (vertical_x - 0.82, pad_bottom, vertical_x + 0.82, pad_bottom + 1.64)
+        canvas.box(metal, vertical_x - 0.75, bands["BASE2", half][0], vertical_x + 0.75, pad[3])
+        canvas.box(metal, *pad)
+        via_stack(canvas, metal, "TopMetal1", *pad)
+        canvas.box("TopMetal1", pad[0], pad[1], pad[2], cap_bottom + 0.5)
 
         resistor = canvas.pcell("rppd", {"w": f"{feed.w:g}u", "l": f"{feed.l:g}u", "b": 0})
         body = resistor.dbbox()
@@ -329,20 +369,18 @@ def generate(design, output):
         inner = (high.right - 0.62, high.right) if sign < 0 else (high.left, high.left + 0.62)
         if abs((inner[0] + inner[1]) / 2 - vertical_x) < 0.75 + 0.31 + 0.3:
             raise LayoutError("the cascode feed resistor is too narrow to reach both nets")
-        via_stack(canvas, "Metal1", "Metal4", vertical_x - 0.6, low.bottom, vertical_x + 0.6, low.top)
-        via_stack(canvas, "Metal1", "Metal5", inner[0], high.bottom, inner[1], high.top + 0.2)
+        via_stack(canvas, "Metal1", metal, vertical_x - 0.6, low.bottom, vertical_x + 0.6, low.top)
+        via_stack(canvas, "Metal1", "Metal3", inner[0], high.bottom, inner[1], high.top + 0.2)
         canvas.box("Metal1", inner[0], high.bottom, inner[1], high.top + 0.2)
-        canvas.box("Metal5", min(inner[0], centre - 0.5), high.bottom, max(inner[1], centre + 0.5), high.top + 0.2)
+        canvas.box("Metal3", min(inner[0], centre - 0.5), high.bottom, max(inner[1], centre + 0.5), high.top + 0.2)
 
         mim_x = centre - cap_gap / 2 - cap.w if sign < 0 else centre + cap_gap / 2
         canvas.place(canvas.pcell("cmim", {"w": f"{cap.w:g}u", "l": f"{cap.l:g}u"}), mim_x, cap_bottom)
-        landing = (vertical_x - 0.82, cap_bottom - 2.94, vertical_x + 0.82, cap_bottom - 1.3)
-        canvas.box("TopMetal1", landing[0], landing[1], landing[2], cap_bottom + 0.5)
-        canvas.box("Metal5", *landing)
-        via_stack(canvas, "Metal5", "TopMetal1", *landing)
-        via_stack(canvas, "Metal4", "Metal5", vertical_x - 0.75, landing[1], vertical_x + 0.75, landing[3])
+
+    # midpoint of the split capacitors, reached on Metal3 under the output bands
     canvas.box("Metal5", centre - cap_gap / 2 - 0.6, cap_bottom - 0.6, centre + cap_gap / 2 + 0.6, cap_bottom + cap.l + 0.6)
-    canvas.box("Metal5", centre - 0.5, upper["y"] - feed.l / 2, centre + 0.5, cap_bottom)
+    canvas.box("Metal3", centre - 0.5, high.bottom, centre + 0.5, cap_bottom + 0.4)
+    via_stack(canvas, "Metal3", "Metal5", centre - 0.5, cap_bottom - 0.6, centre + 0.5, cap_bottom + 0.4)
     canvas.label("Metal5", "VCAS2", centre, cap_bottom + cap.l / 2)
 
     # REFERENCE DIODE
@@ -352,7 +390,7 @@ def generate(design, output):
 
     # LOOP ROW AND CHANNEL
     nets = ["GND", "VDD", "VBIAS", "VREF", "GATE", "MIRROR", "TAIL"]
-    channel_top = device_bottom - 2.5 - 1.2
+    channel_top = bands["IN", "N"][0] - 1.2
     tracks = {net: channel_top - index * TRACK_PITCH for index, net in enumerate(nets)}
     loop_top = tracks[nets[-1]] - TRACK_WIDTH - 2.0
     canvas.box("Metal3", ref_x[0], tracks["VREF"] - TRACK_WIDTH, ref_x[1], reference.collector.top)
@@ -447,12 +485,10 @@ def generate(design, output):
     canvas.box("Metal2", ground_strip[2] - 0.1, ground_strip[1], right + RING_WIDTH, ground_strip[3])
 
     # PORT LABELS
-    for name in ("INP", "INN"):
-        box = buses[name]
-        canvas.label("Metal4", name, (box[0] + box[2]) / 2, box[1] + 0.5)
-    for name in ("OUTP", "OUTN"):
-        box = buses[name]
-        canvas.label("Metal4", name, (box[0] + box[2]) / 2, box[3] - 0.5)
+    for half in HALVES:
+        for name in (f"IN{half}", f"OUT{half}"):
+            box = buses[name]
+            canvas.label(BUS_METAL[half], name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     for net in ("VBIAS", "VDD"):
         canvas.label("Metal4", net, spans[net][0] + 0.3, tracks[net] - TRACK_WIDTH / 2)
     canvas.label("Metal1", "GND", left - RING_WIDTH / 2, (bottom + top) / 2)

@@ -26,7 +26,7 @@ def test_missing_file(tmp_path):
 
 
 def test_garbled_toml(cases):
-    with pytest.raises(DesignError, match=r"design_garbled\.toml: not valid TOML .*line 21"):
+    with pytest.raises(DesignError, match=r"design_garbled\.toml: not valid TOML .*line 22"):
         design.load(cases / "design_garbled.toml")
 
 
@@ -87,6 +87,30 @@ def test_cmim_over_8_pf(variant):
 def test_cmim_under_8_pf(variant):
     # 73 um square is 7.99 pF
     design.parse(variant("pa_cell.loop.bypass", {"w": 73.0, "l": 73.0}))
+
+
+# COLUMN ORDER
+
+@pytest.mark.parametrize("columns, message", [
+    ("PNNPRPNNPN", "5 N columns for devices = 4"),
+    ("PNNPRPNN", "3 P columns for devices = 4"),
+    ("PNNPPNNP", "needs exactly one R"),
+    ("PNNPRRPNNP", "needs exactly one R"),
+    ("PNNPRPNNX", "use only P, N and R"),
+    (4, "use only P, N and R"),
+])
+def test_bad_columns(variant, columns, message):
+    rejects(variant("pa_cell.hbt.columns", columns), message)
+
+
+def test_missing_columns(design_data):
+    del design_data["pa_cell"]["hbt"]["columns"]
+    rejects(design_data, "pa_cell.hbt: missing entry 'columns'")
+
+
+@pytest.mark.parametrize("columns", ["PNNPRPNNP", "PPPPRNNNN", "RPNNPPNNP"])
+def test_any_order_of_the_halves(variant, columns):
+    assert design.parse(variant("pa_cell.hbt.columns", columns)).pa_cell.columns == columns
 
 
 def test_mos_finger_off_grid(variant):

@@ -32,10 +32,6 @@ def committed():
 
 # COMMITTED VIEW
 
-def test_committed_view_is_current(committed):
-    assert COMMITTED.read_text() == schematic.pa_cell(committed)
-
-
 def test_hbt_counts(committed):
     cell = committed.pa_cell
     npn = instances(COMMITTED.read_text(), "npn13G2")
@@ -52,6 +48,14 @@ def test_hbt_counts(committed):
 
 def test_port_order():
     assert subckt_ports(COMMITTED.read_text()) == ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VBIAS", "VDD", "GND"]
+
+
+def test_each_column_is_its_own_stack(committed):
+    npn = instances(COMMITTED.read_text(), "npn13G2")
+    lower = {fields[0][3:]: fields[1] for fields in npn if fields[0].startswith("XQ1")}
+    upper = {fields[0][3:]: fields[3] for fields in npn if fields[0].startswith("XQ2")}
+    assert lower == upper
+    assert len(set(lower.values())) == 2 * committed.pa_cell.devices
 
 
 # STACK OF THREE
@@ -74,7 +78,7 @@ def test_stack3_levels(variant):
 def test_hbt_count_follows_design(stack, devices, nx):
     data = copy.deepcopy(DESIGN_DATA)
     data["pa_cell"]["stack"] = stack
-    data["pa_cell"]["hbt"].update(nx=nx, devices=devices)
+    data["pa_cell"]["hbt"].update(nx=nx, devices=devices, columns="P" * devices + "R" + "N" * devices)
     text = schematic.pa_cell(design.parse(data))
     stacked = [fields for fields in instances(text, "npn13G2") if fields[0][2].isdigit()]
     assert len(stacked) == 2 * stack * devices

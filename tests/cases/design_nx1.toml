@@ -11,6 +11,7 @@ vdd = 1.2
 [pa_cell.hbt]
 nx = 1                             # emitter stripes of each device
 devices = 4                        # devices in parallel in each position of each half
+columns = "PNNPRPNNP"              # column order of both rows, R the reference; a dummy closes each end
 dummy_nx = 2                       # shorted dummy at each end of each row
 
 [pa_cell.reference]
