@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from . import design as design_file
+from . import netcap
 from . import schematic
 
 
@@ -10,6 +11,14 @@ def _schematic(arguments):
     text = schematic.pa_cell(design)
     schematic.write(text, arguments.out)
     print(f"wrote {arguments.out}")
+
+
+def _netcap(arguments):
+    for pair in arguments.pairs:
+        first, _, second = pair.partition(":")
+        if not first or not second:
+            raise netcap.NetcapError(f"'{pair}' is not a pair of nets such as OUTP:OUTN")
+        print(f"{first} {second} {netcap.between(arguments.netlist, first, second) * 1e15:.2f} fF")
 
 
 def main(argv=None):
@@ -21,10 +30,15 @@ def main(argv=None):
     writer.add_argument("--out", default="schematic/pa_cell.spice", help="subcircuit to write")
     writer.set_defaults(run=_schematic)
 
+    summer = commands.add_parser("netcap", help="sum the capacitance between pairs of nets of an extracted netlist")
+    summer.add_argument("netlist", help="extracted SPICE netlist")
+    summer.add_argument("pairs", nargs="+", help="net pairs such as OUTP:OUTN")
+    summer.set_defaults(run=_netcap)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except design_file.DesignError as error:
+    except (design_file.DesignError, netcap.NetcapError) as error:
         print(f"doherty: {error}", file=sys.stderr)
         return 1
     return 0
