@@ -51,7 +51,7 @@ Findings of the design review
        through rppd, and the source behind that port is not chosen yet
        (``pa_cell:upper_base_feed``). The ``cw28`` figures come with the output stage
        (``bench:cw28``), the load-pull with the power-cell closure study
-       (``tool:loadpull``).
+       (``sizing:loadpull``).
    * - O2
      - The best typical point under 1.4 V gave 12.6 dBm per half but 1.505 V
        at bcs and -40 C. A 110 fF upper-base capacitor held 1.36 V there and
@@ -65,9 +65,9 @@ Findings of the design review
        optuna study names these corners and takes stress as a constraint.
      - The power-cell closure study with its per-corner table. The psat and
        vce_stress rows at every corner.
-     - Not built yet. The power-cell closure study (``tool:loadpull``), the
+     - Not built yet. The power-cell closure study (``sizing:loadpull``), the
        optuna study in the drivers, interstage and splitter step
-       (``tool:optimize``), and the rows on the whole core laid out
+       (``sizing:optimize``), and the rows on the whole core laid out
        (``doherty28:spec:psat``, ``doherty28:spec:vce_stress``).
    * - O3
      - A conjugate-matched half cell into 15 ohm gave 15.1 dB at typical,
@@ -98,8 +98,8 @@ Findings of the design review
        the tap lead.
      - The load-pull stress screen with the modelled primary. The vce_stress
        row on the full block.
-     - Not built yet. The power-cell closure study (``tool:loadpull``), the
-       transformer model and drawn coils (``tool:transformer``), and the row
+     - Not built yet. The power-cell closure study (``sizing:loadpull``), the
+       transformer model and drawn coils (``sizing:transformer``), and the row
        on the whole core (``doherty28:spec:vce_stress``).
    * - O5
      - TopMetal2 and TopMetal1 (3800 and 3700 ppm/K) are 1.37 times as
@@ -112,7 +112,7 @@ Findings of the design review
      - The transformer model against its closed form at 27 and 125 C. The
        robustness run.
      - Not built yet. The transformer model and drawn coils
-       (``tool:transformer``). The robustness run (``check:robustness``)
+       (``sizing:transformer``). The robustness run (``check:robustness``)
        needs the limiting rows and cannot run before the whole core is laid
        out.
    * - L1
@@ -211,7 +211,7 @@ Findings of the design review
      - As O2, with R_opt also taken at wcs and 125 C, a Psat line for each
        corner, and the metal temperature coefficient in the model.
      - As O2.
-     - As O2, and the transformer model (``tool:transformer``).
+     - As O2, and the transformer model (``sizing:transformer``).
    * - B4
      - With 300 fF on the upper base the upper device peaked at 1.49 V at bcs
        and -40 C and VCC 1.45 V, and at 1.65 V into 30 ohm (2 R_opt) at
@@ -221,7 +221,7 @@ Findings of the design review
      - As O2. A load-pull load counts only if the cell also meets the stress
        rows at twice that load.
      - As O2, and the load-pull stress screen at 2 R_opt.
-     - Not built yet. The power-cell closure study (``tool:loadpull``) and
+     - Not built yet. The power-cell closure study (``sizing:loadpull``) and
        the stress rows (``doherty28:spec:vce_stress``,
        ``doherty28:spec:vcb_stress``).
    * - B5
