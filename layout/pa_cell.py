@@ -76,20 +76,15 @@ def strip(canvas, layer, devices, bar):
     return canvas.box(layer, first.left, first.bottom, last.right, first.top)
 
 
-def between_stripes(devices):
-    """x of the gaps between emitter stripes and between neighbouring devices of one half."""
-    places = []
-    for index, device in enumerate(devices):
-        stripes = device.stripes()
-        places += [(a + b) / 2 for a, b in zip(stripes, stripes[1:])]
-        if index + 1 < len(devices):
-            places.append((stripes[-1] + devices[index + 1].stripes()[0]) / 2)
-    return places
+def between_stripes(device):
+    """x of the gaps between the emitter stripes of one device."""
+    stripes = device.stripes()
+    return [(a + b) / 2 for a, b in zip(stripes, stripes[1:])]
 
 
-def bar_stack(canvas, devices, bar, top_metal):
-    for x in between_stripes(devices):
-        box = getattr(devices[0], bar)
+def bar_stack(canvas, device, bar, top_metal):
+    box = getattr(device, bar)
+    for x in between_stripes(device):
         via_stack(canvas, "Metal1", top_metal, x - PAD_HALF, box.bottom, x + PAD_HALF, box.top, thin=True)
 
 
@@ -100,7 +95,7 @@ def risers(canvas, metal, device, bar, to_y, half_width):
     """
     box = getattr(device, bar)
     canvas.box(metal, box.left, box.bottom, box.right, box.top)
-    for x in between_stripes([device])[::RISER_STEP]:
+    for x in between_stripes(device)[::RISER_STEP]:
         canvas.box(metal, x - half_width, box.center().y, x + half_width, to_y)
 
 
@@ -242,7 +237,6 @@ def place_row(canvas, columns, nx, dummy_nx, centre_width, y):
             row[letter].append(device)
             row["columns"].append((letter, device))
         cursor += Npn.width(canvas, size) + DEVICE_GAP
-    row["width"] = cursor - DEVICE_GAP
     return row
 
 
@@ -298,7 +292,7 @@ def generate(design, output):
     ground_strip = strip(canvas, "Metal2", every, "emitter")
     for half, device in lower["columns"]:
         metal = BUS_METAL[half]
-        bar_stack(canvas, [device], "base", metal)
+        bar_stack(canvas, device, "base", metal)
         risers(canvas, metal, device, "base", bands["IN", half][0], PAD_HALF)
     for half in HALVES:
         x0, x1 = span(lower[half], "base")
@@ -309,8 +303,8 @@ def generate(design, output):
     # Bases drop between the straps to their band below the row; collectors rise to theirs above it.
     for half, device in upper["columns"]:
         metal = BUS_METAL[half]
-        bar_stack(canvas, [device], "base", metal)
-        bar_stack(canvas, [device], "collector", metal)
+        bar_stack(canvas, device, "base", metal)
+        bar_stack(canvas, device, "collector", metal)
         risers(canvas, metal, device, "base", bands["BASE2", half][0], PAD_HALF)
         risers(canvas, metal, device, "collector", bands["OUT", half][1], OUT_RISER_HALF)
     for half in HALVES:
