@@ -12,7 +12,6 @@ TEXT_DATATYPES = (0, 25)
 
 HALF_PORTS = {"lower": {"INP": "P", "INN": "N"}, "upper": {"OUTP": "P", "OUTN": "N"}}
 GROUND = "GND"
-ROW_TOLERANCE_UM = 1.0      # device centres closer than this in y share a row
 
 
 class RuleError(RuntimeError):
@@ -154,6 +153,8 @@ def netlist_roles(path):
             text = source.read()
     except OSError as error:
         raise RuleError(f"{path}: cannot read the extracted netlist ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise RuleError(f"{path}: the extracted netlist is not text") from None
     counts = {}
     for line in text.replace("\n+", " ").splitlines():
         fields = line.split()
@@ -179,10 +180,15 @@ def agree(found, path):
 
 
 def rows(found):
-    """The half devices grouped by the y of their centres, lowest row first."""
+    """The half devices grouped into rows, lowest first.
+
+    A device whose outline overlaps the first device of a row in y belongs to that row, so a half
+    shifted within its row stays in it.
+    """
     grouped = []
     for device in sorted((device for device in found if device.role in ("P", "N")), key=lambda device: device.y):
-        if grouped and abs(device.y - grouped[-1][0].y) < ROW_TOLERANCE_UM:
+        first = grouped[-1][0].box if grouped else None
+        if first and device.box.bottom < first.top and device.box.top > first.bottom:
             grouped[-1].append(device)
         else:
             grouped.append([device])
