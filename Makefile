@@ -40,11 +40,11 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 signoff: views
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -v
 
 test: views
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -v
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, these two commands do the whole set-up
 
 | command | does |
 |---|---|
-| `make` | installs the Python packages, writes every netlist and layout from the design file into `build/`, and runs `signoff run signoff/doherty28.toml` |
+| `make` | installs the Python packages, writes every netlist and layout from the design file into `build/`, and runs `signoff run signoff/doherty28.toml -v`, which lists every item that passed too |
 | `make test` | the same build, the unit tests (`pytest`), and the same sign-off run |
 
 CI runs `.ci/run`, which installs the system packages and calls `make test`.
