@@ -5,7 +5,7 @@ import klayout.db as db
 import npn_array
 from npn_array import RuleError
 
-# SG13G2 drawing layers (SG13G2 Layout Rules, Layer Table)
+# SG13G2 drawing layers (GDS layer, datatype)
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)

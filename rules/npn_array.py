@@ -5,7 +5,7 @@ import klayout.db as db
 
 DEVICE = "npn13G2"
 
-# SG13G2 metal and cut layers, lowest first (SG13G2 Layout Rules, Layer Table)
+# SG13G2 GDS numbers of the metal and cut layers, lowest first
 METALS = [8, 10, 30, 50, 67, 126, 134]
 CUTS = [19, 29, 49, 66, 125, 133]
 TEXT_DATATYPES = (0, 25)
