@@ -31,8 +31,11 @@ build/schematic/pa_cell.spice: $(DESIGN) doherty/design.py doherty/schematic.py 
 # LAYOUT
 layout: build/gds/pa_cell.gds
 
+# The kit's PCell library writes and deletes a file of fixed name in TMPDIR at start-up, so each
+# KLayout run here takes a TMPDIR of its own, away from any other KLayout started at the same time.
 build/gds/pa_cell.gds: $(DESIGN) doherty/design.py layout/pa_cell.py layout/sg13g2.py
-	$(KLAYOUT) -zz -r layout/pa_cell.py -rd design=$(DESIGN) -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/pa_cell.py -rd design=$(DESIGN) -rd output=$@; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # SIGN-OFF
 # The limits are a copy of the locked file; 'make lock' renews it.

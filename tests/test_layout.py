@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -34,13 +35,21 @@ def tools():
 
 def start(design, output):
     klayout, environment = tools()
-    return subprocess.Popen([klayout, "-zz", "-r", "layout/pa_cell.py", "-rd", f"design={design}",
-                             "-rd", f"output={output}"], cwd=ROOT, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # The kit's PCell library writes and deletes a file of fixed name in TMPDIR at start-up, so
+    # KLayout runs started together each need a TMPDIR of their own.
+    scratch = tempfile.mkdtemp(prefix="klayout-")
+    process = subprocess.Popen([klayout, "-zz", "-r", "layout/pa_cell.py", "-rd", f"design={design}",
+                                "-rd", f"output={output}"], cwd=ROOT, env={**environment, "TMPDIR": scratch},
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    process.scratch = scratch
+    return process
 
 
 def finish(process):
-    stdout, stderr = process.communicate(timeout=300)
+    try:
+        stdout, stderr = process.communicate(timeout=300)
+    finally:
+        shutil.rmtree(process.scratch, ignore_errors=True)
     return process.returncode, stdout, stderr
 
 
