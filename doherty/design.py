@@ -61,6 +61,7 @@ class PaCell:
     bleed: Plate
     bypass: Plate
     supply_bypass: Plate
+    compensation: Plate
 
 
 @dataclass(frozen=True)
@@ -183,6 +184,7 @@ def parse(data, path=Path("<memory>")):
             bleed=_plate(loop, "bleed", f"{where}.loop", RPPD_UM),
             bypass=_capacitor(loop, "bypass", f"{where}.loop"),
             supply_bypass=_capacitor(loop, "supply_bypass", f"{where}.loop"),
+            compensation=_capacitor(loop, "compensation", f"{where}.loop"),
         ),
     )
 

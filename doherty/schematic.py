@@ -80,6 +80,7 @@ def pa_cell(design):
         _rppd("RTAIL", "TAIL", "GND", cell.tail),
         _mos("MPASS", "pmos", "VBIAS", "GATE", "VDD", "VDD", cell.pass_device),
         _rppd("RBLEED", "VBIAS", "GND", cell.bleed),
+        _cmim("CC", "GATE", "VBIAS", cell.compensation),
         "",
         "* BYPASS",
         _cmim("CBIAS", "VBIAS", "GND", cell.bypass),

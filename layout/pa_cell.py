@@ -24,6 +24,7 @@ BAND_SPACE = 2.0            # between the P and N bands of one bus, against thei
 RISER_STEP = 4              # a riser at every fourth gap between emitter stripes
 OUT_RISER_HALF = 0.5
 HALVES = ("P", "N")
+GRID = 0.005
 BUS_METAL = {"P": "Metal4", "N": "Metal5"}
 
 
@@ -420,6 +421,8 @@ def generate(design, output):
         height = kind_size.finger_w
         device = Mos(canvas, "pmos", kind_size, x + 1.2, loop_top - height - 1.0, "VDD", net_drain, net_gate)
         devices.append(device)
+        if name == "MPASS":
+            pass_device = device
         x = ntap_at(device.right + 1.0)[2] + 1.5
     well_right = x - 0.5
     well_bottom = loop_top - max(loop.mirror.finger_w, loop.pass_device.finger_w) - 1.0 - 1.6
@@ -439,12 +442,13 @@ def generate(design, output):
     # bypass capacitors left of the centre
     caps = []
     cap_x = centre - 6.0
-    for size, top_net in ((loop.bypass, "VBIAS"), (loop.supply_bypass, "VDD")):
+    for size, top_net, bottom_net in ((loop.bypass, "VBIAS", "GND"), (loop.supply_bypass, "VDD", "GND"),
+                                      (loop.compensation, "GATE", "VBIAS")):
         cap_x -= size.w + 1.2
-        capacitor = Cmim(canvas, size, cap_x, loop_top - 4.0 - size.l, top_net, "GND", tracks)
+        capacitor = Cmim(canvas, size, cap_x, loop_top - 4.0 - size.l, top_net, bottom_net, tracks)
         caps.append(capacitor)
         cap_x -= 4.0
-    loop_bottom = min(loop_top - 4.0 - size.l for size in (loop.bypass, loop.supply_bypass)) - 0.6
+    loop_bottom = min(loop_top - 4.0 - size.l for size in (loop.bypass, loop.supply_bypass, loop.compensation)) - 0.6
 
     # ACCESS LINES
     # Each pin rises on Metal3 to its net's Metal4 track.
@@ -483,8 +487,11 @@ def generate(design, output):
         for name in (f"IN{half}", f"OUT{half}"):
             box = buses[name]
             canvas.label(BUS_METAL[half], name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    for net in ("VBIAS", "VDD"):
-        canvas.label("Metal4", net, spans[net][0] + 0.3, tracks[net] - TRACK_WIDTH / 2)
+    # VBIAS and VDD are taken out at the pass device, so that its current never runs along a track
+    # and the feedback gate, further along the VBIAS track, sees the port's own voltage
+    for pin in pass_device.pins:
+        if pin.net in ("VBIAS", "VDD"):
+            canvas.label("Metal4", pin.net, (pin.x0 + pin.x1) / 2, tracks[pin.net] - TRACK_WIDTH / 2)
     canvas.label("Metal1", "GND", left - RING_WIDTH / 2, (bottom + top) / 2)
 
     canvas.write(output)
@@ -508,8 +515,9 @@ def contacts(canvas, x0, y0, x1, y1):
     size, space, margin = 0.16, 0.2, 0.1
     nx = max(1, int((x1 - x0 - 2 * margin - size) // (size + space)) + 1)
     ny = max(1, int((y1 - y0 - 2 * margin - size) // (size + space)) + 1)
-    start_x = x0 + (x1 - x0 - (nx - 1) * (size + space) - size) / 2
-    start_y = y0 + (y1 - y0 - (ny - 1) * (size + space) - size) / 2
+    # on the 5 nm grid, or rounding turns some cuts into 0.165 um bars
+    start_x = round((x0 + (x1 - x0 - (nx - 1) * (size + space) - size) / 2) / GRID) * GRID
+    start_y = round((y0 + (y1 - y0 - (ny - 1) * (size + space) - size) / 2) / GRID) * GRID
     for i in range(nx):
         for j in range(ny):
             cx = start_x + i * (size + space)

@@ -30,3 +30,4 @@ tail = { w = 0.5, l = 20.0 }              # rppd tail of the pair
 bleed = { w = 1.0, l = 6.0 }              # rppd from VBIAS to GND, keeps the pass device conducting at rest
 bypass = { w = 30.0, l = 30.0 }           # cap_cmim from VBIAS to GND
 supply_bypass = { w = 20.0, l = 20.0 }    # cap_cmim from VDD to GND
+compensation = { w = 18.0, l = 18.0 }     # cap_cmim from GATE to VBIAS
