@@ -44,10 +44,14 @@ Findings of the design review
      - Bias-node droop and feed current at Psat drive in ``cw28``. Load-pull
        with the real bias network.
      - The loop is drawn in ``pa_cell`` (PMOS pass device on VDD at the
-       lower-base virtual ground, NMOS/PMOS amplifier, npn13G2 reference
-       diode fed through rppd). Its bias bench and droop transient are not
-       built yet and stay open in the power-cell step (``bench:bias``,
-       ``bench:droop``). The upper bases take their bias from the VCAS2 port
+       lower-base virtual ground, NMOS/PMOS amplifier with a Miller
+       capacitor, npn13G2 reference diode fed through rppd). The bench
+       ``bias`` runs at every corner of the sign-off run and holds two goals,
+       a phase margin of at least 45 degrees at rest and under 3 mA of added
+       load, and a source capability above the base current at Psat drive
+       at wcs_ss_hot. The bench ``droop`` prints the DC drop of every base
+       node and the feed current at Psat drive at typical, wcs_ss_hot and
+       bcs_ff_cold. The upper bases take their bias from the VCAS2 port
        through rppd, and the source behind that port is not chosen yet
        (``pa_cell:upper_base_feed``). The ``cw28`` figures come with the output stage
        (``bench:cw28``), the load-pull with the power-cell closure study
@@ -133,8 +137,8 @@ Findings of the design review
      - High
      - As O1, with the class-C offset placed inside the auxiliary loop.
      - As O1, and the Doherty-action figures of ``cw28``.
-     - The main loop is drawn in ``pa_cell``, its benches are not built yet
-       (``bench:bias``, ``bench:droop``). The auxiliary cell and its loop come
+     - The main loop is drawn in ``pa_cell`` and held by the benches
+       ``bias`` and ``droop``, as in O1. The auxiliary cell and its loop come
        with the output stage (``cell:aux_cell``, ``bench:cw28``,
        ``check:doherty_action``).
    * - L3
