@@ -8,11 +8,11 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps views schematic layout lock signoff test clean
+.PHONY: all deps views schematic forms layout lock signoff test clean
 
 all: views signoff
 
-views: deps schematic layout
+views: deps schematic forms layout
 
 # PYTHON PACKAGES
 deps: build/.deps
@@ -27,6 +27,13 @@ schematic: build/schematic/pa_cell.spice
 
 build/schematic/pa_cell.spice: $(DESIGN) doherty/design.py doherty/schematic.py doherty/__main__.py
 	$(PYTHON) -m doherty schematic --design $(DESIGN) --out $@
+
+# COMBINER CLOSED FORMS
+# The sympy derivation writes doherty/combiner_forms.py; build/ holds the fresh one that signoff compares.
+forms: build/doherty/combiner_forms.py
+
+build/doherty/combiner_forms.py: doherty/combiner_derivation.py
+	$(PYTHON) -m doherty.combiner_derivation $@
 
 # LAYOUT
 layout: build/gds/pa_cell.gds

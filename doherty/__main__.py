@@ -1,9 +1,10 @@
 import argparse
+import math
 import sys
+from pathlib import Path
 
+from . import combiner, combiner_check, netcap, ngspice, relations, schematic
 from . import design as design_file
-from . import netcap
-from . import schematic
 
 
 def _schematic(arguments):
@@ -21,6 +22,50 @@ def _netcap(arguments):
         print(f"{first} {second} {netcap.between(arguments.netlist, first, second) * 1e15:.2f} fF")
 
 
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
+def _combiner(arguments):
+    sized = combiner.size(arguments.r_opt, arguments.r_load, arguments.n1, arguments.k1, arguments.n2,
+                          arguments.alpha, arguments.frequency, arguments.c_out_main * 1e-15,
+                          arguments.c_out_aux * 1e-15)
+    print(f"R_opt {sized.r_opt:g} ohm, R_L {sized.r_load:g} ohm, alpha {sized.alpha:g}, "
+          f"{sized.frequency / 1e9:g} GHz, n1 {sized.n1:g}, n2 {sized.n2:g}")
+    print(combiner.table(sized))
+
+
+def _relations(arguments):
+    r_opt, r_load, alpha, i_main = arguments.r_opt, arguments.r_load, arguments.alpha, arguments.i_main
+    rows = (
+        ("i_aux", relations.aux_current(i_main, alpha), ""),
+        ("back-off", relations.backoff_db(i_main, alpha), "dB"),
+        ("Z_main", relations.main_impedance(i_main, r_opt, alpha), "ohm"),
+        ("Z_aux", relations.aux_impedance(i_main, r_opt, alpha), "ohm"),
+        ("Z01", relations.z01(r_opt, r_load, alpha), "ohm"),
+        ("Z03/Z02", relations.z03_over_z02(r_opt, r_load), ""),
+        ("ITR two-line, eq. 4", relations.itr_conventional(i_main, alpha), ""),
+        ("ITR three-line, eq. 7", relations.itr_three_line(i_main, r_opt, r_load, alpha), ""),
+        ("ITR three-line, network", relations.itr_three_line_network(i_main, r_opt, r_load, alpha), ""),
+    )
+    print(f"R_opt {r_opt:g} ohm, R_L {r_load:g} ohm, alpha {alpha:g}, i_main {i_main:g} "
+          f"(break point {relations.break_point(alpha):.4g}, peak {relations.full_drive(alpha):.4g})")
+    for label, value, unit in rows:
+        print(f"{label:24} {value:10.4g} {unit}")
+
+
+def _combiner_check(arguments):
+    text, misses = combiner_check.report(combiner_check.run(arguments.out))
+    print(text)
+    return 1 if misses else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doherty", description="Sizing tool for the 28 GHz Doherty stage.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -35,13 +80,34 @@ def main(argv=None):
     summer.add_argument("pairs", nargs="+", help="net pairs such as OUTP:OUTN")
     summer.set_defaults(run=_netcap)
 
+    sizer = commands.add_parser("combiner", help="print the transformer combiner's values")
+    for option, help_text in (("--r-opt", "load-pull optimum in ohm"), ("--r-load", "load in ohm"),
+                              ("--n1", "TF1 turn ratio"), ("--k1", "TF1 coupling"), ("--n2", "TF2 turn ratio"),
+                              ("--alpha", "auxiliary over main peak current"), ("--frequency", "in Hz")):
+        sizer.add_argument(option, type=_number, required=True, help=help_text)
+    sizer.add_argument("--c-out-main", type=_number, default=0.0, help="main cell output capacitance in fF")
+    sizer.add_argument("--c-out-aux", type=_number, default=0.0, help="auxiliary cell output capacitance in fF")
+    sizer.set_defaults(run=_combiner)
+
+    relater = commands.add_parser("relations", help="print the Doherty relations at one main current")
+    for option, help_text in (("--r-opt", "load-pull optimum in ohm"), ("--r-load", "load in ohm"),
+                              ("--alpha", "auxiliary over main peak current"),
+                              ("--i-main", "normalised main current, 0 to 2/(1+alpha)")):
+        relater.add_argument(option, type=_number, required=True, help=help_text)
+    relater.set_defaults(run=_relations)
+
+    checker = commands.add_parser("combiner-check", help="compare the combiner with an ngspice .ac run of its "
+                                                         "ideal network")
+    checker.add_argument("--out", type=Path, default=Path("build/combiner_check"), help="run folder")
+    checker.set_defaults(run=_combiner_check)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (design_file.DesignError, netcap.NetcapError) as error:
+        return arguments.run(arguments) or 0
+    except (design_file.DesignError, netcap.NetcapError, relations.RelationError, ngspice.SpiceError,
+            combiner_check.CheckError) as error:
         print(f"doherty: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

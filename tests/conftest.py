@@ -2,10 +2,15 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from hypothesis import settings
 
 from doherty import design
 
 CASES = Path(__file__).resolve().parent / "cases"
+
+# The same examples on every run, and a count rather than a clock bounds each property.
+settings.register_profile("fixed", derandomize=True, database=None, deadline=None, max_examples=200)
+settings.load_profile("fixed")
 
 
 @pytest.fixture
