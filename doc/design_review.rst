@@ -170,7 +170,12 @@ Findings of the design review
      - The locked limits take Psat at the efficiency peak. The fault and the
        goal are not built yet and come with the auxiliary cell and ``cw28``
        in the output-stage step (``fault:aux_class_ab``,
-       ``check:doherty_action``).
+       ``check:doherty_action``). The current law that the goal will hold
+       the cells to is tested code: ``tests/test_relations.py`` keeps it
+       continuous at the break point with i_main + i_aux = 2 at full drive,
+       and ``tests/test_combiner_check.py`` finds the relations' main and
+       auxiliary loads in an ngspice run of the ideal combiner. Neither
+       covers the finding itself.
    * - L5
      - The stand-in expanded 4.4 dB at typical, and its 5 dB compression point
        needed 1.03 V of drive against 0.62 V from peak gain. A sweep ending
@@ -284,3 +289,34 @@ the compute budget of B1 must be recounted with them.
        points are recounted.
      - Not built yet. It comes with ``cw28`` in the output-stage step and ``mc``
        in the mismatch step (``review:p1db_scan``, ``bench:mc``).
+
+Checks of the sizing tool
+=========================
+
+The architecture asks that each kind of figure which signoff does not simulate
+again is compared once with a hand calculation or a second simulation. These
+are the comparisons built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Figure
+     - Comparison
+     - Test
+   * - Combiner values for any alpha
+     - A sympy derivation, equal to equations (11) to (24) of Hu, Wang and
+       Wang at alpha = 1. An ngspice .ac run of the ideal transformer network
+       and of the ideal three quarter-wave lines, with the cell currents of
+       equation (1), gives the load-pull targets within 1e-3 at alpha = 0.8,
+       1 and 1.25, with n1 unlike n2. A factor of 2, swapped ports and a
+       conjugated offset each move a figure by more than 100 times that.
+     - ``tests/test_combiner.py``, ``tests/test_combiner_check.py``, and the
+       faults ``k2_swap`` and ``alpha_inverse`` of the sign-off run
+   * - Relations of Section II
+     - Hand values and property tests of the current law, back-off and
+       targets. The prototype's transformation ratios of Section II.B.1
+       (2.42, 1.00 and 1.65). The closed form leaves the network between the
+       break point and peak (1.215 against 1.00 at i_main = 0.583), as the
+       combiner notes show in their section on the relations.
+     - ``tests/test_relations.py``

@@ -24,11 +24,11 @@ class Combiner:
     c3: float
     c4: float
     c5: float
-    c_out_main: float = 0.0
-    c_out_aux: float = 0.0
-    z_lp_main: float = 0.0
-    z_lp_aux: float = 0.0
-    z_hp_aux: float = 0.0
+    c_out_main: float
+    c_out_aux: float
+    z_lp_main: float
+    z_lp_aux: float
+    z_hp_aux: float
 
     @property
     def ls1(self):

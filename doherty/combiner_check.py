@@ -1,6 +1,6 @@
 import cmath
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import combiner, ngspice, relations
@@ -182,13 +182,3 @@ def report(rows):
     else:
         lines.append(f"combiner comparison: all {len(rows)} figures within the tolerance of {TOLERANCE:g}")
     return "\n".join(lines), misses
-
-
-def published_itr():
-    """Equation (7) at the prototype's drives, beside the network's ratio, for the notes."""
-    return [(i_main, relations.itr_three_line(i_main, **{k: PROTOTYPE[k] for k in ("r_opt", "r_load", "alpha")}),
-             relations.itr_three_line_network(i_main, **PROTOTYPE)) for i_main in PROTOTYPE_DRIVES]
-
-
-def variant(case, **changes):
-    return replace(case, **changes)
