@@ -98,6 +98,6 @@ Both are `[[fault]]` entries whose command is the comparison. Counts from the co
 
 ## Not covered yet
 
-- The network is ideal, lossless and single-ended. Loss, Q and the balun at the differential cell ports come with the transformer model.
+- The network is ideal, lossless and single-ended. Loss, Q and the balun at the differential cell ports come with the transformer model. With R_opt taken across a differential port, C1 and C2 are capacitances across that port, which is twice the value from each collector to ground.
 - R_opt and the cell output capacitance are not chosen yet. They come from the power-cell closure study, and the bus imbalance of `pa_cell` (`pa_cell:bus_balance`) is not taken into C1 and C2.
 - The values are not yet placed in `design/doherty28.toml`. That happens with the output stage.
