@@ -12,8 +12,9 @@ NETWORKS = {"transformer": BENCHES / "combiner_transformer.spice", "lines": BENC
 # auxiliary current lags. The ideal lines turn the auxiliary path by -180 degrees, so there it leads.
 AUX_PHASE = {"transformer": -90.0, "lines": 90.0}
 
-# Ideal elements at their design frequency leave only ngspice's printing error, about 1e-11. A
-# factor of 2, a swapped port or a conjugate moves some figure of every case by 10 % or more.
+# Ideal elements at their design frequency leave only ngspice's printing error, under 1e-11. The
+# tests plant a factor of 2, swapped ports and a conjugated offset into one case, and each moves a
+# figure by over 100 times this.
 TOLERANCE = 1e-3
 CURRENT = 0.01              # A, the normalising current of the drive
 PROTOTYPE = dict(r_opt=41.3, r_load=50.0, alpha=1.0)
