@@ -73,7 +73,7 @@ C1 and C2 come out net of a given cell output capacitance, and a capacitance at 
 
 ## Comparison with ngspice
 
-`python3 -m doherty combiner-check` sizes the combiner for a fixed list of cases and runs each network in ngspice at its design frequency, with AC current sources at the main and auxiliary ports. The sources carry the magnitudes of equation (1) and the offset of the network, -90 degrees for the transformers and +90 for the lines. The cells' output capacitances sit at their ports beside the sources. The cases are alpha = 0.8, 1 and 1.25, each with n1 unlike n2, three of them with cell capacitance, and the lines at the same three alphas.
+`python3 -m doherty combiner-check` sizes the combiner for a fixed list of cases and runs each network in ngspice at its design frequency, with AC current sources at the main and auxiliary ports. The sources carry the magnitudes of equation (1) and the offset of the network, -90 degrees for the transformers and +90 for the lines. The cells' output capacitances sit at their ports beside the sources. The seven cases take alpha = 0.8, 1 and 1.25, with n1 unlike n2 at each alpha and cell capacitance in three of them. The lines run at the same three alphas.
 
 At the break point (i_aux = 0) and at full drive it compares:
 
