@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import combiner_forms
-from .relations import RelationError, positive
+from .relations import RelationError, number, positive
 
 
 @dataclass(frozen=True)
@@ -47,7 +47,7 @@ def _coupling(name, value):
 
 
 def _capacitance(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+    if number(name, value) < 0:
         raise RelationError(f"{name} must be a finite capacitance of 0 or more, not {value!r}")
     return float(value)
 

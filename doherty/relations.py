@@ -11,22 +11,26 @@ class RelationError(ValueError):
     """An argument outside the range where a relation holds."""
 
 
+def number(name, value):
+    """A finite number, or RelationError."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RelationError(f"{name} must be a finite number, not {value!r}")
+    return float(value)
+
+
 def positive(name, value):
     """A finite number above zero, or RelationError."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise RelationError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
+    if number(name, value) <= 0:
         raise RelationError(f"{name} must be a finite number above 0, not {value}")
     return float(value)
 
 
 def _drive(i_main, alpha):
     alpha = positive("alpha", alpha)
-    if isinstance(i_main, bool) or not isinstance(i_main, (int, float)) or not math.isfinite(i_main):
-        raise RelationError(f"i_main must be a finite number, not {i_main!r}")
+    i_main = number("i_main", i_main)
     if not 0 <= i_main <= full_drive(alpha):
         raise RelationError(f"i_main must lie in [0, 2/(1+alpha)] = [0, {full_drive(alpha):.6g}], not {i_main}")
-    return float(i_main), alpha
+    return i_main, alpha
 
 
 # CURRENT LAW
