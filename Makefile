@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps views schematic forms layout lock signoff test clean
+.PHONY: all deps views schematic forms layout lock signoff test droop-reference clean
 
 all: views signoff
 
@@ -55,6 +55,16 @@ signoff: views
 test: views
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -v
+
+# SETTLING REFERENCE
+# Outside CI. At each corner of the droop bench its Psat point is held against a free run that goes on
+# for 45 ns and more, until its fitted error is under 0.05 mV. Each corner prints its comparison.
+DROOP_CORNERS := typical wcs_ss_hot bcs_ff_cold
+
+droop-reference: views
+	for corner in $(DROOP_CORNERS); do \
+	    signoff sim $(CONFIG) droop_reference --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,221 +1,233 @@
 import math
 import os
-import resource
+import re
+import shutil
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from doherty import droop, ngspice  # noqa: E402
+from benches import pa_cell_bias  # noqa: E402
+from doherty import bias, droop, ngspice, reduce, settle  # noqa: E402
+from doherty.session import Session  # noqa: E402
 
-VCC = 1.5                   # collectors and VCAS2
-FREQUENCY = 28e9
-LOAD_OHM = 40.0             # stand-in differential load until the load study
-SOURCE_OHM = 5.0            # interstage secondary, each side
-TAP_OHM = 2.0               # winding resistance from the centre tap to each lower base
-CHOKE_NH = 2.0              # carries the DC base current past SOURCE_OHM
-WINDING_PH = 87.0           # each half of the collector winding
-COUPLING = 0.99
+import numpy  # noqa: E402
+
+DECK = Path(__file__).with_suffix(".spice")
+CELL = "pa_cell"
+PORTS = "inp inn outp outn vcc vbias vdd 0"
 LADDER = (0.15, 0.25, 0.35, 0.5, 0.6)     # sine amplitude on each side, V
 FIRST_DRIVES = (0.25, 0.35)               # then up or down the ladder until the efficiency peak is passed
+PER_CYCLE = 40                            # largest time step, a fraction of a cycle
+LOOP_NETS = ("mirror",)                   # held beside the pass-device gate and VBIAS; its pole is near 60 MHz
 
-PER_CYCLE = 40              # output samples and largest time step per cycle
-TRANSIENT_NS = 24.0
-WINDOW_CYCLES = 28          # each of the two settling windows at the end of a run, 1 ns
-GAP_CYCLES = 56             # between the two windows
-DRIFT_MV = 0.5              # largest move of a node's mean from the earlier window to the later
-ATTEMPTS = 2                # runs per drive, a rerun preloaded with the feed current the first run measured
-RELTOL = 1e-4
+# SETTLING
+# Between two windows of a drive point each figure may move by at most its bound. At Psat drive the
+# holds are then released for FREE_CYCLES (20 ns, about half a period of the loop's pair), and the
+# fitted loop and thermal modes may leave at most BIAS_BOUND_V on any bias node against its
+# quasi-static value. Over 10 ns two fits of the same record disagreed by 0.3 mV.
+FIGURE_BOUNDS = {"pout_dbm": 0.05, "efficiency_pct": 0.2, "icc_db": 0.05}
+BIAS_BOUND_V = 0.5e-3
+FREE_CYCLES = 560
+NOISE_FLOOR_V = 1e-6
 
-# DECKS
-# The winding halves are written OUTP to tap and tap to OUTN, as one winding in one sense, so that they
-# aid for the differential signal and cancel for the common mode. 2 x 87 pH x 1.99 tunes 93.3 fF at
-# 28 GHz, the extracted cell's differential output capacitance in this bench at rest at the typical
-# corner. The rest run prints it for the corner at hand.
-#
-# LDCP and LDCN carry the DC base current round the source resistance, which a transformer secondary
-# shows only at RF. 2 nH is 350 ohm at 28 GHz.
-#
-# IPRE draws the expected feed current from the VBIAS port in the operating point and lets it go over the
-# first few cycles, as the drive takes over. The loop then starts near the gate voltage that the drive
-# needs. From rest it slews there for 40 ns and more at the wcs_ss_hot corner. The release is an
-# exponential because the corner of a PWL release stopped a run with "timestep too small".
-#
-# The base and feed currents are DC means of RF currents a hundred times larger, and the loop integrates
-# every Newton error. At the default reltol of 1e-3 the feed at bcs_ff_cold came out below half its
-# value and unequal in the two halves, so the decks tighten it.
-BENCH = """* pa_cell droop bench: {title}
-.include "{header}"
-.include "{netlist}"
-.param vcc={vcc}
-VVDD vdd 0 {{vdd}}
-VCC vcc 0 {{vcc}}
-LWP outp vcc {winding}p
-LWN vcc outn {winding}p
-KW LWP LWN {coupling}
-RLOAD outp outn {load}
-VFEED vbias tap 0
-IPRE tap 0 EXP({preload:.6e} 0 0 {period:.6e} 1 {period:.6e})
-RTAPP tap ap {tap}
-RTAPN tap an {tap}
-VDRVP ap bp DC 0 SIN(0 {drive} {frequency})
-VDRVN an bn DC 0 SIN(0 {antidrive} {frequency})
-RSRCP bp inp {source}
-RSRCN bn inn {source}
-LDCP bp inp {choke}n
-LDCN bn inn {choke}n
-{probe}
-XDUT inp inn outp outn vcc vbias vdd 0 pa_cell
-.option klu reltol={reltol}
-{options}
-.control
-set wr_singlescale
-option numdgt=10
-{analysis}
-.endc
-.end
-"""
+# REFERENCE
+# Outside CI the free run at Psat drive goes on, REFERENCE_CYCLES at a time, for at least
+# REFERENCE_LEAST_CYCLES (45 ns) and until the fitted modes leave under REFERENCE_BOUND_V on every
+# bias node, or REFERENCE_MOST_CYCLES (120 ns) have run.
+REFERENCE_CYCLES = 140
+REFERENCE_LEAST_CYCLES = 1260
+REFERENCE_BOUND_V = 0.05e-3
+REFERENCE_MOST_CYCLES = 3360
+FIGURE_CYCLES = 28
+HOTTER_K = 0.05             # a device whose rise is under this gives no thermal mode (the dummies)
+LINES = 5                   # harmonics searched for the largest line of a bias node
 
 NODES = {"vbias": "v(vbias)", "inp": "v(inp)", "inn": "v(inn)", "base2p": "v(xdut.base2p)", "base2n": "v(xdut.base2n)"}
-CURRENTS = {"vcc": "i(vcc)", "feed": "i(vfeed)", "ib_p": "i(vdrvp)", "ib_n": "i(vdrvn)"}
-SAVED = {"outp": "v(outp)", "outn": "v(outn)", **NODES, **CURRENTS}
-
-# The cell's output admittance is what the probe sees less the load and the winding.
-REST = """op
-{lets}
-print {names}
-ac lin 1 {frequency} {frequency}
-let cell = 1 / (v(outp) - v(outn)) - {conductance} + j(1 / ({omega} * {inductance}))
-let cout = imag(cell) / {omega}
-print cout"""
+SAVED = ["v(outp)", "v(outn)", "i(vcc)", "i(vfeed)", "i(vbasep)", "i(vbasen)", "v(xdut.vref)", *NODES.values()]
 
 
-# RUNS
-
-class Bench:
-    def __init__(self, folder, header, netlist):
-        self.folder = folder
-        self.header = header
-        self.netlist = netlist
-
-    def run(self, name, title, analysis, drive=0.0, preload=0.0, probe="", options=""):
-        deck = BENCH.format(title=title, header=self.header, netlist=self.netlist, vcc=VCC, winding=WINDING_PH,
-                            coupling=COUPLING, load=LOAD_OHM, preload=preload, period=1 / FREQUENCY, tap=TAP_OHM,
-                            drive=drive, antidrive=-drive, frequency=FREQUENCY, source=SOURCE_OHM, choke=CHOKE_NH,
-                            probe=probe, reltol=RELTOL, options=options, analysis=analysis)
-        return ngspice.run(deck, self.folder / name, name)
-
-    def rest(self):
-        """DC levels at rest, and the cell's differential output capacitance at 28 GHz."""
-        omega = 2 * math.pi * FREQUENCY
-        inductance = 2 * WINDING_PH * 1e-12 * (1 + COUPLING)
-        levels = {**NODES, "feed": CURRENTS["feed"]}
-        analysis = REST.format(lets="\n".join(f"let rest_{name} = {vector}" for name, vector in levels.items()),
-                               names=" ".join(f"rest_{name}" for name in levels), frequency=FREQUENCY,
-                               conductance=1 / LOAD_OHM, omega=omega, inductance=inductance)
-        printed = ngspice.values(self.run("rest", "rest", analysis, probe="IPROBE outn outp DC 0 AC 1"))
-        wanted = [f"rest_{name}" for name in levels] + ["cout"]
-        if missing := [name for name in wanted if name not in printed]:
-            raise droop.DroopError("the rest run printed no value for " + ", ".join(missing))
-        return {name: printed[f"rest_{name}"] for name in levels}, printed["cout"], 1 / (omega ** 2 * inductance)
-
-    def driven(self, label, drive, preload):
-        """Output power, efficiency, means over the last window and drifts of one transient."""
-        period = 1 / FREQUENCY
-        step = period / PER_CYCLE
-        stop = TRANSIENT_NS * 1e-9
-        cycles = 2 * WINDOW_CYCLES + GAP_CYCLES
-        analysis = (f"tran {step:.10e} {stop:.10e} {stop - cycles * period:.10e} {step:.10e}\n"
-                    f"wrdata droop.txt {' '.join(SAVED.values())}")
-        self.run(label, f"{drive:g} V drive", analysis, drive=drive, preload=preload,
-                 options=".option interp\n.save " + " ".join(SAVED.values()))
-
-        time, series = droop.columns(ngspice.table(self.folder / label / "droop.txt", len(SAVED) + 1), list(SAVED))
-        series = droop.last_cycles(time, series, period, PER_CYCLE, cycles)
-        means, drifts = {}, {}
-        for name in (*NODES, *CURRENTS):
-            earlier, means[name] = droop.window_means(series[name], PER_CYCLE, WINDOW_CYCLES, GAP_CYCLES)
-            if name in NODES:
-                drifts[name] = means[name] - earlier
-        last = slice(-WINDOW_CYCLES * PER_CYCLE, None)
-        power = droop.output_power(series["outp"][last] - series["outn"][last], PER_CYCLE, LOAD_OHM)
-        # VCC feeds the collectors and VCAS2
-        return {"drive": drive, "pout_dbm": droop.dbm(power), "efficiency": droop.efficiency(power, VCC, -means["vcc"]),
-                "means": means, "drifts": drifts}
-
-    def settled(self, name, drive, preload):
-        """The first of up to ATTEMPTS runs at this drive that settles; each rerun starts from the feed
-        current that the run before it measured."""
-        start = cpu_seconds()
-        for attempt in range(1, ATTEMPTS + 1):
-            point = self.driven(f"{name}_{attempt}", drive, preload)
-            if not droop.unsettled(point["drifts"], DRIFT_MV * 1e-3) or attempt == ATTEMPTS:
-                break
-            preload = point["means"]["feed"]
-        droop.check_settled(f"{drive:g} V drive, run {attempt}", point["drifts"], DRIFT_MV * 1e-3)
-        point["runs"] = attempt
-        point["seconds"] = cpu_seconds() - start
-        return point
+def parameters():
+    """The .param values of the deck, which the post-processing needs as well."""
+    found = re.search(r"^\.param\s+(.*)$", DECK.read_text(), re.M)
+    values = dict(re.findall(r"(\w+)=(\S+)", found.group(1)))
+    scale = {"p": 1e-12, "n": 1e-9}
+    return {name: float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+            for name, value in values.items()}
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+PARAMETERS = parameters()
+FREQUENCY = PARAMETERS["frequency"]
+VCC = PARAMETERS["vcc"]
+LOAD_OHM = PARAMETERS["load"]
+
+
+def figures(window):
+    differential = window.harmonic("v(outp)") - window.harmonic("v(outn)")
+    power = abs(differential) ** 2 / (2 * LOAD_OHM)
+    supply = -window.mean("i(vcc)")         # VCC feeds the collectors and VCAS2
+    return {"pout_dbm": droop.dbm(power), "efficiency_pct": 100 * droop.efficiency(power, VCC, supply),
+            "icc_db": 20 * math.log10(supply) if supply > 0 else -math.inf}
+
+
+def largest_line(window, name):
+    """Frequency and peak amplitude of the largest harmonic of the drive on a node."""
+    amplitudes = {order: abs(window.harmonic(name, order)) for order in range(1, LINES + 1)}
+    order = max(amplitudes, key=amplitudes.get)
+    return order * FREQUENCY, amplitudes[order]
+
+
+def loop_modes(folder, header, netlist):
+    """The loop's closed-loop pair at this corner, from the bias bench's own loop-gain measurement."""
+    probed, driven = bias.break_loop(netlist, CELL, "VBIAS", "sg13_lv_nmos")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "probed.spice").write_text(probed)
+    bench = pa_cell_bias.Bench(folder, header, str(folder / "probed.spice"))
+    _, unity, margin = bench.loop("rest", driven, 0.0)
+    return settle.loop_pair(unity, margin), unity, margin
+
+
+def output_capacitance(session):
+    """The cell's differential output capacitance at 28 GHz, at rest: what IPROBE sees less the load and winding."""
+    session.command(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+    omega = 2 * math.pi * FREQUENCY
+    inductance = 2 * PARAMETERS["winding"] * (1 + PARAMETERS["coupling"])
+    seen = 1 / (session.vector("v(outp)")[0] - session.vector("v(outn)")[0])
+    cell = seen - 1 / LOAD_OHM + 1j / (omega * inductance)
+    return cell.imag / omega, 1 / (omega ** 2 * inductance)
+
+
+def reference(sweep, best, centres, means, modes, rest):
+    """The free run at Psat drive carried on until its fitted error is under REFERENCE_BOUND_V, and the
+    quasi-static point compared with where it ends."""
+    while True:
+        fits = {name: settle.fit(centres, means[vector], modes, floor=NOISE_FLOOR_V) for name, vector in NODES.items()}
+        left = max(result.bound for result in fits.values())
+        if (left < REFERENCE_BOUND_V and len(centres) >= REFERENCE_LEAST_CYCLES) or len(centres) >= REFERENCE_MOST_CYCLES:
+            break
+        more, extra = sweep.free(list(NODES.values()), REFERENCE_CYCLES)
+        centres = numpy.concatenate([centres, more])
+        means = {vector: numpy.concatenate([means[vector], extra[vector]]) for vector in means}
+    window = sweep.window(0, FIGURE_CYCLES)
+    shown = figures(window)
+    free_ns = len(centres) * sweep.period * 1e9
+    print(f"* reference: free for {free_ns:.1f} ns after the quasi-static point, fitted error {left * 1e3:.4f} mV")
+    print("* node: quasi-static mV, reference mV, difference mV")
+    for name, vector in NODES.items():
+        held = best.window.mean(vector)
+        print(f"* {name} {held * 1e3:.3f} {fits[name].final * 1e3:.3f} {(held - fits[name].final) * 1e3:+.4f}")
+        print(f"difference_{name}_mv = {(held - fits[name].final) * 1e3:.4f}")
+    print(f"reference_ns = {free_ns:.1f}")
+    print(f"reference_error_mv = {left * 1e3:.4f}")
+    print(f"drive_v = {best.drive:.4f}")
+    for name in ("pout_dbm", "efficiency_pct"):
+        print(f"quasi_static_{name} = {best.figures[name]:.4f}")
+        print(f"reference_{name} = {shown[name]:.4f}")
+        print(f"difference_{name} = {best.figures[name] - shown[name]:.4f}")
+    if left >= REFERENCE_BOUND_V:
+        sys.stderr.write(f"droop: the reference run still has {left * 1e3:.3f} mV left after {free_ns:.0f} ns\n")
+        return 1
+    return 0
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     except KeyError as error:
         sys.stderr.write(f"droop: {error.args[0]} is not set; signoff runs this bench\n")
         return 1
 
     try:
-        if ".subckt pa_cell " not in Path(netlist).read_text().lower():
-            raise droop.DroopError(f"{netlist} holds no subcircuit pa_cell")
-        bench = Bench(folder, header, netlist)
-        rest, cout, tuned = bench.rest()
+        held = settle.held_netlist(reduce.reduce(netlist), CELL, "VBIAS", LOOP_NETS)
+        pair, unity, margin = loop_modes(folder / "loop", header, netlist)
+
+        run = folder / "sweep"
+        run.mkdir(parents=True, exist_ok=True)
+        shutil.copy(header, run / "header.spice")
+        (run / "held.spice").write_text(held.text)
+        nodes = [*held.nets, "vbias"]
+        holds = settle.hold_lines(nodes, held.thermals, stiff=LOOP_NETS)
+        (run / "holds.spice").write_text("\n".join(holds + [f"XDUT {PORTS} {' '.join(held.nets)} {' '.join(held.ammeters)} {' '.join(held.thermals)} {CELL}"]) + "\n")
+        session = Session(run, "droop")
+        session.load(DECK.read_text())
+
+        period = 1 / FREQUENCY
+        sweep = settle.Sweep(session, held, nodes, period, PER_CYCLE, SAVED, stiff=LOOP_NETS)
+        rest, rest_holds, rest_rises = sweep.rest()
+        cout, tuned = output_capacitance(session)
+        sweep.begin(rest_holds, rest_rises)
+
         points = []
         queue = list(FIRST_DRIVES)
-        while queue or (drive := droop.next_drive(LADDER, [point["drive"] for point in points],
-                                                  [point["pout_dbm"] for point in points],
-                                                  [point["efficiency"] for point in points])) is not None:
+        while queue or (drive := droop.next_drive(LADDER, [point.drive for point in points],
+                                                  [point.figures["pout_dbm"] for point in points],
+                                                  [point.figures["efficiency_pct"] for point in points])) is not None:
             drive = queue.pop(0) if queue else drive
-            # preload from the rest point and the run drives nearest the new one, nearest last
-            known = sorted([(0.0, rest["feed"])] + [(point["drive"], point["means"]["feed"]) for point in points],
-                           key=lambda pair: -abs(pair[0] - drive))
-            point = bench.settled(f"drive_{drive * 1e3:04.0f}mv", drive,
-                                  droop.preload([pair[0] for pair in known], [pair[1] for pair in known], drive))
-            points.append(point)
-        points.sort(key=lambda point: point["drive"])
-        best = points[droop.psat([point["drive"] for point in points], [point["pout_dbm"] for point in points],
-                                 [point["efficiency"] for point in points])]
-    except (droop.DroopError, ngspice.SpiceError, OSError) as error:
+            points.append(sweep.point(drive, f"{drive:g} V drive", figures, FIGURE_BOUNDS))
+        ordered = sorted(points, key=lambda point: point.drive)
+        chosen = ordered[droop.psat([point.drive for point in ordered], [point.figures["pout_dbm"] for point in ordered],
+                                    [point.figures["efficiency_pct"] for point in ordered])]
+
+        # Psat drive again, then free
+        best = sweep.point(chosen.drive, f"{chosen.drive:g} V drive, again", figures, FIGURE_BOUNDS)
+        rises = {port: rise for port, rise in best.temperatures.items() if rise > HOTTER_K}
+        modes = settle.Modes(constants=settle.distinct(
+            [settle.thermal(held.thermals[port])[0] * settle.thermal(held.thermals[port])[1] for port in rises])).joined(pair)
+        centres, means = sweep.release(list(NODES.values()), FREE_CYCLES)
+        if "--reference" in sys.argv[1:]:
+            return reference(sweep, best, centres, means, modes, rest)
+        (run / "free.txt").write_text("".join(f"{centre:.6e} " + " ".join(f"{means[vector][index]:.7f}" for vector in NODES.values())
+                                              + "\n" for index, centre in enumerate(centres)))
+        fits = {name: settle.fit(centres, means[vector], modes, floor=NOISE_FLOOR_V, at=0) for name, vector in NODES.items()}
+        settle.settled(f"{best.drive:g} V drive, free run", fits, {name: BIAS_BOUND_V for name in NODES})
+    except (settle.SettleError, droop.DroopError, bias.BiasError, reduce.ReduceError, ngspice.SpiceError, OSError) as error:
         sys.stderr.write(f"droop: {error}\n")
         return 1
+    finally:
+        if "sweep" in locals():
+            (folder / "sweep" / "trace.txt").write_text("\n".join(sweep.trace) + "\n")
 
+    window = best.window
+    means = {name: window.mean(vector) for name, vector in NODES.items()}
     print(f"* cell output {cout * 1e15:.1f} fF differential at rest; the winding tunes {tuned * 1e15:.1f} fF")
-    print("* drive V, Pout dBm, efficiency %, VBIAS mV, its move mV, feed mA, runs, ngspice CPU s")
-    for point in points:
-        print(f"* {point['drive']:.3f} {point['pout_dbm']:.3f} {100 * point['efficiency']:.2f} "
-              f"{point['means']['vbias'] * 1e3:.2f} {point['drifts']['vbias'] * 1e3:+.3f} "
-              f"{point['means']['feed'] * 1e3:.4f} {point['runs']} {point['seconds']:.0f}")
-    seconds = sum(point["seconds"] for point in points)
-    print(f"* ngspice CPU {seconds / len(points):.0f} s per drive point, {seconds:.0f} s for {len(points)} drives")
+    print(f"* loop pair from the loop gain: unity {unity / 1e6:.2f} MHz, margin {margin:.2f} deg, "
+          f"sigma {pair.pairs[0][0]:.4g} 1/s, omega {pair.pairs[0][1]:.4g} rad/s" if pair.pairs else
+          f"* loop modes from the loop gain: unity {unity / 1e6:.2f} MHz, margin {margin:.2f} deg, real")
+    print("* drive V, Pout dBm, efficiency %, VBIAS mV, feed mA, windows, simulated ns, CPU s")
+    for point in points + [best]:
+        print(f"* {point.drive:.3f} {point.figures['pout_dbm']:.3f} {point.figures['efficiency_pct']:.2f} "
+              f"{point.window.mean('v(vbias)') * 1e3:.2f} {point.window.mean('i(vfeed)') * 1e3:.4f} "
+              f"{point.windows} {point.nanoseconds:.3f} {point.seconds:.1f}")
+    print("* free run at Psat drive, node: quasi-static mV, fitted final mV, left at the start mV, uncertainty mV")
+    for name, result in fits.items():
+        print(f"* {name} {means[name] * 1e3:.3f} {result.final * 1e3:.3f} {result.remaining * 1e3:+.4f} "
+              f"{result.uncertainty * 1e3:.4f}")
 
-    means = best["means"]
-    print(f"drive_v = {best['drive']:.4f}")
-    print(f"pout_dbm = {best['pout_dbm']:.3f}")
-    print(f"efficiency_pct = {100 * best['efficiency']:.3f}")
+    later = points[1:] + [best]
+    print(f"sweep_points = {len(points) + 1}")
+    print(f"ns_per_point = {sum(point.nanoseconds for point in later) / len(later):.3f}")
+    print(f"first_point_ns = {points[0].nanoseconds:.3f}")
+    print(f"cpu_per_point_s = {sum(point.seconds for point in later) / len(later):.1f}")
+    print(f"cpu_s = {settle.cpu_seconds():.1f}")
+    print(f"drive_v = {best.drive:.4f}")
+    print(f"pout_dbm = {best.figures['pout_dbm']:.3f}")
+    print(f"efficiency_pct = {best.figures['efficiency_pct']:.3f}")
     print(f"load_ohm = {LOAD_OHM:.1f}")
-    print(f"ib_p_ma = {means['ib_p'] * 1e3:.4f}")
-    print(f"ib_n_ma = {means['ib_n'] * 1e3:.4f}")
-    print(f"ib_ma = {(means['ib_p'] + means['ib_n']) * 1e3:.4f}")
-    print(f"feed_ma = {means['feed'] * 1e3:.4f}")
-    for node in NODES:
-        print(f"drop_{node}_mv = {droop.drop_mv(rest[node], means[node]):.3f}")
+    ib_p, ib_n = window.mean("i(vbasep)"), window.mean("i(vbasen)")
+    print(f"ib_p_ma = {ib_p * 1e3:.4f}")
+    print(f"ib_n_ma = {ib_n * 1e3:.4f}")
+    print(f"ib_ma = {(ib_p + ib_n) * 1e3:.4f}")
+    print(f"feed_ma = {window.mean('i(vfeed)') * 1e3:.4f}")
+    for name, vector in NODES.items():
+        print(f"drop_{name}_mv = {droop.drop_mv(rest[vector], means[name]):.3f}")
+        print(f"settle_{name}_mv = {fits[name].bound * 1e3:.4f}")
+    for name, vector in (("vbias", "v(vbias)"), ("vref", "v(xdut.vref)")):
+        frequency, amplitude = largest_line(window, vector)
+        print(f"ripple_{name}_mv = {window.peak_to_peak(vector) * 1e3:.3f}")
+        print(f"line_{name}_ghz = {frequency / 1e9:.1f}")
+        print(f"line_{name}_mv = {amplitude * 1e3:.3f}")
     return 0
 
 

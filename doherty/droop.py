@@ -4,29 +4,10 @@ import numpy
 
 
 class DroopError(ValueError):
-    """A drive sweep that gives no figure: no whole cycles, a point still drifting, or no peak passed."""
+    """A drive sweep that gives no figure: no whole cycles, no output, or no peak passed."""
 
 
 # WAVEFORMS
-
-def columns(data, names):
-    """The time column and the named columns after it, of a table that wrdata wrote with one time scale."""
-    data = numpy.asarray(data, dtype=float)
-    width = data.shape[1] if data.ndim == 2 else 0
-    if width != len(names) + 1:
-        raise DroopError(f"the table has {width} columns, {len(names) + 1} expected (time, {', '.join(names)})")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
-
-
-def last_cycles(time, series, period, per_cycle, cycles):
-    """The last `cycles` whole cycles of each series, after checking for an even step of period/per_cycle."""
-    count = cycles * per_cycle
-    if len(time) < count:
-        raise DroopError(f"{len(time)} samples, {count} needed for {cycles} cycles")
-    if not numpy.allclose(numpy.diff(time[-count:]), period / per_cycle, rtol=1e-4, atol=0):
-        raise DroopError(f"the time step is not {period / per_cycle:.4e} s throughout the last {cycles} cycles")
-    return {name: numpy.asarray(values)[-count:] for name, values in series.items()}
-
 
 def fundamental(samples, per_cycle):
     """Amplitude of the first harmonic of whole cycles sampled evenly, per_cycle samples to a cycle."""
@@ -53,51 +34,6 @@ def efficiency(power, supply_v, supply_a):
     if not supply_a > 0:
         raise DroopError(f"the supply delivers no current ({supply_a * 1e3:.4f} mA)")
     return power / (supply_v * supply_a)
-
-
-# SETTLING
-
-def window_means(samples, per_cycle, cycles, gap_cycles=0):
-    """Means of two windows of `cycles` whole cycles, the later one ending the record and the earlier one
-    ending gap_cycles before the later one starts. Returns (earlier, later)."""
-    samples = numpy.asarray(samples, dtype=float)
-    count, gap = cycles * per_cycle, gap_cycles * per_cycle
-    if cycles < 1 or gap < 0 or samples.size < 2 * count + gap:
-        raise DroopError(f"{samples.size} samples, {2 * count + gap} needed for two windows of {cycles} cycles "
-                         f"{gap_cycles} cycles apart")
-    earlier = samples[-2 * count - gap:-count - gap]
-    return earlier.mean(), samples[-count:].mean()
-
-
-def unsettled(drifts, bound):
-    """The nodes whose mean moved more than bound between the windows, largest move first."""
-    moving = [(name, drift) for name, drift in drifts.items() if not abs(drift) <= bound]
-    return sorted(moving, key=lambda item: -abs(item[1]) if math.isfinite(item[1]) else -math.inf)
-
-
-def check_settled(label, drifts, bound):
-    """Refuses a run in which any node's mean moved more than bound (volts) between the windows."""
-    moving = unsettled(drifts, bound)
-    if moving:
-        name, drift = moving[0]
-        raise DroopError(f"{label}: {name} moves {drift * 1e3:+.3f} mV between the settling windows, more than "
-                         f"{bound * 1e3:g} mV; the bias has not settled")
-
-
-def preload(drives, feeds, drive):
-    """Expected DC feed current at a new drive, from the two last settled points.
-
-    The feed grows faster than a straight line at small drive and slower than an exponential at large
-    drive, so the estimate is the geometric mean of the two extrapolations, and never below the last feed.
-    """
-    if len(drives) != len(feeds) or not drives:
-        raise DroopError("no settled point to extrapolate the feed current from")
-    if len(drives) == 1 or drives[-1] == drives[-2] or not min(feeds[-2:]) > 0:
-        return max(feeds[-1], 0.0)
-    reach = (drive - drives[-1]) / (drives[-1] - drives[-2])
-    line = feeds[-1] + (feeds[-1] - feeds[-2]) * reach
-    exponential = feeds[-1] * (feeds[-1] / feeds[-2]) ** reach
-    return max(feeds[-1], math.sqrt(max(line, 0.0) * exponential))
 
 
 # PSAT

@@ -68,65 +68,12 @@ def test_peak_at_the_first_drive_fails():
         droop.psat(DRIVES, [14.0, 15.0, 15.5, 15.8, 16.0], [0.40, 0.35, 0.30, 0.25, 0.20])
 
 
-# SETTLING
-
-def settling(move):
-    ripple = 0.02 * numpy.sin(cycles(4))
-    return 0.8 + ripple + numpy.repeat([0.0, 0.0, 0.0, move], PER_CYCLE)
-
-
-@pytest.mark.parametrize("move", [0.29e-3, -0.29e-3])
-def test_move_inside_the_bound_passes(move):
-    earlier, later = droop.window_means(settling(move), PER_CYCLE, 1, 2)
-    assert later - earlier == pytest.approx(move, abs=1e-12)
-    droop.check_settled("test", {"vbias": later - earlier}, 0.3e-3)
-
-
-def test_drifting_run_fails():
-    earlier, later = droop.window_means(settling(0.31e-3), PER_CYCLE, 1, 2)
-    with pytest.raises(DroopError, match=r"vbias moves \+0.310 mV"):
-        droop.check_settled("test", {"inp": 0.0, "vbias": later - earlier}, 0.3e-3)
-
-
-def test_not_a_number_is_not_settled():
-    assert droop.unsettled({"vbias": float("nan")}, 0.3e-3)
-
-
-def test_too_short_for_the_windows():
-    with pytest.raises(DroopError, match="needed for two windows"):
-        droop.window_means(numpy.ones(3 * PER_CYCLE), PER_CYCLE, 1, 2)
-
-
-# PRELOAD
-
-def test_preload_between_line_and_exponential():
-    # line 0.25 mA, exponential 0.2 x 2^0.5 = 0.2828 mA
-    assert droop.preload([0.0, 0.2], [0.1e-3, 0.2e-3], 0.3) == pytest.approx(0.26592e-3, rel=1e-4)
-
-
-def test_preload_never_falls():
-    assert droop.preload([0.0, 0.2], [0.3e-3, 0.1e-3], 0.3) == pytest.approx(0.1e-3)
-    assert droop.preload([0.0], [0.02e-3], 0.15) == pytest.approx(0.02e-3)
-
-
 # DATA
 
 @pytest.mark.parametrize("name, message", [("droop_empty.txt", "no data"), ("droop_garbled.txt", "line 3: not a row")])
 def test_bad_table_fails(cases, name, message):
     with pytest.raises(ngspice.SpiceError, match=message):
         ngspice.table(cases / name, 12)
-
-
-def test_wrong_column_count():
-    with pytest.raises(DroopError, match="3 columns, 4 expected"):
-        droop.columns(numpy.ones((5, 3)), ["outp", "outn", "vbias"])
-
-
-def test_uneven_time_step():
-    time = numpy.arange(2 * PER_CYCLE) * 1e-12
-    time[50] += 0.3e-12
-    with pytest.raises(DroopError, match="time step"):
-        droop.last_cycles(time, {"vbias": numpy.ones(time.size)}, PER_CYCLE * 1e-12, PER_CYCLE, 2)
 
 
 # DRIVE LADDER

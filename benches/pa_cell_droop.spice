@@ -1,0 +1,43 @@
+* pa_cell droop bench: drive sweep at 28 GHz into a stand-in load, quasi-static bias and temperature
+.include "header.spice"
+.include "held.spice"
+.param vcc=1.5 frequency=28e9 load=40 source=5 tap=2 choke=0.5n winding=87p coupling=0.99
+
+* SUPPLIES
+VVDD vdd 0 {vdd}
+VCC vcc 0 {vcc}
+
+* OUTPUT
+* One winding in one sense, OUTP to tap to OUTN, so that the halves aid for the differential signal and
+* cancel for the common mode. 2 x 87 pH x 1.99 tunes 93.3 fF at 28 GHz, the cell's differential output
+* capacitance at rest at typical. IPROBE is open in the transient and reads that capacitance in the AC run.
+LWP outp vcc {winding}
+LWN vcc outn {winding}
+KW LWP LWN {coupling}
+RLOAD outp outn {load}
+IPROBE outn outp DC 0 AC 1
+
+* INPUT
+* VAMP sets the drive amplitude on each side. The chokes carry the DC base current round the source
+* resistance, which a transformer secondary shows only at RF. 0.5 nH is 88 ohm at 28 GHz, and its
+* time constant with the source resistance, 0.1 ns, is what a change of base current waits for.
+VFEED vbias tap 0
+RTAPP tap ap {tap}
+RTAPN tap an {tap}
+VAMP amp 0 DC 0
+BDRVP ap bp V = v(amp) * sin(2 * pi * {frequency} * time)
+BDRVN an bn V = -v(amp) * sin(2 * pi * {frequency} * time)
+VBASEP bp sp 0
+VBASEN bn sn 0
+RSRCP sp inp {source}
+RSRCN sn inn {source}
+LDCP sp inp {choke}
+LDCN sn inn {choke}
+
+* CELL AND ITS HOLDS
+.include "holds.spice"
+
+* The base and feed currents are DC means of RF currents a hundred times larger, and the loop
+* integrates every Newton error, so reltol is tightened from its default.
+.option klu reltol=1e-4
+.end

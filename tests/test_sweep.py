@@ -1,0 +1,202 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from doherty import settle
+from doherty.ngspice import SpiceError
+from doherty.session import Session
+from doherty.settle import SettleError
+
+PERIOD = 1 / 28e9
+
+
+@pytest.fixture
+def cell(cases):
+    return (cases / "held_cell.spice").read_text()
+
+
+# NETLIST WITH HOLDS
+
+def test_ports_brought_out(cell):
+    held = settle.held_netlist(cell, "cell", "VBIAS", ("mirror",))
+    header = next(line for line in held.text.split("\n") if line.lower().startswith(".subckt cell"))
+    assert header.split()[2:] == ["INP", "OUT", "VBIAS", "VDD", "GND", "gate", "mirror", "sense1", "sense2",
+                                  "thermal_x1", "thermal_x2"]
+    assert held.nets == ("gate", "mirror")
+    assert held.thermals == {"thermal_x1": 10, "thermal_x2": 2}
+    assert "X1 OUT INP GND GND thermal_x1 npn13g2_5t nx=10" in held.text
+
+
+def test_ammeter_on_each_device_that_feeds_the_gate(cell):
+    held = settle.held_netlist(cell, "cell", "VBIAS", ("mirror",))
+    lines = held.text.split("\n")
+    assert "X5 VDD mirror__a_1t1 ammeter1 VDD sg13_lv_pmos w=2u l=2u" in lines
+    assert "va1 ammeter1 gate__a_2t2 0" in lines
+    assert "X6 ammeter2 vref tail GND sg13_lv_nmos w=2u l=2u" in lines
+    assert "ha2 sense2 0 va2 1e+06" in lines
+    # the pass devices and the capacitor are left as they are
+    assert "X3 VBIAS__label6xt1 gate VDD VDD sg13_lv_pmos w=5u l=0.13u" in lines
+    assert "X8 gate__a_2t7 VBIAS__label6xt2 cap_cmim l=18u w=18u" in lines
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".subckt cell", ".subckt other"), "no subcircuit cell"),
+    (lambda text: text.replace(".ends cell", ""), "has no .ends"),
+    (lambda text: text.replace("npn13g2", "npn13g3"), "holds no npn13g2"),
+    (lambda text: text.replace("X1 OUT INP GND GND npn13g2 nx=10", "X1 OUT INP GND GND npn13g2"), "with no Nx"),
+    (lambda text: text.replace("VDD gate VBIAS__label6xt2", "VDD gate__a_2t2 VBIAS__label6xt2"), "several pieces"),
+    (lambda text: text.replace("VBIAS__label6xt1 gate", "VDD gate").replace("VDD gate VBIAS", "VDD gate VDD"),
+     "drives VBIAS"),
+    (lambda text: text.replace("gate__a_2t2 VDD", "VDD VDD").replace("gate__a_2t6", "GND"), "feeds the gate"),
+])
+def test_bad_cell_fails(cell, change, message):
+    with pytest.raises(SettleError, match=message):
+        settle.held_netlist(change(cell), "cell", "VBIAS", ("mirror",))
+
+
+def test_missing_net_fails(cell):
+    with pytest.raises(SettleError, match="no net stack"):
+        settle.held_netlist(cell, "cell", "VBIAS", ("mirror", "stack"))
+
+
+def test_holds_start_released():
+    lines = settle.hold_lines(["gate", "mirror", "vbias"], {"thermal_x1": 10}, stiff=("mirror",))
+    assert "GHOLD1 gate 0 hold1s2 hold1set 0" in lines
+    assert "RHOLD2 mirror hold2set 1e+12" in lines
+    assert "HHOLD2 hold2sense 0 VHOLD2 1e+06" in lines
+    assert "RT1 thermal_x1 thermal_x1_set 1e+12" in lines
+    assert sum(line.startswith("GHOLD") for line in lines) == 2
+
+
+# THERMAL STEP
+
+PORTS = ("thermal_x1", "thermal_x2")
+
+
+def test_heat_takes_out_the_measured_gain():
+    # rth P(T) = 2 + 0.4 T: the fixed point is 3.333 K, and one secant step reaches it
+    earlier = {port: 1.0 for port in PORTS}
+    now = {port: 2.4 for port in PORTS}
+    heated = settle.Sweep.heat(now, {port: 2 + 0.4 * 2.4 for port in PORTS}, earlier, {port: 2.4 for port in PORTS})
+    assert all(value == pytest.approx(2 / 0.6) for value in heated.values())
+
+
+@pytest.mark.parametrize("slope, gain", [(-0.5, 0.0), (0.9, settle.SECANT_GAIN)])
+def test_heat_clamps_the_gain(slope, gain):
+    earlier = {port: 1.0 for port in PORTS}
+    now = {port: 2.0 for port in PORTS}
+    rises = {port: 3.0 + slope for port in PORTS}
+    heated = settle.Sweep.heat(now, rises, earlier, {port: 3.0 for port in PORTS})
+    assert heated["thermal_x1"] == pytest.approx(2.0 + (rises["thermal_x1"] - 2.0) / (1 - gain))
+
+
+def test_heat_substitutes_after_a_step_too_small_to_measure():
+    earlier = {port: 2.0 - 0.5 * settle.SECANT_K for port in PORTS}
+    now = {port: 2.0 for port in PORTS}
+    heated = settle.Sweep.heat(now, {port: 2.5 for port in PORTS}, earlier, {port: 1.0 for port in PORTS})
+    assert heated == {port: 2.5 for port in PORTS}
+
+
+def test_heat_never_below_zero():
+    heated = settle.Sweep.heat({"thermal_x1": 0.1}, {"thermal_x1": -0.2}, None, None)
+    assert heated == {"thermal_x1": 0.0}
+
+
+# MODES TO FIT
+
+def test_close_constants_fitted_as_one():
+    rth10, cth10 = settle.thermal(10)
+    rth1, cth1 = settle.thermal(1)
+    assert settle.distinct([rth1 * cth1, rth10 * cth10]) == (rth10 * cth10,)
+    assert settle.distinct([5e-9, 3e-9]) == (5e-9, 3e-9)
+
+
+@pytest.mark.parametrize("constants, kept", [((5e-9, 3.99e-9), 2), ((5e-9, 4.01e-9), 1)])
+def test_distinct_edge(constants, kept):
+    assert len(settle.distinct(constants)) == kept
+
+
+def test_distinct_refuses_a_bad_constant():
+    with pytest.raises(SettleError, match="not positive"):
+        settle.distinct([5e-9, -1e-9])
+
+
+# WINDOW
+
+def window(values, count=3):
+    times = numpy.linspace(0, (count + 1) * PERIOD, 40 * (count + 1) + 1)
+    return settle.Window(times, {"v(x)": values(times)}, PERIOD, PERIOD, count)
+
+
+def test_window_figures_of_a_sine_with_second_harmonic():
+    shown = window(lambda t: 0.8 + 0.1 * numpy.sin(2 * math.pi * t / PERIOD) + 0.03 * numpy.cos(4 * math.pi * t / PERIOD))
+    assert shown.mean("v(x)") == pytest.approx(0.8, abs=1e-6)
+    assert abs(shown.harmonic("v(x)")) == pytest.approx(0.1, rel=1e-3)
+    assert abs(shown.harmonic("v(x)", 2)) == pytest.approx(0.03, rel=1e-3)
+    assert shown.change("v(x)") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_window_change_of_a_ramp():
+    shown = window(lambda t: 1.0 + 1e6 * t)
+    assert shown.change("v(x)") == pytest.approx(1e6 * 3 * PERIOD)
+
+
+def test_window_refuses_an_unsaved_node():
+    with pytest.raises(SettleError, match="did not save v\\(y\\)"):
+        window(lambda t: t).mean("v(y)")
+
+
+# SESSION
+
+@pytest.fixture
+def startup(tmp_path, monkeypatch):
+    folder = tmp_path / "init"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    return folder
+
+
+DECK = """* session test
+V1 a 0 DC 1
+R1 a b 1k
+C1 b 0 1p
+.end
+"""
+
+
+def test_session_pauses_alters_and_resumes(tmp_path, startup):
+    session = Session(tmp_path / "run", "rc")
+    session.load(DECK)
+    session.command("save time v(b)")
+    session.command("stop when time = 2e-9")
+    session.command("tran 10p 1u 0 10p")
+    assert session.vector("time")[-1] == pytest.approx(2e-9)
+    session.command("alter v1 dc=2")
+    session.command("stop when time = 3e-9")
+    session.command("resume")
+    # one time constant after the step from 1 V to 2 V
+    assert session.vector("v(b)")[-1] == pytest.approx(2 - math.exp(-1), rel=1e-3)
+
+
+def test_session_refuses_an_unsaved_vector(tmp_path, startup):
+    session = Session(tmp_path / "run", "rc")
+    session.load(DECK)
+    session.command("op")
+    with pytest.raises(SpiceError, match="did not save v\\(nowhere\\)"):
+        session.vector("v(nowhere)")
+
+
+def test_session_fails_on_an_error(tmp_path, startup):
+    session = Session(tmp_path / "run", "rc")
+    with pytest.raises(SpiceError, match="printed"):
+        session.load(DECK.replace("R1 a b 1k", "R1 a b"))
+        session.command("op")
+
+
+def test_session_needs_the_startup_file(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(SpiceError, match="SPICE_USERINIT_DIR is not set"):
+        Session(tmp_path / "run", "rc")
