@@ -394,8 +394,8 @@ def held_netlist(text, cell, bias_port, nets=(), hbt="npn13g2", pass_model="sg13
 # HOLDS
 # A hold on a node that carries RF is a transconductance to a set voltage, read through two RC sections
 # at 16 GHz, so that it pulls the node's mean and loads 56 GHz, where VBIAS carries its ripple, with
-# under a tenth of its DC conductance. A node with no RF to keep (the mirror, a thermal node) is held stiffly through a plain
-# resistor, so that it follows its hold within picoseconds.
+# under a tenth of its DC conductance. A node with no RF to keep (the mirror, a thermal node) is held
+# through a plain resistor, so that it follows its hold within picoseconds.
 HOLD_SIEMENS = 40e-3
 HOLD_SECTIONS = 2
 HOLD_SECTION_OHM = 1e3
