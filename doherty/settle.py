@@ -543,18 +543,15 @@ class Sweep:
             self.session.command(f"alter rt{index} r={THERMAL_HOLD_OHM if on else RELEASED_OHM:g}")
 
     def advance(self, cycles):
-        """Run on by whole cycles, so that every stop falls on a zero of the drive.
-
-        A stop that has fired is left in place: ngspice keeps the saved vectors in the same list, and
-        'delete all' frees them under the running transient.
-        """
+        """Run on by whole cycles, so that every stop falls on a zero of the drive. A stop that has fired
+        is left in place, because it never fires again."""
         target = self.time + cycles * self.period
         self.session.command(f"stop when time = {target:.12e}")
         if self.running:
             self.session.command("resume")
         else:
             step = self.period / self.per_cycle
-            # ngspice cuts a long command line, so the vectors are saved a few at a time
+            # a few vectors a command, to keep each line short
             for first in range(0, len(self.saved), 8):
                 self.session.command("save " + " ".join(["time"] * (first == 0) + self.saved[first:first + 8]))
             self.session.command(f"tran {step:.10e} {1e-6:.3e} 0 {step:.10e}")

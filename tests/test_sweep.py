@@ -200,3 +200,105 @@ def test_session_needs_the_startup_file(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     with pytest.raises(SpiceError, match="SPICE_USERINIT_DIR is not set"):
         Session(tmp_path / "run", "rc")
+
+
+# SWEEP ON A MODEL OF THE HELD CIRCUIT
+# The model answers the sweep's commands as ngspice would, with node values set by a linear loop:
+# the hold currents are LOOP times the distance of the holds from the loop's solution, and the one
+# device dissipates POWER_W.
+
+LOOP = numpy.array([[-2e-5, 4e-4, -3e-4], [1e-6, 4e-4, -3e-4], [-2e-2, 0.0, -1e-2]])
+SOLUTION = numpy.array([0.72, 0.69, 0.80])
+POWER_W = 5e-3
+PER_CYCLE = 40
+
+
+class Model:
+    def __init__(self, drift_db=0.0):
+        self.values = {"vhold1": 0.0, "vhold2": 0.0, "vhold3": 0.0, "vt1": 0.0, "vamp": 0.0}
+        self.times = []
+        self.rows = []
+        self.operating = None
+        self.drift_db = drift_db
+
+    def solution(self):
+        return SOLUTION + numpy.array([-0.1, 0.0, -0.01]) * self.values["vamp"]
+
+    def state(self):
+        holds = numpy.array([self.values[f"vhold{index}"] for index in (1, 2, 3)])
+        currents = LOOP @ (holds - self.solution())
+        rth, _ = settle.thermal(10)
+        hold = self.values["vt1"]
+        node = (POWER_W + hold / settle.THERMAL_HOLD_OHM) / (1 / settle.THERMAL_HOLD_OHM + 1 / rth)
+        return {"gate": holds[0], "mirror": holds[1], "vbias": holds[2] + currents[2] / settle.HOLD_SIEMENS,
+                "sense1": currents[0] * settle.SENSE_OHM, "hold2sense": currents[1] * settle.SENSE_OHM,
+                "thermal_x1": node, "out": 1.0 + self.drift_db * len(self.times) / 1e4}
+
+    def command(self, text):
+        words = text.split()
+        if words[0] == "alter":
+            name, value = words[1], float(words[2].split("=")[1])
+            if name in self.values and words[2].startswith("dc="):
+                self.values[name] = value
+        elif words[0] == "stop":
+            self.target = float(words[-1])
+        elif words[0] in ("tran", "resume"):
+            if words[0] == "tran":
+                self.operating, self.times, self.rows = None, [0.0], [self.state()]
+            start = self.times[-1]
+            steps = round((self.target - start) / (PERIOD / PER_CYCLE))
+            state = self.state()
+            for step in range(1, steps + 1):
+                self.times.append(start + step * PERIOD / PER_CYCLE)
+                self.rows.append(state)
+        elif words[0] == "op":
+            self.operating = self.state()
+        return ""
+
+    def vector(self, name, start=0):
+        if self.operating is not None:
+            return numpy.array([self.operating[name[2:-1]]])
+        if name == "time":
+            return numpy.array(self.times[start:])
+        return numpy.array([row[name[2:-1]] for row in self.rows[start:]])
+
+
+def model_sweep(model):
+    held = settle.Held("", ("gate", "mirror"), {"thermal_x1": 10}, ("sense1",))
+    return settle.Sweep(model, held, ["gate", "mirror", "vbias"], PERIOD, PER_CYCLE, ["v(out)"], stiff=("mirror",))
+
+
+def out(window):
+    return {"pout_dbm": 10 * math.log10(window.mean("v(out)")) + 20}
+
+
+def test_sweep_reaches_the_loop_solution_and_the_rise():
+    model = Model()
+    sweep = model_sweep(model)
+    model.values.update(vhold1=0.7, vhold2=0.69, vhold3=0.81)
+    rest, holds, temperatures = sweep.rest()
+    sweep.begin(holds, temperatures)
+    for drive in (0.25, 0.35):
+        point = sweep.point(drive, f"{drive} V", out, {"pout_dbm": 0.05})
+        assert point.holds == pytest.approx(model.solution(), abs=1e-4)
+        assert point.temperatures["thermal_x1"] == pytest.approx(settle.thermal(10)[0] * POWER_W, abs=0.02)
+        assert point.windows <= 6
+
+
+def test_sweep_that_never_settles_fails():
+    model = Model(drift_db=1.0)
+    sweep = model_sweep(model)
+    model.values.update(vhold1=0.7, vhold2=0.69, vhold3=0.81)
+    rest, holds, temperatures = sweep.rest()
+    sweep.begin(holds, temperatures)
+    with pytest.raises(SettleError, match="0.25 V: not settled after 12 windows"):
+        sweep.point(0.25, "0.25 V", out, {"pout_dbm": 0.05})
+
+
+def test_sweep_with_a_dead_loop_fails():
+    model = Model()
+    model.state = lambda: {**Model.state(model), "sense1": 0.0, "hold2sense": 0.0}
+    sweep = model_sweep(model)
+    rest, holds, temperatures = sweep.rest()
+    with pytest.raises(SettleError, match="singular Jacobian"):
+        sweep.begin(holds, temperatures)
