@@ -23,13 +23,15 @@ LOOP_NETS = ("mirror",)                   # held beside the pass-device gate and
 
 # SETTLING
 # Between two windows of a drive point each figure may move by at most its bound. At Psat drive the
-# holds are then released for FREE_CYCLES (20 ns, about half a period of the loop's pair), and the
+# holds are then released for FREE_CYCLES (20 ns, half the period of the loop's pair at typical), and the
 # fitted loop and thermal modes may leave at most BIAS_BOUND_V on any bias node against its
 # quasi-static value. Over 10 ns two fits of the same record disagreed by 0.3 mV.
 FIGURE_BOUNDS = {"pout_dbm": 0.05, "efficiency_pct": 0.2, "icc_db": 0.05}
 BIAS_BOUND_V = 0.5e-3
 FREE_CYCLES = 560
 NOISE_FLOOR_V = 1e-6
+HOTTER_K = 0.05             # a device whose rise is under this gives no thermal mode (the dummies)
+LINES = 5                   # harmonics searched for the largest line of a bias node
 
 # REFERENCE
 # Outside CI the free run at Psat drive goes on, REFERENCE_CYCLES at a time, for at least
@@ -40,8 +42,6 @@ REFERENCE_LEAST_CYCLES = 1260
 REFERENCE_BOUND_V = 0.05e-3
 REFERENCE_MOST_CYCLES = 3360
 FIGURE_CYCLES = 28
-HOTTER_K = 0.05             # a device whose rise is under this gives no thermal mode (the dummies)
-LINES = 5                   # harmonics searched for the largest line of a bias node
 
 NODES = {"vbias": "v(vbias)", "inp": "v(inp)", "inn": "v(inn)", "base2p": "v(xdut.base2p)", "base2n": "v(xdut.base2n)"}
 SAVED = ["v(outp)", "v(outn)", "i(vcc)", "i(vfeed)", "i(vbasep)", "i(vbasen)", "v(xdut.vref)", *NODES.values()]
@@ -97,7 +97,7 @@ def output_capacitance(session):
     return cell.imag / omega, 1 / (omega ** 2 * inductance)
 
 
-def reference(sweep, best, centres, means, modes, rest):
+def reference(sweep, best, centres, means, modes):
     """The free run at Psat drive carried on until its fitted error is under REFERENCE_BOUND_V, and the
     quasi-static point compared with where it ends."""
     while True:
@@ -148,8 +148,8 @@ def main():
         shutil.copy(header, run / "header.spice")
         (run / "held.spice").write_text(held.text)
         nodes = [*held.nets, "vbias"]
-        holds = settle.hold_lines(nodes, held.thermals, stiff=LOOP_NETS)
-        (run / "holds.spice").write_text("\n".join(holds + [f"XDUT {PORTS} {' '.join(held.nets)} {' '.join(held.ammeters)} {' '.join(held.thermals)} {CELL}"]) + "\n")
+        instance = " ".join(["XDUT", PORTS, *held.nets, *held.ammeters, *held.thermals, CELL])
+        (run / "holds.spice").write_text("\n".join(settle.hold_lines(nodes, held.thermals, stiff=LOOP_NETS) + [instance]) + "\n")
         session = Session(run, "droop")
         session.load(DECK.read_text())
 
@@ -177,9 +177,10 @@ def main():
             [settle.thermal(held.thermals[port])[0] * settle.thermal(held.thermals[port])[1] for port in rises])).joined(pair)
         centres, means = sweep.release(list(NODES.values()), FREE_CYCLES)
         if "--reference" in sys.argv[1:]:
-            return reference(sweep, best, centres, means, modes, rest)
-        (run / "free.txt").write_text("".join(f"{centre:.6e} " + " ".join(f"{means[vector][index]:.7f}" for vector in NODES.values())
-                                              + "\n" for index, centre in enumerate(centres)))
+            return reference(sweep, best, centres, means, modes)
+        (run / "free.txt").write_text("".join(
+            " ".join([f"{centre:.6e}"] + [f"{means[vector][index]:.7f}" for vector in NODES.values()]) + "\n"
+            for index, centre in enumerate(centres)))
         fits = {name: settle.fit(centres, means[vector], modes, floor=NOISE_FLOOR_V, at=0) for name, vector in NODES.items()}
         settle.settled(f"{best.drive:g} V drive, free run", fits, {name: BIAS_BOUND_V for name in NODES})
     except (settle.SettleError, droop.DroopError, bias.BiasError, reduce.ReduceError, ngspice.SpiceError, OSError) as error:

@@ -269,8 +269,8 @@ the compute budget of B1 must be recounted with them.
      - ``cw28`` iterates the bias-node starting voltages until their cycle
        averages stop drifting, and fails a point that is still drifting. The
        compute budget is recounted with the iterations.
-     - Not built yet. It comes with ``cw28`` in the output-stage step
-       (``review:bias_settling``).
+     - The settling module holds the rule and the droop bench uses it.
+       ``cw28`` comes in the output-stage step (``review:bias_settling``).
    * - 2
      - A reversed transformer winding in the whole block passes LVS and every
        row, because LVS sees a winding as a metal link and the rows use
@@ -289,6 +289,57 @@ the compute budget of B1 must be recounted with them.
        points are recounted.
      - Not built yet. It comes with ``cw28`` in the output-stage step and ``mc``
        in the mismatch step (``review:p1db_scan``, ``bench:mc``).
+
+Findings on the cost of settled drive points
+=============================================
+
+These came from runs on the extracted ``pa_cell`` of the clean-clone CI at
+commit d674f7b, with the droop bench's own deck and decks derived from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Status
+   * - F3, S1, S2
+     - A drive point settled from rest cost 24 simulated ns, about 240 CPU s,
+       and the core's large-signal runs need about 870 points at 5 CPU s. A
+       DC warm start cannot reach the driven bias state.
+     - One settling module for every large-signal bench. A sweep is one run
+       whose points continue from each other, with the bias loop and each
+       HBT's temperature held and iterated to the CW steady state.
+     - ``doherty/settle.py``, used by the droop bench. A point takes 1.96
+       simulated ns and 3.1 to 6.8 CPU s on ``pa_cell``, with the MOS fingers
+       of the extracted netlist merged by ``doherty/reduce.py``. The aim of
+       0.5 ns is not reached, and the projection to the core misses the
+       2-core budget (``sizing:settle_cost``).
+   * - F4, S4
+     - Two 1 ns windows within 0.5 mV passed points whose base nodes were
+       still about 3 mV from their final values, and a slope limit passes a
+       damped pair at its peak.
+     - A fit of a fixed set of modes, the thermal constant from the model
+       card and the loop's pair from the bias bench's loop gain, bounds what
+       is left.
+     - At Psat drive the droop bench releases every hold and fits 20 ns of
+       free run, and every bias node must be within 0.5 mV of its
+       quasi-static value. Tests of a drift just past the bound, a pair read
+       at its peak and two opposing modes are in ``tests/test_settle.py``.
+   * - S3
+     - A 40 ns run from rest is not a settled reference at wcs_ss_hot.
+     - The reference starts warm and runs until its own fitted error is
+       under 0.05 mV.
+     - ``make droop-reference``, outside CI, at typical, wcs_ss_hot and
+       bcs_ff_cold. The comparison is in ``doc/pa_cell.md`` (Reference).
+   * - S5
+     - A temperature started from DC power starts every HBT about 4 K hot.
+     - Each device's temperature comes from its dissipated power, DC in less
+       RF out.
+     - The module holds each thermal node and sets it to rth times the power
+       the device dissipates in the window before, heat still going into cth
+       included.
 
 Checks of the sizing tool
 =========================

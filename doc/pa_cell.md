@@ -80,21 +80,25 @@ The goals are a phase margin of at least 45 degrees at every corner, and a sourc
 
 ### Droop under drive
 
-`benches/pa_cell_droop.py` drives the extracted cell at 28 GHz at typical, wcs_ss_hot and bcs_ff_cold.
+`benches/pa_cell_droop.py` drives the extracted cell at 28 GHz at typical, wcs_ss_hot and bcs_ff_cold. The circuit around the cell is the deck `benches/pa_cell_droop.spice`, which can be opened in ngspice on its own, and the script runs it through the settling module (see Settled drive points below).
 
 | part | stand-in |
 |---|---|
 | collector feed | two 87 pH halves at k = 0.99 from a 1.5 V tap, tuning 93.3 fF of differential output capacitance at 28 GHz |
 | load | 40 ohm differential, until the closure study finds R_opt |
-| input | VBIAS to each lower base through 2 ohm, an ideal sine of opposite phase on each side, 5 ohm of source resistance bypassed at DC by 2 nH |
+| input | VBIAS to each lower base through 2 ohm, an ideal sine of opposite phase on each side, 5 ohm of source resistance bypassed at DC by 0.5 nH |
 | drive | 0.25 and 0.35 V amplitude first, then up or down the ladder 0.15, 0.25, 0.35, 0.5, 0.6 V until a run drive lies on each side of the efficiency peak |
-| transient | 24 ns, steps of a fortieth of a cycle, reltol 1e-4 |
+| transient | one run for the whole ladder, steps of at most a fortieth of a cycle, reltol 1e-4 |
 
-Psat is taken as the specification takes it, at the drive of peak collector efficiency among drives within 3 dB of the largest output. Each run draws the expected feed current from VBIAS at the operating point and releases it over the first cycle, so the loop starts near its driven state. The mean of every base node over the last nanosecond must lie within 0.5 mV of its mean 2 ns earlier. A drive that misses this is run once more from the feed it measured, and a second miss stops the bench. At the default reltol of 1e-3 the feed current at bcs_ff_cold came out at less than half its value, so the decks tighten it.
+Psat is taken as the specification takes it, at the drive of peak collector efficiency among drives within 3 dB of the largest output. The Psat drive is then run once more and every hold is released, and the bench judges the free run that follows. At the default reltol of 1e-3 the feed current at bcs_ff_cold came out at less than half its value, so the deck tightens it.
+
+The choke across the source resistance was 2 nH. Its time constant with the 5 ohm, 0.4 ns, is what every change of base current waits for, so it is now 0.5 nH (0.1 ns), which is still 88 ohm at 28 GHz against the 5 ohm.
+
+The bench also prints the ripple on VBIAS and on the reference node VREF at Psat drive: the peak-to-peak value over the last window, and the frequency and peak amplitude of the largest of the first five harmonics of the drive.
 
 ### Figures
 
-Both tables come from the sign-off run of `.ci/run` on a clean clone of commit bd4093d, on the extracted cell (`build/signoff/doherty28/spec/values.csv` and the droop bench's log). The phase margin is the lesser of the rest and the loaded run, and the source capability counts the rest base current too.
+The first table comes from the sign-off run of `.ci/run` on a clean clone of commit bd4093d, and the second from the sign-off run of `.ci/run` on a clean clone of commit c26cda0 (the droop bench's log in `build/signoff/doherty28/spec/droop/`), both on the extracted cell. The phase margin is the lesser of the rest and the loaded run, and the source capability counts the rest base current too.
 
 | corner | Iq per half | base voltage | loop gain | unity gain | phase margin | source capability |
 |---|---|---|---|---|---|---|
@@ -111,25 +115,110 @@ Both tables come from the sign-off run of `.ci/run` on a clean clone of commit b
 | figure at Psat drive | typical | wcs_ss_hot | bcs_ff_cold |
 |---|---|---|---|
 | drive amplitude | 0.35 V | 0.35 V | 0.25 V |
-| output power into 40 ohm | 16.42 dBm | 14.70 dBm | 17.09 dBm |
-| collector efficiency | 35.0 % | 28.9 % | 40.0 % |
-| DC base current, both halves (the loop's feed) | 0.492 mA | 0.780 mA | 0.094 mA |
-| drop of VBIAS | 3.53 mV | 2.93 mV | 1.77 mV |
-| drop of INP, INN | 3.97, 4.03 mV | 3.56, 3.71 mV | 1.88, 1.83 mV |
-| drop of the upper bases, P and N | 11.5, 10.6 mV | 24.8, 23.0 mV | 3.4, 3.2 mV |
-| cell output capacitance at rest | 93.2 fF | 97.6 fF | 88.2 fF |
+| output power into 40 ohm | 16.45 dBm | 14.73 dBm | 17.11 dBm |
+| collector efficiency | 34.9 % | 29.0 % | 39.9 % |
+| DC base current, both halves (the loop's feed) | 0.517 mA | 0.805 mA | 0.101 mA |
+| drop of VBIAS | 3.51 mV | 3.63 mV | 1.86 mV |
+| drop of INP, INN | 4.01, 4.01 mV | 4.36, 4.36 mV | 1.96, 1.96 mV |
+| drop of the upper bases, P and N | 11.65, 10.79 mV | 24.90, 23.36 mV | 3.51, 3.21 mV |
+| ripple of VBIAS, peak to peak | 160.5 mV | 130.0 mV | 126.9 mV |
+| its largest line | 82.6 mV at 56 GHz | 63.6 mV at 56 GHz | 65.2 mV at 56 GHz |
+| ripple of VREF, peak to peak | 36.4 mV | 29.2 mV | 28.5 mV |
+| its largest line | 20.1 mV at 56 GHz | 14.4 mV at 56 GHz | 16.3 mV at 56 GHz |
+| cell output capacitance at rest | 93.5 fF | 97.9 fF | 88.5 fF |
 
-Both goals pass. The least phase margin is 61.6 degrees at bcs_ff_cold, and the least source capability, 3.66 mA at wcs_ss_cold, is 2.88 mA above the 0.78 mA that the bases draw at Psat drive at wcs_ss_hot. The upper bases fall more than 10 mV at typical and wcs_ss_hot, because they are fed from VCAS2 through rppd and not from a loop, and that stands on the pending list. At wcs_ss_hot the efficiency at 0.5 V drive (28.79 %) lies only 0.13 points under the peak at 0.35 V, so the Psat drive there can move between rungs with a small change of the cell.
+Both goals pass. The least phase margin is 61.6 degrees at bcs_ff_cold, and the least source capability, 3.66 mA at wcs_ss_cold, is 2.85 mA above the 0.80 mA that the bases draw at Psat drive at wcs_ss_hot. The upper bases fall more than 10 mV at typical and wcs_ss_hot, because they are fed from VCAS2 through rppd and not from a loop, and that stands on the pending list. At wcs_ss_hot the efficiency at 0.5 V drive (28.81 %) lies only 0.16 points under the peak at 0.35 V, so the Psat drive there can move between rungs with a small change of the cell.
 
-The lower bases fall 3 to 4 mV, several times what the static load line of the bias bench gives for the same feed current (about 1 mV at 0.78 mA). VBIAS carries 61 to 78 mV of ripple at twice the drive frequency, and the reference moves by a few mV under drive, which is the likely cause. It is listed as `pa_cell:vbias_ripple`.
+The earlier bench settled each drive from rest and compared two 1 ns windows. At wcs_ss_hot it gave 2.93 mV for the drop of VBIAS and 3.56 and 3.71 mV for the lower bases, and the settled figures are 0.7 to 0.8 mV larger, about as far as the review found that rule to leave the base nodes from their final values. Elsewhere the drops moved by 0.4 mV or less and the output power by 0.03 dB. The choke changed between the two runs as well, so the comparison is not of the settling alone.
+
+The lower bases fall 2 to 4.4 mV, several times what the static load line of the bias bench gives for the same feed current (about 1 mV at 0.8 mA). VBIAS carries 127 to 161 mV of ripple, almost all of it at twice the drive frequency, and VREF 28 to 36 mV. Both inputs of the loop's pair see that ripple, so it can shift the pair's balance, and that is the likely cause. It stays on the pending list as `pa_cell:vbias_ripple` until a bench separates the two.
 
 ### Checks of the benches
 
 - `tests/test_bias_bench.py` compares the schematic at typical with hand calculations. The quiescent current is 40 times the reference current from (VDD - VREF) over the rppd resistance of the model card, times the exponential of the loop's offset over VT, within 5 % (7.92 against 8.01 mA). The loop gain at 1 kHz is the pair's gm over the output conductance at GATE, times the pass device's gm over its own gds, the bleed resistor and the bases' Ib/VT, within 25 % (42.9 against 42.0 dB).
 - The same file probes an ideal two-stage loop in ngspice, as the bench probes the cell, and compares the loop gain, unity-gain frequency and phase margin with the closed form. A second run of the rest deck with the source capability drawn from VBIAS must show a fall of 10 mV.
-- `tests/test_droop.py` holds the output power against V^2/(2R) for a sampled sine with an offset and a second harmonic, and the Psat pick, the drive ladder and the settling test against hand cases.
+- `tests/test_droop.py` holds the output power against V^2/(2R) for a sampled sine with an offset and a second harmonic, and the Psat pick and the drive ladder against hand cases.
+- The droop figures are quasi-static, and each corner's Psat point is compared with a long free run by `make droop-reference` (see Settled drive points).
 - The phase margin and unity-gain frequency of the real loop have no hand calculation at the design point. They rest on the ideal-loop comparison of the method.
 
 ### Run time
 
-A bias bench run takes about 15 s of CPU per corner (seven ngspice runs), 135 s for the nine corners, which is about 70 s of wall time on two cores. A droop run takes 700 to 840 s of ngspice CPU per corner for three drives, 230 to 340 s per drive point. The clean-clone `.ci/run` of bd4093d took 951 s on eight cores, 866 s of it in the spec check, which the droop bench sets.
+A bias bench run takes about 15 s of CPU per corner (seven ngspice runs), 135 s for the nine corners, which is about 70 s of wall time on two cores. A droop run takes 52 to 76 s of CPU per corner in its own process in the clean-clone `.ci/run` of c26cda0, and two short loop-gain runs besides, against 700 to 840 s before. Each drive point takes 3.1 to 6.8 s of it, and the rest goes to the operating points and the free run at Psat drive. The same run took 232 s of wall time on six cores, 102 s of it in the spec check. Before this change the clean-clone run of d674f7b took 1735 s pinned to two cores, 1529 s of it in the spec check.
+
+## Settled drive points
+
+The bias loop and the self-heating of every npn13G2 are hundreds of RF cycles slow. The loop's closed-loop pair, taken at each corner from the bias bench's own loop-gain measurement, has a time constant of 5.2 to 9.1 ns and a period of 27 to 67 ns at the droop bench's three corners, and rth times cth of npn13G2 is 5.46 ns at Nx = 10 and 4.87 ns at Nx = 1 (model card). A transient that waits for them costs about 24 simulated ns a drive point. `doherty/settle.py` instead holds them and iterates them to the CW steady state, while the RF network runs free.
+
+### Holds
+
+The droop bench runs a copy of the extracted netlist with these changes, all made by `settle.held_netlist` and `settle.hold_lines`:
+
+| hold | how | reads |
+|---|---|---|
+| pass-device gate | a transconductance of 40 mS to a set voltage, read through two RC sections at 16 GHz, so that it acts on the mean and leaves the 28 GHz and 56 GHz ripple almost free | the loop amplifier's output current, by a zero-volt source on each device that feeds the gate and a current-controlled source of 1 Mohm |
+| mirror node | 10 ohm to a set voltage; the node carries no RF to keep, and its own pole near 60 MHz would otherwise lag every window | the hold's current, by a current-controlled source |
+| VBIAS | as the gate | the hold's current, from the node's mean |
+| each HBT's temperature | the kit's five-terminal npn13G2 brings out the thermal node, held through 20 K/W to a set rise | the device's dissipated power, (T - T_set)/20 + T/rth + cth dT/dt |
+
+The loop's devices all stay in the netlist, so the RF impedances of VBIAS and the gate stay what the layout made them. A hold that carries no mean current changes nothing at DC, and the ripple that the loop's envelope and the self-heating would show at the drive's harmonics is negligible against their time constants. The held circuit is therefore in the free circuit's CW steady state once every hold carries no mean current and every rise equals rth times its device's dissipated power.
+
+### Sweep
+
+A sweep is one ngspice transient, run through the shared library (`doherty/session.py`) so that it can be paused at whole cycles, altered and resumed. Only its first step starts from a DC solution. The drive is a behavioural source whose amplitude is a DC source, altered at a zero of the sine.
+
+- At rest the holds take the operating point's values, and the first Jacobian of the loop-hold currents comes from four operating points, one with each hold moved 1 mV.
+- At each drive the holds start on a line through the two nearest drives already run.
+- A window is 11 cycles, 8 to settle and 3 to measure. After each window the loop holds take a Newton step (limited to 30 mV, the Jacobian updated by Broyden's rule when a hold moved more than 0.2 mV), and the rises a step of substitution, stepped further by the electrothermal gain measured over the last two windows (at most 0.6).
+- A point counts once the next step on VBIAS is under 50 uV, the loop amplifier's output current is under 5 nA (about 17 uV at the pair's input), every rise moves under 0.02 K, and between the last two windows the output power moved under 0.05 dB, the efficiency under 0.2 points and the collector current under 0.05 dB. A point that has not counted after 12 windows stops the bench with a message, and no figure is printed.
+
+Shorter windows did not pay. With 5 cycles to settle a point took 2.4 ns instead of 2.0, and VBIAS came out 0.16 mV lower. With 4 cycles the first point never counted.
+
+### Free run at Psat drive
+
+The droop figures depend on the bias nodes, so the rule for them is stricter. At Psat drive every hold is released and the circuit runs free for 20 ns. A constant, the thermal constant of the devices that dissipate (constants within 20 % of each other are taken as one, because over a few ns they cannot be told apart) and the loop's closed-loop pair are fitted to the cycle means of VBIAS and of every lower and upper base. The fitted distance of the first cycle from the asymptote, plus three standard errors, must be under 0.5 mV on every node, or the bench stops. Over 10 ns two fits of the same record disagreed by 0.3 mV, because the pair's period is several times longer, so the free run is 20 ns.
+
+| node | left at the start, typical | wcs_ss_hot | bcs_ff_cold |
+|---|---|---|---|
+| VBIAS | 0.042 mV | 0.103 mV | 0.091 mV |
+| INP, INN | 0.039, 0.042 mV | 0.107, 0.105 mV | 0.094, 0.091 mV |
+| BASE2P, BASE2N | 0.046, 0.019 mV | 0.039, 0.030 mV | 0.037, 0.028 mV |
+
+These are the `settle_*_mv` figures of the clean-clone `.ci/run` of c26cda0.
+
+### Reference
+
+`make droop-reference` runs the bench with `--reference` at each of the three corners, outside CI. The free run at Psat drive goes on, 5 ns at a time, for at least 45 ns and until the fitted modes leave under 0.05 mV on every bias node. Its fitted asymptotes and the output power and efficiency of its last nanosecond are then compared with the quasi-static point. The tolerances are 0.5 mV on every node, 0.05 dB and 0.2 points.
+
+REFERENCE_TABLE
+
+### Cost of a simulated nanosecond
+
+A simulated nanosecond of the extracted cell cost 8.6 to 10.9 CPU s against 1.5 to 2.2 s for the schematic. Each figure below is the CPU time of a 2 ns transient of the cell at a fixed 0.35 V drive in the droop deck's circuit (typical, reltol 1e-4, KLU, 40 steps a cycle, one thread), from three to six runs each.
+
+| netlist | nodes | MOS instances | R | C | equations | CPU s a simulated ns |
+|---|---|---|---|---|---|---|
+| schematic | 22 | 5 | 0 | 0 | 270 | 1.5 to 2.2 |
+| extracted | 203 | 92 | 580 | 280 | 711 | 8.6 to 10.9 |
+| extracted, R and C removed | 28 | 92 | 0 | 0 | 531 | 8.4 to 9.5 |
+| extracted, the 8 resistors under 0.1 ohm shorted | | 92 | 572 | 280 | 703 | 9.2 to 9.7 |
+| extracted, the 176 capacitors under 1 fF dropped | 203 | 92 | 580 | 104 | 711 | 8.6 to 9.9 |
+| extracted, MOS fingers merged (`doherty/reduce.py`) | 114 | 5 | 469 | 280 | 361 | 1.8 to 2.7 |
+
+Every variant takes 3100 to 3700 time points and about 4.1 Newton iterations a point, so the cost lies in each iteration, and most of it in the matrix load. Magic writes the 64-finger pass device, the 12-finger mirror devices and the pair as 92 separate PSP instances, and each costs about 10 us of model evaluation an iteration. The parasitics cost about 1 CPU s a simulated ns once the fingers are merged, and the 8 resistors under 0.1 ohm cost nothing measurable.
+
+`doherty/reduce.py` is the remedy the droop bench uses. It merges the fingers of each MOS device into one instance with `m` set to their count, and shorts only the pieces of a net that those fingers touch, where no two of them are more than 50 ohm apart through the extracted resistors (28 ohm at most in this cell). The wiring from those pieces to the rest of each net stays. On the same 2 ns transient the reduced netlist gave 0.001 dB of output power, 0.001 points of efficiency and 0.08 mV of VBIAS away from the extracted one, and at 0.15 V and 0.5 V drive 0.002 dB, 0.008 points and 0.18 mV at most. Merging the fingers into one instance of summed width and ng fingers instead moved VBIAS by 0.5 mV, so `m` is used.
+
+### Budget on the core
+
+Measured on `pa_cell` in the clean-clone `.ci/run` of c26cda0, a drive point after the first takes 1.96 simulated ns on average (5 windows of 11 cycles) against 24 ns before, and 3.1 to 6.8 CPU s (4.8, 3.6 and 4.8 s on average at typical, wcs_ss_hot and bcs_ff_cold) against 230 to 340 s. The aim of 0.5 simulated ns a point is not reached. The core will hold about three times the devices of `pa_cell`, and the cost of a simulated ns is taken to grow in proportion, to about 7.5 CPU s, so a point costs about 15 CPU s. The free run of 20 ns is needed only where a figure depends on the bias nodes to 0.5 mV, which is the cw28 run of each corner.
+
+| run | runs | points | CPU s |
+|---|---|---|---|
+| cw28, nine corners, about 13 points each | 9 | 117 | 1,760 |
+| its free runs at Psat drive, 20 ns each | 9 | | 1,350 |
+| mc, 40 samples of about 11 points | 40 | 440 | 6,600 |
+| two spec faults, each at up to nine corners | 18 | 234 | 3,510 |
+| build, DRC, LVS, PEX, bias benches and tests | | | 900 |
+| sum | | 791 | 14,120 |
+
+That is about 118 minutes on 2 cores and 29 minutes on 8, against the 45 minutes on 2 cores of the compute budget, which needs about 5 CPU s a point. The miss is on the pending list as `sizing:settle_cost`, with these figures, until the core is built and its cost measured.
