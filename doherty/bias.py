@@ -22,13 +22,7 @@ def break_loop(text, cell, net, model):
     extracted net may come in pieces (VBIAS__3), so every piece counts as the net. Returns the text
     and the piece that drives the probe.
     """
-    lines = text.replace("\n+", " ").split("\n")
-    start = next((index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
-    if start is None:
-        raise BiasError(f"the netlist has no subcircuit {cell}")
-    end = next((index for index in range(start, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise BiasError(f"the subcircuit {cell} has no .ends")
+    lines, start, end = ngspice.subcircuit(text, cell, BiasError)
     piece = re.compile(rf"{re.escape(net)}(__\S+)?$", re.I)
     driven = []
     for index in range(start + 1, end):

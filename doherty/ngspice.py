@@ -75,3 +75,17 @@ def table(path, columns, header=False):
     if not numpy.all(numpy.isfinite(data)):
         raise SpiceError(f"{path}: a value is not finite")
     return data
+
+
+def subcircuit(text, cell, error):
+    """The netlist's lines, continuations joined, with the index of the .subckt line of cell and of its
+    .ends. A missing line raises error, the caller's own exception class."""
+    lines = text.replace("\n+", " ").split("\n")
+    header = re.compile(rf"\.subckt\s+{re.escape(cell)}\s", re.I)
+    start = next((index for index, line in enumerate(lines) if header.match(line)), None)
+    if start is None:
+        raise error(f"the netlist has no subcircuit {cell}")
+    end = next((index for index in range(start, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise error(f"the subcircuit {cell} has no .ends")
+    return lines, start, end

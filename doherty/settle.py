@@ -330,14 +330,7 @@ def held_netlist(text, cell, bias_port, nets=(), hbt="npn13g2", pass_model="sg13
     """The netlist with every HBT of the cell on the kit's five-terminal npn13G2, whose fifth terminal is the
     thermal node (its voltage is the rise in K), and with the gate of the pass devices that drive bias_port
     and the named internal nets brought out as ports after the cell's own."""
-    lines = text.replace("\n+", " ").split("\n")
-    header = re.compile(rf"\.subckt\s+{re.escape(cell)}\s", re.I)
-    start = next((index for index, line in enumerate(lines) if header.match(line)), None)
-    if start is None:
-        raise SettleError(f"the netlist has no subcircuit {cell}")
-    end = next((index for index in range(start, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise SettleError(f"the subcircuit {cell} has no .ends")
+    lines, start, end = ngspice.subcircuit(text, cell, SettleError)
 
     piece = re.compile(rf"{re.escape(bias_port)}(__\S+)?$", re.I)
     thermals, gates, nodes = {}, set(), set()
