@@ -364,6 +364,15 @@ are the comparisons built so far.
        conjugated offset each move a figure by more than 100 times that.
      - ``tests/test_combiner.py``, ``tests/test_combiner_check.py``, and the
        faults ``k2_swap`` and ``alpha_inverse`` of the sign-off run
+   * - Droop figures of a settled drive point
+     - The quasi-static point at Psat drive against a free run of 45 ns
+       that starts from it and is fitted with the loop and thermal modes to
+       an error under 0.05 mV, at typical, wcs_ss_hot and bcs_ff_cold. The
+       bias nodes agree within 0.06 mV, the output power within 0.001 dB and
+       the efficiency within 0.04 points, against tolerances of 0.5 mV, 0.05
+       dB and 0.2 points.
+     - ``make droop-reference``, outside CI, and the table in
+       ``doc/pa_cell.md`` (Reference)
    * - Relations of Section II
      - Hand values and property tests of the current law, back-off and
        targets. The prototype's transformation ratios of Section II.B.1

@@ -143,7 +143,7 @@ The lower bases fall 2 to 4.4 mV, several times what the static load line of the
 
 ### Run time
 
-A bias bench run takes about 15 s of CPU per corner (seven ngspice runs), 135 s for the nine corners, which is about 70 s of wall time on two cores. A droop run takes 52 to 76 s of CPU per corner in its own process in the clean-clone `.ci/run` of c26cda0, and two short loop-gain runs besides, against 700 to 840 s before. Each drive point takes 3.1 to 6.8 s of it, and the rest goes to the operating points and the free run at Psat drive. The same run took 232 s of wall time on six cores, 102 s of it in the spec check. Before this change the clean-clone run of d674f7b took 1735 s pinned to two cores, 1529 s of it in the spec check.
+A bias bench run takes about 15 s of CPU per corner (seven ngspice runs), 135 s for the nine corners, which is about 70 s of wall time on two cores. A droop run takes 52 to 76 s of CPU per corner in its own process in the clean-clone `.ci/run` of c26cda0, and two short loop-gain runs besides, against 700 to 840 s before. Each drive point takes 3.1 to 6.8 s of it, and the rest goes to the operating points and the free run at Psat drive. The same run took 232 s of wall time on six cores, 102 s of it in the spec check. Pinned to two cores (`taskset -c 0,1`), the clean-clone run of 798daa9 took 306 s, 156 s of it in the spec check, with the same droop figures, and the clean-clone run of d674f7b, before this change, took 1735 s, 1529 s of it in the spec check.
 
 ## Settled drive points
 
@@ -156,7 +156,7 @@ The droop bench runs a copy of the extracted netlist with these changes, all mad
 | hold | how | reads |
 |---|---|---|
 | pass-device gate | a transconductance of 40 mS to a set voltage, read through two RC sections at 16 GHz, so that it acts on the mean and leaves the 28 GHz and 56 GHz ripple almost free | the loop amplifier's output current, by a zero-volt source on each device that feeds the gate and a current-controlled source of 1 Mohm |
-| mirror node | 10 ohm to a set voltage; the node carries no RF to keep, and its own pole near 60 MHz would otherwise lag every window | the hold's current, by a current-controlled source |
+| mirror node | 10 ohm to a set voltage; the node carries no RF to keep, and its own pole, which we estimate near 60 MHz from the mirror devices' gate capacitance and transconductance, would otherwise lag every window | the hold's current, by a current-controlled source |
 | VBIAS | as the gate | the hold's current, from the node's mean |
 | each HBT's temperature | the kit's five-terminal npn13G2 brings out the thermal node, held through 20 K/W to a set rise | the device's dissipated power, (T - T_set)/20 + T/rth + cth dT/dt |
 
@@ -189,7 +189,18 @@ These are the `settle_*_mv` figures of the clean-clone `.ci/run` of c26cda0.
 
 `make droop-reference` runs the bench with `--reference` at each of the three corners, outside CI. The free run at Psat drive goes on, 5 ns at a time, for at least 45 ns and until the fitted modes leave under 0.05 mV on every bias node. Its fitted asymptotes and the output power and efficiency of its last nanosecond are then compared with the quasi-static point. The tolerances are 0.5 mV on every node, 0.05 dB and 0.2 points.
 
-REFERENCE_TABLE
+The three runs of `make droop-reference` at commit c4520de each ran free for 45 ns, with a fitted error of 0.0008, 0.0045 and 0.0001 mV left at typical, wcs_ss_hot and bcs_ff_cold. The differences are the quasi-static figure less the reference's.
+
+| figure | typical | wcs_ss_hot | bcs_ff_cold | tolerance |
+|---|---|---|---|---|
+| drive amplitude | 0.35 V | 0.35 V | 0.25 V | |
+| VBIAS | +0.030 mV | -0.021 mV | -0.037 mV | 0.5 mV |
+| INP, INN | +0.028, +0.026 mV | -0.022, -0.023 mV | -0.039, -0.040 mV | 0.5 mV |
+| BASE2P, BASE2N | -0.060, -0.040 mV | -0.036, -0.020 mV | -0.057, -0.055 mV | 0.5 mV |
+| output power | +0.001 dB | +0.000 dB | +0.000 dB | 0.05 dB |
+| collector efficiency | -0.03 points | -0.01 points | -0.03 points | 0.2 points |
+
+Every figure lies within a sixth of its tolerance.
 
 ### Cost of a simulated nanosecond
 
