@@ -25,7 +25,7 @@ LOOP_NETS = ("mirror",)                   # held beside the pass-device gate and
 # Between two windows of a drive point each figure may move by at most its bound. At Psat drive the
 # holds are then released for FREE_CYCLES (20 ns, half the period of the loop's pair at typical), and the
 # fitted loop and thermal modes may leave at most BIAS_BOUND_V on any bias node against its
-# quasi-static value. Over 10 ns two fits of the same record disagreed by 0.3 mV.
+# quasi-static value. Over 10 ns a fit put VBIAS 0.3 mV from a fit over 20 ns of the same run.
 FIGURE_BOUNDS = {"pout_dbm": 0.05, "efficiency_pct": 0.2, "icc_db": 0.05}
 BIAS_BOUND_V = 0.5e-3
 FREE_CYCLES = 560

@@ -164,18 +164,18 @@ The loop's devices all stay in the netlist, so the RF impedances of VBIAS and th
 
 ### Sweep
 
-A sweep is one ngspice transient, run through the shared library (`doherty/session.py`) so that it can be paused at whole cycles, altered and resumed. Only its first step starts from a DC solution. The drive is a behavioural source whose amplitude is a DC source, altered at a zero of the sine.
+A sweep is one ngspice transient, run through the shared library (`doherty/session.py`) so that it can be paused at whole cycles, altered and resumed. Only its first step starts from a DC solution. The drive is a behavioural source whose amplitude is the value of a DC source, altered at a zero of the sine.
 
 - At rest the holds take the operating point's values, and the first Jacobian of the loop-hold currents comes from four operating points, one with each hold moved 1 mV.
 - At each drive the holds start on a line through the two nearest drives already run.
 - A window is 11 cycles, 8 to settle and 3 to measure. After each window the loop holds take a Newton step (limited to 30 mV, the Jacobian updated by Broyden's rule when a hold moved more than 0.2 mV), and the rises a step of substitution, stepped further by the electrothermal gain measured over the last two windows (at most 0.6).
 - A point counts once the next step on VBIAS is under 50 uV, the loop amplifier's output current is under 5 nA (about 17 uV at the pair's input), every rise moves under 0.02 K, and between the last two windows the output power moved under 0.05 dB, the efficiency under 0.2 points and the collector current under 0.05 dB. A point that has not counted after 12 windows stops the bench with a message, and no figure is printed.
 
-Shorter windows did not pay. With 5 cycles to settle a point took 2.4 ns instead of 2.0, and VBIAS came out 0.16 mV lower. With 4 cycles the first point never counted.
+Shorter windows did not pay in runs of the bench at typical with the window changed and nothing else. With 5 cycles to settle a point took 2.4 ns instead of 2.0, and VBIAS came out 0.16 mV lower. With 4 cycles to settle and 2 to measure the first point never counted.
 
 ### Free run at Psat drive
 
-The droop figures depend on the bias nodes, so the rule for them is stricter. At Psat drive every hold is released and the circuit runs free for 20 ns. A constant, the thermal constant of the devices that dissipate (constants within 20 % of each other are taken as one, because over a few ns they cannot be told apart) and the loop's closed-loop pair are fitted to the cycle means of VBIAS and of every lower and upper base. The fitted distance of the first cycle from the asymptote, plus three standard errors, must be under 0.5 mV on every node, or the bench stops. Over 10 ns two fits of the same record disagreed by 0.3 mV, because the pair's period is several times longer, so the free run is 20 ns.
+The droop figures depend on the bias nodes, so the rule for them is stricter. At Psat drive every hold is released and the circuit runs free for 20 ns. A constant, the thermal constant of the devices that dissipate (constants within 20 % of each other are taken as one, because over a few ns they cannot be told apart) and the loop's closed-loop pair are fitted to the cycle means of VBIAS and of every lower and upper base. The fitted distance of the first cycle from the asymptote, plus three standard errors, must be under 0.5 mV on every node, or the bench stops. In a run at typical with a free run of 10 ns, the fit put the asymptote of VBIAS 0.31 mV from where a fit over 20 ns of the same free run put it, because the pair's period is several times longer than 10 ns, so the free run is 20 ns.
 
 | node | left at the start, typical | wcs_ss_hot | bcs_ff_cold |
 |---|---|---|---|
