@@ -28,9 +28,11 @@ class Session:
     """One ngspice of the shared library, driven command by command so that a transient can be paused,
     altered and resumed. The library keeps one circuit per process, so a process holds one session.
 
-    Only node voltages are read back. With the branch currents of a few dozen sources saved, a
-    transient paused and resumed this way failed to converge, crashed, or wrote over the names of
-    other vectors, so a current that matters is turned into a voltage by a current-controlled source.
+    Only node voltages are read back, by their plain names. While the droop bench saved the branch
+    currents of a few dozen sources and looked vectors up as v() and i(), its paused runs crashed or
+    had the names of other vectors overwritten. Plain names cured that for node voltages. Branch
+    currents were not tried again, so a current that matters is turned into a voltage by a
+    current-controlled source.
     """
 
     def __init__(self, folder, name):
@@ -103,8 +105,7 @@ class Session:
     def vector(self, name, start=0):
         """A vector of the current plot from its sample `start` on, copied: real, or complex after an AC
         analysis."""
-        # A lookup by v() or i() builds a vector of its own in the library, which has been seen to free
-        # memory that the running transient still writes to, so the vector's plain name is asked for.
+        # looked up as v() or i() in a paused transient, vectors were seen to corrupt the library's heap
         plain = re.sub(r"^v\((.+)\)$", r"\1", name.strip(), flags=re.I)
         plain = re.sub(r"^i\((.+)\)$", r"\1#branch", plain, flags=re.I)
         info = self.library.ngGet_Vec_Info(plain.encode())
