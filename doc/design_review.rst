@@ -101,10 +101,18 @@ Findings of the design review
        model splits every centre-tapped winding into two coupled halves with
        the tap lead.
      - The load-pull stress screen with the modelled primary. The vce_stress
-       row on the full block.
-     - Not built yet. The power-cell closure study (``sizing:loadpull``), the
-       transformer model and drawn coils (``sizing:transformer``), and the row
-       on the whole core (``doherty28:spec:vce_stress``).
+       row on the full block. The transformer model's halves and tap leads in
+       ``tests/test_transformer.py``: the halves sum to each winding and their
+       couplings agree with a filament sum of the drawn octagons
+       (``test_halves_matrix_is_positive_and_sums_to_the_windings``,
+       ``test_coupling_constants_hold_over_their_widths``), and the written
+       subcircuit of the interstage, tapped on both windings, matches
+       scikit-rf's solution of the same network
+       (``test_ngspice_two_port_matches_scikit_rf``).
+     - Model in place: every winding is two coupled halves, and a tapped one
+       has its tap lead (``doc/transformer.md``). Not built yet: the
+       power-cell closure study (``sizing:loadpull``) and the row on the
+       whole core (``doherty28:spec:vce_stress``).
    * - O5
      - TopMetal2 and TopMetal1 (3800 and 3700 ppm/K) are 1.37 times as
        resistive at 125 C, and the passive chain loses about 0.9 dB more at
@@ -113,12 +121,17 @@ Findings of the design review
      - The model computes resistance from rho(T). A robustness run repeats
        the limiting rows at maximum sheet resistance and with each k 0.05
        lower.
-     - The transformer model against its closed form at 27 and 125 C. The
-       robustness run.
-     - Not built yet. The transformer model and drawn coils
-       (``sizing:transformer``). The robustness run (``check:robustness``)
-       needs the limiting rows and cannot run before the whole core is laid
-       out.
+     - The transformer model against its closed form at 27 and 125 C
+       (``test_tf1_primary_against_hand_calculation``,
+       ``test_loss_rises_about_17_percent_at_125_c``), the written
+       resistance against the closed form at the simulator's temperature
+       (``test_strip_network_follows_closed_form_with_temperature``) and the
+       two knobs (``test_sheet_factor_and_coupling_offset``), all in
+       ``tests/test_transformer.py``. The robustness run.
+     - Model in place: resistance from rho(T) with skin effect, a sheet
+       factor and a k offset (``doc/transformer.md``). The robustness run
+       (``check:robustness``) needs the limiting rows and cannot run before
+       the whole core is laid out.
    * - L1
      - With the upper base at VCC the mid-node DC falls from 0.75 V at 125 C
        to 0.59 V at -40 C, and the upper device peaked at 1.47 V at bcs and

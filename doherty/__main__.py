@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import combiner, combiner_check, netcap, ngspice, relations, schematic
+from . import combiner, combiner_check, netcap, ngspice, relations, schematic, transformer
 from . import design as design_file
 
 
@@ -66,6 +66,26 @@ def _combiner_check(arguments):
     return 1 if misses else 0
 
 
+def _transformers(arguments):
+    entries = transformer.load(arguments.design)
+    transformer.write(entries, arguments.out, arguments.frequency, arguments.sheet_factor, arguments.coupling_offset,
+                      source=str(arguments.design))
+    print(f"wrote {arguments.out}")
+    print(transformer.table(entries, arguments.frequency, arguments.sheet_factor, arguments.coupling_offset))
+
+
+def _transformer_size(arguments):
+    sized = transformer.size(arguments.name, arguments.lp * 1e-12, arguments.ls * 1e-12, arguments.k,
+                             arguments.frequency, primary_tap=arguments.primary_tap,
+                             secondary_tap=arguments.secondary_tap)
+    geometry = sized.geometry
+    print(f"{geometry.name}: {geometry.arrangement}, {geometry.turns} turn, diameter {geometry.diameter:g} um, "
+          f"width {geometry.width:g} um, spacing {geometry.spacing:g} um")
+    print(f"Lp {sized.lp * 1e12:.1f} pH (wanted {arguments.lp:g}), Ls {sized.ls * 1e12:.1f} pH (wanted "
+          f"{arguments.ls:g}), k {sized.k:.3f} (wanted {arguments.k:g}), Qp {sized.qp:.1f}, Qs {sized.qs:.1f} "
+          f"at {arguments.frequency / 1e9:g} GHz and 27 C, largest miss {100 * sized.error:.1f} %")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doherty", description="Sizing tool for the 28 GHz Doherty stage.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -101,11 +121,30 @@ def main(argv=None):
     checker.add_argument("--out", type=Path, default=Path("build/combiner_check"), help="run folder")
     checker.set_defaults(run=_combiner_check)
 
+    models = commands.add_parser("transformers", help="write the transformer models of the design file and print "
+                                                      "their L, R and Q")
+    models.add_argument("--design", default=design_file.DEFAULT_PATH, help="design file (default: %(default)s)")
+    models.add_argument("--out", default="build/models/transformers.spice", help="SPICE file to write")
+    models.add_argument("--frequency", type=_number, default=28e9, help="where the skin effect is fitted, in Hz")
+    models.add_argument("--sheet-factor", type=_number, default=1.0, help="scales the top-metal sheet resistance")
+    models.add_argument("--coupling-offset", type=_number, default=0.0, help="added to every k")
+    models.set_defaults(run=_transformers)
+
+    finder = commands.add_parser("transformer-size", help="choose a coil geometry for a wanted Lp, Ls and k")
+    finder.add_argument("--name", default="coil", help="name of the geometry")
+    finder.add_argument("--lp", type=_number, required=True, help="primary inductance in pH")
+    finder.add_argument("--ls", type=_number, required=True, help="secondary inductance in pH")
+    finder.add_argument("--k", type=_number, required=True, help="coupling")
+    finder.add_argument("--frequency", type=_number, default=28e9, help="where Q is given, in Hz")
+    finder.add_argument("--primary-tap", action="store_true", help="the primary has a centre tap")
+    finder.add_argument("--secondary-tap", action="store_true", help="the secondary has a centre tap")
+    finder.set_defaults(run=_transformer_size)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
     except (design_file.DesignError, netcap.NetcapError, relations.RelationError, ngspice.SpiceError,
-            combiner_check.CheckError) as error:
+            combiner_check.CheckError, transformer.TransformerError) as error:
         print(f"doherty: {error}", file=sys.stderr)
         return 1
 
