@@ -8,11 +8,11 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps views schematic forms layout lock signoff test droop-reference clean
+.PHONY: all deps views schematic forms models layout lock signoff test droop-reference clean
 
 all: views signoff
 
-views: deps schematic forms layout
+views: deps schematic forms models layout
 
 # PYTHON PACKAGES
 deps: build/.deps
@@ -23,10 +23,13 @@ build/.deps: pyproject.toml
 
 # SCHEMATIC
 # The committed copy is what signoff compares; build/ holds the fresh one.
-schematic: build/schematic/pa_cell.spice
+schematic: build/schematic/pa_cell.spice build/schematic/coils.spice
 
 build/schematic/pa_cell.spice: $(DESIGN) doherty/design.py doherty/schematic.py doherty/__main__.py
 	$(PYTHON) -m doherty schematic --design $(DESIGN) --out $@
+
+build/schematic/coils.spice: $(DESIGN) doherty/design.py doherty/transformer.py doherty/coil_schematic.py
+	$(PYTHON) -m doherty.coil_schematic --design $(DESIGN) --out $@
 
 # COMBINER CLOSED FORMS
 # The sympy derivation writes doherty/combiner_forms.py; build/ holds the fresh one that signoff compares.
@@ -35,14 +38,30 @@ forms: build/doherty/combiner_forms.py
 build/doherty/combiner_forms.py: doherty/combiner_derivation.py
 	$(PYTHON) -m doherty.combiner_derivation $@
 
+# TRANSFORMER MODELS
+# Written from the design file at every build, for the [spice] include of the sign-off configuration.
+models: build/models/transformers.spice
+
+build/models/transformers.spice: $(DESIGN) doherty/transformer.py doherty/design.py doherty/__main__.py
+	$(PYTHON) -m doherty transformers --design $(DESIGN) --out $@
+
 # LAYOUT
-layout: build/gds/pa_cell.gds
+layout: build/gds/pa_cell.gds coils
 
 # The kit's PCell library writes and deletes a file of fixed name in TMPDIR at start-up, so each
 # KLayout run here takes a TMPDIR of its own, away from any other KLayout started at the same time.
 build/gds/pa_cell.gds: $(DESIGN) doherty/design.py layout/pa_cell.py layout/sg13g2.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/pa_cell.py -rd design=$(DESIGN) -rd output=$@; \
 	status=$$?; rm -rf $$scratch; exit $$status
+
+# Transformer coils, one top cell each
+COILS := tf1 tf2 interstage splitter balun
+.PHONY: coils
+coils: $(COILS:%=build/gds/%.gds)
+
+$(COILS:%=build/gds/%.gds): build/gds/%.gds: $(DESIGN) doherty/transformer.py layout/transformer.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/transformer.py -rd design=$(DESIGN) -rd name=$* \
+	    -rd output=$@; status=$$?; rm -rf $$scratch; exit $$status
 
 # SIGN-OFF
 # The limits are a copy of the locked file; 'make lock' renews it.

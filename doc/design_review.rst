@@ -291,8 +291,12 @@ the compute budget of B1 must be recounted with them.
      - The winding check always runs on ``doherty28``. It traces each winding
        end to its core port and compares the drawn sense with the model's,
        and it is tested with one swapped secondary.
-     - Not built yet. It comes with the whole block with transformers
-       (``review:winding_sense``, ``check:winding``).
+     - Partly built. ``rules/winding.py`` checks each coil's own layout
+       (both windings joined, apart from each other, taps at the middle),
+       with ``tests/test_winding.py`` and the faults ``winding_short`` and
+       ``winding_open``. The trace to the core ports and the drawn sense come
+       with the whole block with transformers (``review:winding_sense``,
+       ``check:winding``).
    * - 3
      - A bracketing search can miss the first 1 dB gain drop of a Doherty
        stage whose gain dips and recovers. With -1.2 dB at 10.5 dBm and

@@ -46,6 +46,10 @@ TOP_GAP = 2.8e-6            # TILTM2, between TopMetal1 and TopMetal2
 WIDE_SPACE_UM = 5.0         # TM2.bR, for TopMetal2 wider than 5 um over a parallel run above 50 um
 SLIT_FREE_UM = 30.0         # Slt.c, widest metal without slits
 NARROW_LEAD_UM = 5.0        # leads stay narrow enough that TM2.bR never applies between them
+# TopVia2 cuts where an inner winding's lead drops to TopMetal1: size, space and enclosure of TV2.a to
+# TV2.d, and RTV2 of the Process Specification (typical, ohm a cut; no temperature coefficient is given)
+TOP_VIA_UM = (0.90, 1.06, 0.50)
+TOP_VIA_OHM = 1.1
 
 # WINDING ARRANGEMENTS
 # Each winding is one octagonal turn. The coupling k of each arrangement is a constant, because no
@@ -125,6 +129,9 @@ def check(geometry):
             raise TransformerError(f"{where}.{name} = {value!r} must be a length above 0 um")
         if not _snap_ok(value):
             raise TransformerError(f"{where}.{name} = {value} is off the {GRID_UM} um grid")
+    if not _snap_ok(geometry.diameter / 2):
+        raise TransformerError(f"{where}.diameter = {geometry.diameter} must lie on the {2 * GRID_UM:g} um grid, "
+                               f"so that the octagon's flats lie on the {GRID_UM} um grid about its centre")
     if isinstance(geometry.turns, bool) or not isinstance(geometry.turns, int) or geometry.turns <= 0:
         raise TransformerError(f"{where}.turns = {geometry.turns!r} must be a whole number above 0")
     if geometry.turns != 1:
@@ -230,11 +237,26 @@ class Winding:
     loop_inductance: float
     lead_inductance: float
     tap_inductance: float
+    lead_metal: Metal = None    # the winding's own metal unless its leads drop below
+    cuts: int = 0               # TopVia2 cuts at each dropped lead
     sheet_factor: float = 1.0
 
     @property
     def length(self):
         return self.loop_length + self.lead_length
+
+    def pieces(self, part):
+        """Metal and length of the strips of one half (port to middle) or of the tap lead."""
+        lead_metal = self.lead_metal or self.metal
+        if part == "tap":
+            return [(lead_metal, self.tap_length)]
+        if lead_metal is self.metal:
+            return [(self.metal, self.loop_length / 2 + self.lead_length / 2)]
+        return [(self.metal, self.loop_length / 2), (lead_metal, self.lead_length / 2)]
+
+    @property
+    def via_resistance(self):
+        return TOP_VIA_OHM / self.cuts if self.cuts else 0.0
 
     @property
     def inductance(self):
@@ -245,13 +267,15 @@ class Winding:
         """Self-inductance of each half, port to middle, so that the two coupled halves give the whole."""
         return self.inductance / (2 * (1 + HALF_COUPLING))
 
+    def _strips(self, part, frequency, temperature):
+        return sum(strip_resistance(metal, length, self.width, frequency, temperature, self.sheet_factor)
+                   for metal, length in self.pieces(part)) + self.via_resistance
+
     def resistance(self, frequency, temperature):
-        return strip_resistance(self.metal, self.length, self.width, frequency, temperature, self.sheet_factor)
+        return 2 * self._strips("half", frequency, temperature)
 
     def tap_resistance(self, frequency, temperature):
-        if not self.tap_length:
-            return 0.0
-        return strip_resistance(self.metal, self.tap_length, self.width, frequency, temperature, self.sheet_factor)
+        return self._strips("tap", frequency, temperature) if self.tap_length else 0.0
 
     @property
     def substrate_capacitance(self):
@@ -271,12 +295,18 @@ def winding(geometry, side, sheet_factor=1.0):
     inset = (geometry.diameter - diameter_um) / 2 * 1e-6        # inner windings reach out to the leads
     lead = geometry.lead * 1e-6 + inset
     tap = (geometry.tap_lead * 1e-6 + inset) if tapped else 0.0
-    lead_inductance = 2 * (bar_inductance(lead, width, metal.thickness) - parallel_mutual(lead, pitch))
+    lead_metal, cuts = metal, 0
+    if inset:
+        # inner leads and taps drop to TopMetal1 through cuts under the ring's end, W by W
+        lead_metal = METALS["TopMetal1"]
+        size, space, enclosure = TOP_VIA_UM
+        cuts = (int((geometry.width - 2 * enclosure - size) // (size + space)) + 1) ** 2
+    lead_inductance = 2 * (bar_inductance(lead, width, lead_metal.thickness) - parallel_mutual(lead, pitch))
     return Winding(metal=metal, diameter=diameter, width=width, loop_length=loop, lead_length=2 * lead,
                    lead_pitch=pitch, tap_length=tap, loop_inductance=octagon_inductance(diameter, width),
                    lead_inductance=lead_inductance,
-                   tap_inductance=bar_inductance(tap, width, metal.thickness) if tapped else 0.0,
-                   sheet_factor=sheet_factor)
+                   tap_inductance=bar_inductance(tap, width, lead_metal.thickness) if tapped else 0.0,
+                   lead_metal=lead_metal, cuts=cuts, sheet_factor=sheet_factor)
 
 
 @dataclass(frozen=True)
@@ -433,28 +463,45 @@ def functions(frequency=28e9, sheet_factor=1.0):
     return lines
 
 
-def _skin(winding_, length, frequency, temperature, sheet_factor):
+def _skin(metal, width, length, frequency, temperature, sheet_factor):
     """Excess resistance over DC at the frequency and at twice it, and u of the parallel R and L."""
-    dc = strip_resistance(winding_.metal, length, winding_.width, 0, temperature, sheet_factor)
-    g1 = strip_resistance(winding_.metal, length, winding_.width, frequency, temperature, sheet_factor) - dc
-    g2 = strip_resistance(winding_.metal, length, winding_.width, 2 * frequency, temperature, sheet_factor) - dc
+    dc = strip_resistance(metal, length, width, 0, temperature, sheet_factor)
+    g1 = strip_resistance(metal, length, width, frequency, temperature, sheet_factor) - dc
+    g2 = strip_resistance(metal, length, width, 2 * frequency, temperature, sheet_factor) - dc
     return g1, g2, (g2 / g1 - 1) / (1 - g2 / g1 / 4)
 
 
-def _series(prefix, first, last, winding_, length, frequency, sheet_factor):
-    """R at DC, then a parallel R and L whose real part adds the skin effect, fitted at the frequency and
-    at twice it: with g1 and g2 the excess at each, q = g2/g1, u = (q-1)/(1-q/4), R = g1 (1+u) and
-    L = R/(w sqrt(u)). Returns the lines and the pair's reactance at the frequency and 27 C, g1 sqrt(u),
-    which the caller takes off the winding's own inductance."""
-    name = winding_.metal.name.lower()
-    squares = f"{length / winding_.width:.6e}"
+def _reactance(winding_, part, frequency, sheet_factor):
+    """Reactance of the skin pairs of one half or tap at the frequency and 27 C, g1 sqrt(u) each."""
+    total = 0.0
+    for metal, length in winding_.pieces(part):
+        excess, _, fitted = _skin(metal, winding_.width, length, frequency, NOMINAL_C, sheet_factor)
+        total += excess * math.sqrt(fitted)
+    return total
+
+
+def _series(prefix, first, last, winding_, part, frequency):
+    """Each strip of a half or tap as R at DC, then a parallel R and L whose real part adds the skin
+    effect, fitted at the frequency and at twice it: with g1 and g2 the excess at each, q = g2/g1,
+    u = (q-1)/(1-q/4), R = g1 (1+u) and L = R/(w sqrt(u)). Then the TopVia2 cuts, if any. The pairs'
+    reactance at 27 C (_reactance) is taken off the winding's own inductance by the caller."""
     omega = 2 * math.pi * frequency
-    parallel = f"excess_{name}({squares})*(1+skin_{name}({squares}))"
-    lines = [f"R{prefix}dc {first} {prefix}_1 r={{dc_{name}({squares})}}",
-             f"R{prefix}ac {prefix}_1 {last} r={{{parallel}}}",
-             f"L{prefix}ac {prefix}_1 {last} l={{{parallel}/({omega:.9e}*sqrt(skin_{name}({squares})))}}"]
-    excess, _, fitted = _skin(winding_, length, frequency, NOMINAL_C, sheet_factor)
-    return lines, excess * math.sqrt(fitted)
+    lines = []
+    node = first
+    pieces = winding_.pieces(part)
+    for index, (metal, length) in enumerate(pieces):
+        name = metal.name.lower()
+        squares = f"{length / winding_.width:.6e}"
+        parallel = f"excess_{name}({squares})*(1+skin_{name}({squares}))"
+        label = f"{prefix}{index if len(pieces) > 1 else ''}"
+        after = last if index == len(pieces) - 1 and not winding_.cuts else f"{label}_out"
+        lines += [f"R{label}dc {node} {label}_in r={{dc_{name}({squares})}}",
+                  f"R{label}ac {label}_in {after} r={{{parallel}}}",
+                  f"L{label}ac {label}_in {after} l={{{parallel}/({omega:.9e}*sqrt(skin_{name}({squares})))}}"]
+        node = after
+    if winding_.cuts:
+        lines.append(f"R{prefix}via {node} {last} {winding_.via_resistance:.6e}")
+    return lines
 
 
 def _windings(model):
@@ -471,9 +518,8 @@ def _net(model, frequency):
     mutual = {pair: k * math.sqrt(halves[pair[0]] * halves[pair[1]]) for pair, k in couplings.items()}
     net = dict(halves)
     for side, _, _, this, _ in _windings(model):
-        excess, _, fitted = _skin(this, this.length / 2, frequency, NOMINAL_C, model.sheet_factor)
         for half in "ab":
-            net[side + half] -= excess * math.sqrt(fitted) / omega
+            net[side + half] -= _reactance(this, "half", frequency, model.sheet_factor) / omega
     for pair, value in mutual.items():
         k = value / math.sqrt(net[pair[0]] * net[pair[1]])
         if not -1 < k < 1:
@@ -483,8 +529,7 @@ def _net(model, frequency):
 
 
 def _tap_inductance(model, this, frequency):
-    excess, _, fitted = _skin(this, this.tap_length, frequency, NOMINAL_C, model.sheet_factor)
-    inductance = this.tap_inductance - excess * math.sqrt(fitted) / (2 * math.pi * frequency)
+    inductance = this.tap_inductance - _reactance(this, "tap", frequency, model.sheet_factor) / (2 * math.pi * frequency)
     if inductance <= 0:
         raise TransformerError(f"{model.geometry.name}: the tap lead's skin fit leaves no inductance")
     return inductance
@@ -502,15 +547,15 @@ def spice(model, frequency=28e9):
         middle = f"{side}m"
         lines.append(f"* {'primary' if side == 'p' else 'secondary'} on {this.metal.name}, "
                      f"{this.inductance * 1e12:.1f} pH")
-        lines += _series(f"{side}a", first, f"{side}a_2", this, this.length / 2, frequency, model.sheet_factor)[0]
+        lines += _series(f"{side}a", first, f"{side}a_2", this, "half", frequency)
         lines += [f"L{side}a {side}a_2 {middle} {net[side + 'a']:.6e}",
                   f"L{side}b {middle} {side}b_2 {net[side + 'b']:.6e}"]
-        lines += _series(f"{side}b", f"{side}b_2", last, this, this.length / 2, frequency, model.sheet_factor)[0]
+        lines += _series(f"{side}b", f"{side}b_2", last, this, "half", frequency)
         quarter = this.substrate_capacitance / 4
         lines += [f"C{side}1 {first} sub {quarter:.6e}", f"C{side}m {middle} sub {2 * quarter:.6e}",
                   f"C{side}2 {last} sub {quarter:.6e}"]
         if tapped:
-            lines += _series(f"{side}t", middle, f"{side}t_2", this, this.tap_length, frequency, model.sheet_factor)[0]
+            lines += _series(f"{side}t", middle, f"{side}t_2", this, "tap", frequency)
             lines.append(f"L{side}t {side}t_2 {side}t {_tap_inductance(model, this, frequency):.6e}")
     between = model.winding_capacitance / 4
     lines += ["* between the windings, at the points that face each other",
@@ -526,14 +571,18 @@ def spice(model, frequency=28e9):
 # The same network solved by scikit-rf's circuit solver, with the element values of the model at one
 # temperature, between p1 and s1 with p2, s2 and sub grounded and the taps open.
 
-def _strip(this, length, frequency, temperature, sheet_factor):
-    """Impedance of R at DC in series with the skin pair, as the subcircuit has it."""
+def _strip(this, part, frequency, temperature, sheet_factor):
+    """Impedance of a half or tap as the subcircuit has it: per strip, R at DC in series with the skin
+    pair, then the cuts."""
     omega = 2 * math.pi * frequency
-    dc = strip_resistance(this.metal, length, this.width, 0, temperature, sheet_factor)
-    excess, _, fitted = _skin(this, length, frequency, temperature, sheet_factor)
-    resistance = excess * (1 + fitted)
-    reactance = 1j * omega * resistance / (omega * math.sqrt(fitted))
-    return dc + resistance * reactance / (resistance + reactance)
+    total = this.via_resistance
+    for metal, length in this.pieces(part):
+        dc = strip_resistance(metal, length, this.width, 0, temperature, sheet_factor)
+        excess, _, fitted = _skin(metal, this.width, length, frequency, temperature, sheet_factor)
+        resistance = excess * (1 + fitted)
+        reactance = 1j * omega * resistance / (omega * math.sqrt(fitted))
+        total += dc + resistance * reactance / (resistance + reactance)
+    return total
 
 
 def two_port(model, frequency, temperature=NOMINAL_C, z0=50.0):
@@ -558,17 +607,16 @@ def two_port(model, frequency, temperature=NOMINAL_C, z0=50.0):
         join(second, network, 1)
 
     for side, first, last, this, tapped in _windings(model):
-        half = this.length / 2
-        element(f"z{side}a", media.resistor(_strip(this, half, frequency, temperature, model.sheet_factor)),
+        element(f"z{side}a", media.resistor(_strip(this, "half", frequency, temperature, model.sheet_factor)),
                 first, f"{side}a_2")
-        element(f"z{side}b", media.resistor(_strip(this, half, frequency, temperature, model.sheet_factor)),
+        element(f"z{side}b", media.resistor(_strip(this, "half", frequency, temperature, model.sheet_factor)),
                 f"{side}b_2", last)
         quarter = this.substrate_capacitance / 4
         for name, node, value in ((f"c{side}1", first, quarter), (f"c{side}m", f"{side}m", 2 * quarter),
                                   (f"c{side}2", last, quarter)):
             element(name, media.capacitor(value), node, "sub")
         if tapped:
-            lead = _strip(this, this.tap_length, frequency, temperature, model.sheet_factor) \
+            lead = _strip(this, "tap", frequency, temperature, model.sheet_factor) \
                 + 1j * omega * _tap_inductance(model, this, frequency)
             element(f"z{side}t", media.resistor(lead), f"{side}m", f"{side}t")
             end = skrf.circuit.Circuit.Open(band, f"open{side}t", z0=z0)
@@ -747,7 +795,7 @@ def size(name, lp, ls, k, frequency=28e9, temperature=NOMINAL_C, primary_tap=Fal
          lead=10.0, tap_lead=15.0):
     """A geometry for the wanted Lp and Ls in H and k: the arrangement whose coupling constant lies
     nearest k, and among the widths on a 0.5 um grid the one that misses least, then the highest
-    primary Q. The diameter is found for Lp by bisection, on the 0.005 um grid."""
+    primary Q. The diameter is found for Lp by bisection, on the 0.01 um grid."""
     for label, value in (("lp", lp), ("ls", ls)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise TransformerError(f"{label} = {value!r} must be an inductance above 0 H")
@@ -759,7 +807,7 @@ def size(name, lp, ls, k, frequency=28e9, temperature=NOMINAL_C, primary_tap=Fal
     best = None
     for width in numpy.arange(kind.widths[0], kind.widths[1] + 1e-9, 0.5):
         def built(diameter):
-            return Geometry(name, arrangement, 1, round(diameter / GRID_UM) * GRID_UM, float(width), spacing,
+            return Geometry(name, arrangement, 1, round(diameter / (2 * GRID_UM)) * 2 * GRID_UM, float(width), spacing,
                             lead, tap_lead, primary_tap, secondary_tap)
 
         low, high = DIAMETER_UM

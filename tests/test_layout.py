@@ -33,12 +33,13 @@ def tools():
     return klayout, {**os.environ, "KLAYOUT_PATH": str(technology)}
 
 
-def start(design, output):
+def start(design, output, script="layout/pa_cell.py", **variables):
     klayout, environment = tools()
     # The kit's PCell library writes and deletes a file of fixed name in TMPDIR at start-up, so
     # KLayout runs started together each need a TMPDIR of their own.
     scratch = tempfile.mkdtemp(prefix="klayout-")
-    process = subprocess.Popen([klayout, "-zz", "-r", "layout/pa_cell.py", "-rd", f"design={design}",
+    given = [word for name, value in variables.items() for word in ("-rd", f"{name}={value}")]
+    process = subprocess.Popen([klayout, "-zz", "-r", script, "-rd", f"design={design}", *given,
                                 "-rd", f"output={output}"], cwd=ROOT, env={**environment, "TMPDIR": scratch},
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     process.scratch = scratch

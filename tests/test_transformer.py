@@ -113,7 +113,7 @@ def test_ngspice_two_port_matches_scikit_rf(entries, name, tmp_path):
 def test_strip_network_follows_closed_form_with_temperature(entries, tmp_path):
     this = model(entries, "tf1").primary
     length = this.length / 2
-    lines, _ = transformer._series("x", "a", "b", this, length, FREQUENCY, 1.0)
+    lines = transformer._series("x", "a", "b", this, "half", FREQUENCY)
     for temperature in (-40, 27, 125):
         deck = "\n".join(["* strip", *transformer.functions(FREQUENCY), *lines, "I1 0 a dc 1 ac 1", "Vb b 0 dc 0",
                           f".temp {temperature}", ".control",

@@ -1,0 +1,13 @@
+# The tf1 coil of the design file with a width under the stacked range
+[transformer.tf1]
+use = "combiner TF1 from the main cell to the load; VCC at the primary tap"
+arrangement = "stacked"
+turns = 1
+diameter = 245.78
+width = 1.0
+spacing = 2.0
+lead = 10.0
+tap_lead = 15.0
+primary_tap = true
+secondary_tap = false
+target = { lp = 626.2, ls = 626.2, k = 0.75 }

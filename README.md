@@ -49,7 +49,7 @@ Each of these needs a repair outside laygo2, and a repaired export would be a se
 
 | folder | holds |
 |---|---|
-| `doherty/` | the sizing tool: design-file reader, schematic writer, the net-pair capacitance sum of an extracted netlist, the Doherty relations and the transformer combiner, the settling module of the large-signal benches with its ngspice session, and the merge of MOS fingers in an extracted netlist |
+| `doherty/` | the sizing tool: design-file reader, schematic writer, the net-pair capacitance sum of an extracted netlist, the Doherty relations and the transformer combiner, the transformer model with its SPICE writer and sizing, the settling module of the large-signal benches with its ngspice session, and the merge of MOS fingers in an extracted netlist |
 | `design/` | the design file |
 | `schematic/` | generated SPICE subcircuits, written from the design file apart from the layout |
 | `layout/` | the KLayout generators and the SG13G2 layer and rule helpers |
@@ -57,7 +57,7 @@ Each of these needs a repair outside laygo2, and a repaired export would be a se
 | `benches/` | ngspice benches run by `signoff` (the droop bench's deck is `pa_cell_droop.spice`), and the ideal combiner networks of the combiner comparison |
 | `signoff/` | the sign-off configuration, the limits copy and the pending list |
 | `tests/` | unit tests, with the inputs we write in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design notes (`pa_cell.md`, `combiner.md`) and the design review table |
+| `doc/` | design notes (`pa_cell.md`, `combiner.md`, `transformer.md`) and the design review table |
 
 `make droop-reference` runs, outside CI, the comparison of the droop bench's settled points with long free runs at its three corners (`doc/pa_cell.md`, Reference).
 
@@ -74,6 +74,15 @@ The combiner is the transformer combiner of Hu, Wang and Wang (A 28/37/39GHz Mul
 | `python3 -m doherty combiner-check` | the comparison of the combiner with ngspice .ac runs of its ideal network, and exit 1 if a figure misses |
 
 A value out of range, a missing argument or a non-number gives an error and a non-zero exit.
+
+## Transformers
+
+The five transformers (TF1, TF2, the interstage, the splitter and the input balun) are one-turn octagonal windings on TopMetal2 and TopMetal1. `doherty/transformer.py` models each as four coupled half-windings with series resistance from the top-metal sheet resistance, skin effect and temperature, substrate capacitance and the capacitance between the windings. `doc/transformer.md` gives the model, its sources and the figures.
+
+| command | does |
+|---|---|
+| `python3 -m doherty transformers` | writes every model to `build/models/transformers.spice` and prints L, R and Q at 27 and 125 C; `--sheet-factor` and `--coupling-offset` set the robustness knobs |
+| `python3 -m doherty transformer-size --lp 300 --ls 300 --k 0.75` | chooses a geometry for a wanted Lp, Ls (pH) and k and prints what it reaches |
 
 ## pa_cell
 
