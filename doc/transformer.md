@@ -34,7 +34,7 @@ The subcircuit writes each half as R at DC in series with a parallel R and L who
 
 ## Figures
 
-`python3 -m doherty transformers` writes `build/models/transformers.spice` (the sign-off configuration includes it) and prints the table below. Figures are at 28 GHz, from the commit that adds this note.
+`python3 -m doherty transformers` writes `build/models/transformers.spice` (the sign-off configuration includes it) and prints the table below. Figures are at 28 GHz, from commit 396f610.
 
 | transformer | use | arrangement, diameter, width | winding | L pH (target) | R 27 C | R 125 C | Q 27 C | Q 125 C | k (target) |
 |---|---|---|---|---|---|---|---|---|---|
