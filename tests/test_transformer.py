@@ -189,6 +189,7 @@ BAD = [
     ("width", 0), ("width", -9.0), ("spacing", 0), ("spacing", -2.0), ("turns", 0), ("turns", -1),
     ("turns", 2), ("turns", 1.5), ("diameter", 0), ("lead", 0),
     ("spacing", 1.995), ("width", 8.0), ("width", 11.0), ("diameter", 119.0), ("diameter", 245.781),
+    ("diameter", 245.785),
     ("arrangement", "side by side"), ("primary_tap", "yes"),
 ]
 
