@@ -16,6 +16,7 @@ TEXT_DATATYPE = 25
 # design file, transformer, words the error must hold
 BAD = {
     "width": (CASES / "coil_width1.toml", "tf1", "width = 1.0"),
+    "missing": (CASES / "coil_no_diameter.toml", "tf1", "missing entry 'diameter'"),
     "garbled": (CASES / "design_garbled.toml", "tf1", "cannot read"),
     "unknown": (DESIGN, "tf3", "no transformer 'tf3'"),
 }
