@@ -51,7 +51,7 @@ The subcircuit writes each half as R at DC in series with a parallel R and L who
 
 The series resistance of TF1 rises 17.7 % from 27 to 125 C, where rho rises 37 %, because the skin depth grows with rho. TF1 and TF2 take the combiner's values at R_opt 41.3 ohm, R_L 50 ohm, n1 = n2 = 1 and k1 = 0.75 (`doc/combiner.md`). The combiner then wants k2 = 0.729, which the stacked constant misses by 0.021 (pending row `sizing:tf2_coupling`). The interstage, splitter and balun targets are start values until the driver step sizes them.
 
-The stacked windings hold much capacitance between them: 104.4 fF in TF1 and TF2, 57.6 fF in the interstage and 72.6 fF in the splitter, against C1 of 118 fF in the combiner. The substrate takes 27.7 fF from TF1's primary and 49.8 fF from its secondary. TF1's primary with its secondary open is therefore near resonance at 28 GHz (Z11 = 617 + j717 ohm in the two-port comparison below), and the output-stage step must size C1 to C5 with these models in place (pending row `sizing:combiner_parasitics`).
+The stacked windings hold much capacitance between them: 104.4 fF in TF1 and TF2, 57.6 fF in the interstage and 72.6 fF in the splitter, against C1 of 118 fF in the combiner. The substrate takes 27.7 fF from TF1's primary and 49.8 fF from its secondary. TF1's primary with its secondary open is therefore near resonance at 28 GHz (Z11 = 635 + j714 ohm at 27 C, p1 to s1 with p2, s2 and the substrate grounded, from `transformer.spice_two_port` at commit 127bf40), and the output-stage step must size C1 to C5 with these models in place (pending row `sizing:combiner_parasitics`).
 
 ## Sizing
 
