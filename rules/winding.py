@@ -8,6 +8,9 @@ import klayout.db as db
 import npn_array
 from npn_array import RuleError
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from doherty import transformer  # noqa: E402
+
 LABEL_LAYERS = {126: "TopMetal1", 134: "TopMetal2"}   # text datatype 25 on the metal of the same number
 LABEL_DATATYPE = 25
 WINDINGS = {"primary": ("P1", "P2", "PT"), "secondary": ("S1", "S2", "ST")}
@@ -191,15 +194,22 @@ def tap_offset(points, names, centreline):
     return abs(to_start - to_end) / 2, ring_length
 
 
-def check(path):
+def check(path, design=None):
+    """One coil. With the design's transformers, the taps drawn must be the ones its top cell's entry has."""
     layout, top = npn_array.read(path)
     try:
-        return trace(path, *flatten(layout, top))
+        expected = None
+        if design is not None:
+            if top.name not in design:
+                raise RuleError(f"the design has no transformer {top.name}")
+            geometry = design[top.name].geometry
+            expected = {tap for tap, wanted in zip(TAPS, (geometry.primary_tap, geometry.secondary_tap)) if wanted}
+        return trace(path, *flatten(layout, top), expected)
     except RuleError as error:
         raise RuleError(f"{path}: {error}") from None
 
 
-def trace(path, layout, top):
+def trace(path, layout, top, expected=None):
     found = labels(layout, top)
     extractor, metals = extract(layout, top)
 
@@ -219,6 +229,11 @@ def trace(path, layout, top):
         shared = [name for name in PORTS + TAPS if name in nets and nets[name].cluster_id in primary & secondary]
         coil.faults.append(f"the windings are joined ({', '.join(shared)} on one net)")
         return coil
+    if expected is not None:
+        for tap in sorted(expected - set(found)):
+            coil.faults.append(f"the design has a tap {tap}, which is not drawn")
+        for tap in sorted(set(found) & set(TAPS) - expected):
+            coil.faults.append(f"{tap} is drawn, but the design has no such tap")
 
     for winding, names in WINDINGS.items():
         first, second, tap = names
@@ -247,10 +262,20 @@ def trace(path, layout, top):
 def main(argv):
     strict = "--check" in argv
     paths = [argument for argument in argv if argument != "--check"]
+    design = None
     try:
+        if "--design" in paths:
+            index = paths.index("--design")
+            if index + 1 >= len(paths):
+                raise RuleError("--design needs a design file")
+            try:
+                design = transformer.load(paths[index + 1])
+            except transformer.TransformerError as error:
+                raise RuleError(str(error)) from None
+            del paths[index:index + 2]
         if not paths or any(path.startswith("--") for path in paths):
-            raise RuleError("usage: winding.py [--check] LAYOUT.gds [LAYOUT.gds ...]")
-        coils = [check(path) for path in paths]
+            raise RuleError("usage: winding.py [--check] [--design DESIGN.toml] LAYOUT.gds [LAYOUT.gds ...]")
+        coils = [check(path, design) for path in paths]
     except RuleError as error:
         sys.stderr.write(f"winding: {error}\n")
         return 1

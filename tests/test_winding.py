@@ -1,8 +1,6 @@
 import math
-import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -13,7 +11,7 @@ sys.path.insert(0, str(ROOT / "rules"))
 
 import winding  # noqa: E402
 from doherty import transformer  # noqa: E402
-from test_layout import tools  # noqa: E402
+from test_layout import finish, start  # noqa: E402
 from test_rules import figures  # noqa: E402
 
 TOPMETAL1 = (126, 0)
@@ -142,14 +140,7 @@ def limit(flat, width, spacing):
 # costs seconds.
 
 def draw(name, output):
-    klayout, environment = tools()
-    scratch = tempfile.mkdtemp(prefix="klayout-")
-    process = subprocess.Popen([klayout, "-zz", "-r", "layout/transformer.py", "-rd", f"design={DESIGN}",
-                                "-rd", f"name={name}", "-rd", f"output={output}"], cwd=ROOT,
-                               env={**environment, "TMPDIR": scratch}, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True)
-    process.scratch = scratch
-    return process
+    return start(DESIGN, output, "layout/transformer.py", name=name)
 
 
 @pytest.fixture(scope="module")
@@ -157,18 +148,15 @@ def design_coils(tmp_path_factory):
     directory = tmp_path_factory.mktemp("coils")
     runs = {name: draw(name, directory / f"{name}.gds") for name in transformer.load(DESIGN)}
     for name, process in runs.items():
-        try:
-            _, stderr = process.communicate(timeout=300)
-        finally:
-            shutil.rmtree(process.scratch, ignore_errors=True)
-        assert process.returncode == 0, f"{name}: {stderr}"
+        code, _, stderr = finish(process)
+        assert code == 0, f"{name}: {stderr}"
     return {name: directory / f"{name}.gds" for name in runs}
 
 
 def test_design_coils(design_coils):
     entries = transformer.load(DESIGN)
     for name, path in design_coils.items():
-        result = run("--check", path)
+        result = run("--check", "--design", DESIGN, path)
         assert result.returncode == 0, f"{name}: {result.stdout}{result.stderr}"
         values = figures(result.stdout)
         geometry = entries[name].geometry
@@ -184,6 +172,34 @@ def test_design_coils_together(design_coils):
     assert values["coils"] == len(design_coils)
     assert values["windings"] == 2 * len(design_coils)
     assert values["winding_faults"] == 0
+
+
+def test_taps_held_against_the_design(design_coils, tmp_path):
+    # the interstage drawn with both taps, against a design that has no primary tap, and the
+    # splitter drawn without taps, against one that wants a secondary tap
+    text = DESIGN.read_text()
+    head, _, rest = text.partition("[transformer.interstage]")
+    rest = rest.replace("primary_tap = true", "primary_tap = false", 1)
+    middle, _, tail = rest.partition("[transformer.splitter]")
+    tail = tail.replace("secondary_tap = false", "secondary_tap = true", 1)
+    changed = tmp_path / "design.toml"
+    changed.write_text(f"{head}[transformer.interstage]{middle}[transformer.splitter]{tail}")
+    result = run("--check", "--design", changed, design_coils["interstage"], design_coils["splitter"])
+    assert result.returncode == 1
+    assert "interstage.gds: PT is drawn, but the design has no such tap" in result.stdout
+    assert "splitter.gds: the design has a tap ST, which is not drawn" in result.stdout
+    assert figures(result.stdout)["winding_faults"] == 2
+
+
+def test_design_without_the_coil_fails(design_coils, tmp_path):
+    text = DESIGN.read_text().replace("[transformer.balun]", "[transformer.other]")
+    changed = tmp_path / "design.toml"
+    changed.write_text(text)
+    result = run("--check", "--design", changed, design_coils["balun"])
+    assert result.returncode == 1
+    assert "the design has no transformer balun" in result.stderr
+    for arguments in (("--design",), ("--design", tmp_path / "absent.toml", design_coils["balun"])):
+        assert run(*arguments).returncode == 1
 
 
 # GOOD COILS

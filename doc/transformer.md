@@ -81,4 +81,4 @@ LVS and extraction can't judge a coil in `signoff`. Magic reads the IND layer as
 | a TopMetal2 or TopMetal1 wire-resistor marker across each half | Magic extracts an ideal resistor of a few mohm, which signoff refuses, and a kit subcircuit of that name does not exist |
 | the model as the `extracted` netlist | only kit devices, resistors and capacitors may stand in an extracted netlist |
 
-Each coil's LVS and PEX therefore stand in `signoff/pending` under `tool:` rows, and the winding rule of our own (`rules/winding.py`) stands in for the connectivity. It traces each port label through TopMetal1, TopVia2 and TopMetal2 and fails when a winding's two ports are not joined, when the two windings touch, or when a tap joins its ring away from the middle. `signoff run` runs it on every coil and holds its fault count to zero, and two planted faults (a strap between the windings, a cut through a ring) must make it fail.
+Each coil's LVS and PEX therefore stand in `signoff/pending` under `tool:` rows, and the winding rule of our own (`rules/winding.py`) stands in for the connectivity. It traces each port label through TopMetal1, TopVia2 and TopMetal2 and fails when a winding's two ports are not joined, when the two windings touch, when a tap joins its ring away from the middle, or when the taps drawn differ from those of the design file. `signoff run` runs it on every coil and holds its fault count to zero, and two planted faults (a strap between the windings, a cut through a ring) must make it fail.
