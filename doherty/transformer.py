@@ -567,6 +567,44 @@ def spice(model, frequency=28e9):
     return "\n".join(lines) + "\n"
 
 
+def spice_winding(model, side="primary", frequency=28e9):
+    """One winding of the model alone, as a subcircuit NAME_primary (p1 p2, pt if tapped, sub) or
+    NAME_secondary (s1 s2, st if tapped, sub), for a bench that leaves the other winding open.
+
+    It holds the winding's halves, their coupling, the tap lead, the loss and the capacitance to the
+    substrate of spice(); the other winding and the capacitance between the windings are left out. The
+    two coupled halves share the middle node, so they are written as their T equivalent, with no K
+    element: L + M from each end to a node x, and -M from x to the middle. An ngspice run through the
+    shared library that runs a transient with K elements again after a pause read and wrote memory that
+    its mutual-inductor code had freed (valgrind, on the droop bench), so the benches that pause their
+    transients use this form.
+    """
+    if side not in ("primary", "secondary"):
+        raise TransformerError(f"a winding is the primary or the secondary, not {side!r}")
+    geometry = model.geometry
+    letter, first, last, this, tapped = _windings(model)[0 if side == "primary" else 1]
+    net, mutual = _net(model, frequency)
+    coupling = mutual.get((letter + "a", letter + "b"), mutual.get((letter + "b", letter + "a"), 0.0))
+    middle, split = f"{letter}m", f"{letter}x"
+    ports = [first, last] + ([f"{letter}t"] if tapped else []) + ["sub"]
+    lines = [f".subckt {geometry.name}_{side} {' '.join(ports)}",
+             f"* {side} of {geometry.name} alone on {this.metal.name}, {this.inductance * 1e12:.1f} pH; halves as a T, "
+             f"M = {coupling * 1e12:.3f} pH"]
+    lines += _series(f"{letter}a", first, f"{letter}a_2", this, "half", frequency)
+    lines += [f"L{letter}a {letter}a_2 {split} {net[letter + 'a'] + coupling:.6e}",
+              f"L{letter}b {split} {letter}b_2 {net[letter + 'b'] + coupling:.6e}",
+              f"L{letter}x {split} {middle} {-coupling:.6e}"]
+    lines += _series(f"{letter}b", f"{letter}b_2", last, this, "half", frequency)
+    quarter = this.substrate_capacitance / 4
+    lines += [f"C{letter}1 {first} sub {quarter:.6e}", f"C{letter}m {middle} sub {2 * quarter:.6e}",
+              f"C{letter}2 {last} sub {quarter:.6e}"]
+    if tapped:
+        lines += _series(f"{letter}t", middle, f"{letter}t_2", this, "tap", frequency)
+        lines.append(f"L{letter}t {letter}t_2 {letter}t {_tap_inductance(model, this, frequency):.6e}")
+    lines.append(f".ends {geometry.name}_{side}")
+    return "\n".join(lines) + "\n"
+
+
 # SECOND EVALUATION
 # The same network solved by scikit-rf's circuit solver, with the element values of the model at one
 # temperature, between p1 and s1 with p2, s2 and sub grounded and the taps open.
@@ -756,7 +794,10 @@ def write(entries, path, frequency=28e9, sheet_factor=1.0, coupling_offset=0.0, 
             f"* Skin effect fitted at {frequency / 1e9:g} GHz and twice it; sheet resistance x{sheet_factor:g}, "
             f"k offset {coupling_offset:+g}.", *functions(frequency, sheet_factor)]
     for entry in entries.values():
-        text.append(spice(Model(entry.geometry, sheet_factor, coupling_offset), frequency))
+        model = Model(entry.geometry, sheet_factor, coupling_offset)
+        text.append(spice(model, frequency))
+        if entry.geometry.primary_tap:
+            text.append(spice_winding(model, "primary", frequency))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))

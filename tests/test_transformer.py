@@ -271,3 +271,60 @@ def test_command_writes_every_subcircuit(tmp_path):
         assert f".subckt {name} " in text
     assert ".subckt interstage p1 p2 pt s1 s2 st sub" in text
     assert "temper" in text
+
+
+def _primary_with_k(text, name):
+    """The primary of a spice() subcircuit alone, K elements kept: the secondary's elements, the
+    capacitance between the windings and every K but the primary halves' own dropped."""
+    kept = []
+    for line in text.split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower().startswith(".subckt"):
+            kept.append(f".subckt {name}_k p1 p2 pt sub")
+        elif fields[0].lower().startswith(".ends"):
+            kept.append(f".ends {name}_k")
+        elif fields[0][0] in "RLC" and fields[0][1] == "s" or fields[0].startswith("Cw"):
+            continue
+        elif fields[0].startswith("K") and {fields[1], fields[2]} != {"Lpa", "Lpb"}:
+            continue
+        else:
+            kept.append(line)
+    return "\n".join(kept)
+
+
+@pytest.mark.parametrize("frequency", [28e9, 56e9])
+def test_k_free_primary_matches_the_coupled_halves(entries, frequency, tmp_path):
+    """The T form of the primary alone against the same halves with their K element, in differential
+    mode (p1 to p2) and common mode (p1 and p2 together to the tap), at 125 C."""
+    model = transformer.Model(entries["tf1"].geometry)
+    full = transformer.spice(model)
+    alone = transformer.spice_winding(model, "primary")
+    assert "\nK" not in alone and "Lpx px pm" in alone
+    deck = "\n".join(["* primary alone, T form and K form", *transformer.functions(), full.rstrip(),
+                      alone.rstrip(), _primary_with_k(full, "tf1"),
+                      "XT dt1 dt2 0 0 tf1_primary", "XK dk1 dk2 0 0 tf1_k", "IT dt2 dt1 dc 0 ac 1",
+                      "IK dk2 dk1 dc 0 ac 1",
+                      "XTC ct ct 0 0 tf1_primary", "XKC ck ck 0 0 tf1_k", "ITC 0 ct dc 0 ac 1", "IKC 0 ck dc 0 ac 1",
+                      ".temp 125", ".control", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+                      "let a = v(dt1) - v(dt2)", "let b = v(dk1) - v(dk2)",
+                      "let ar = real(a)", "let ai = imag(a)", "let br = real(b)", "let bi = imag(b)",
+                      "let cr = real(v(ct))", "let ci = imag(v(ct))", "let kr = real(v(ck))", "let ki = imag(v(ck))",
+                      "print ar ai br bi cr ci kr ki", ".endc", ".end", ""])
+    found = ngspice.values(ngspice.run(deck, tmp_path, "primary"))
+    differential = (found["ar"] + 1j * found["ai"], found["br"] + 1j * found["bi"])
+    common = (found["cr"] + 1j * found["ci"], found["kr"] + 1j * found["ki"])
+    assert abs(differential[0] - differential[1]) < 1e-6 * abs(differential[1])
+    assert abs(common[0] - common[1]) < 1e-6 * abs(common[1])
+    # a factor of 2 or a lost coupling would show: the halves aid in differential mode (at 28 GHz,
+    # below the resonance with the substrate capacitance that lifts the apparent inductance at 56 GHz)
+    if frequency == 28e9:
+        omega = 2 * math.pi * frequency
+        assert differential[0].imag / omega == pytest.approx(model.primary.inductance, rel=0.1)
+    assert common[0].imag < differential[0].imag / 2
+
+
+def test_k_free_winding_refuses_a_third_side(entries):
+    with pytest.raises(transformer.TransformerError, match="primary or the secondary"):
+        transformer.spice_winding(transformer.Model(entries["tf1"].geometry), "tertiary")
