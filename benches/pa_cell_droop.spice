@@ -11,9 +11,11 @@ VCC vcc 0 {vcc}
 * One winding in one sense, OUTP to tap to OUTN, so that the halves aid for the differential signal and
 * cancel for the common mode. 2 x 87 pH x 1.99 tunes 93.3 fF at 28 GHz, the cell's differential output
 * capacitance at rest at typical. IPROBE is open in the transient and reads that capacitance in the AC run.
-LWP outp vcc {winding}
-LWN vcc outn {winding}
-KW LWP LWN {coupling}
+* The two coupled halves are written as their T equivalent, L + M from each end and -M to the tap, with
+* no K element: a paused transient with a K element read and wrote freed memory (valgrind).
+LWP outp wt {winding*(1+coupling)}
+LWN wt outn {winding*(1+coupling)}
+LWT wt vcc {-winding*coupling}
 RLOAD outp outn {load}
 IPROBE outn outp DC 0 AC 1
 
