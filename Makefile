@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps views schematic forms models layout lock signoff test droop-reference clean
+.PHONY: all deps views schematic forms models layout lock signoff test droop-reference loadpull clean
 
 all: views signoff
 
@@ -84,6 +84,18 @@ droop-reference: views
 	for corner in $(DROOP_CORNERS); do \
 	    signoff sim $(CONFIG) droop_reference --corner $$corner || exit 1; \
 	done
+
+# POWER-CELL CLOSURE STUDY
+# Outside CI. The load-pull of every option at every corner of the limits, each corner a signoff sim of
+# the study bench on the extracted cell; the results gather in build/loadpull, and the tables of
+# doc/power_cell.md come from them.
+LOADPULL_CORNERS := typical wcs_ss_hot bcs_ff_cold bcs_ss_cold wcs_ff_hot wcs_ss_cold wcs_ff_cold bcs_ss_hot bcs_ff_hot
+
+loadpull: views
+	for corner in $(LOADPULL_CORNERS); do \
+	    signoff sim $(CONFIG) loadpull_study --corner $$corner || exit 1; \
+	done
+	$(PYTHON) -m doherty loadpull-table build/loadpull
 
 clean:
 	rm -rf build

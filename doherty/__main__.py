@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import combiner, combiner_check, netcap, ngspice, relations, schematic, transformer
+from . import combiner, combiner_check, loadpull, netcap, ngspice, relations, schematic, transformer
 from . import design as design_file
 
 
@@ -86,6 +86,11 @@ def _transformer_size(arguments):
           f"at {arguments.frequency / 1e9:g} GHz and 27 C, largest miss {100 * sized.error:.1f} %")
 
 
+def _loadpull_table(arguments):
+    results = loadpull.read_results(arguments.results)
+    print(loadpull.study_tables(results))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doherty", description="Sizing tool for the 28 GHz Doherty stage.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -140,11 +145,15 @@ def main(argv=None):
     finder.add_argument("--secondary-tap", action="store_true", help="the secondary has a centre tap")
     finder.set_defaults(run=_transformer_size)
 
+    tables = commands.add_parser("loadpull-table", help="print the tables of the closure study from its results")
+    tables.add_argument("results", type=Path, help="folder of the study's CORNER.json files (build/loadpull)")
+    tables.set_defaults(run=_loadpull_table)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
     except (design_file.DesignError, netcap.NetcapError, relations.RelationError, ngspice.SpiceError,
-            combiner_check.CheckError, transformer.TransformerError) as error:
+            combiner_check.CheckError, transformer.TransformerError, loadpull.LoadPullError) as error:
         print(f"doherty: {error}", file=sys.stderr)
         return 1
 
