@@ -512,6 +512,49 @@ def study_tables(results):
             parts += [f"\n### {option}, VCC {vcc:g} V, {load.r_ohm:g} ohm tuning {load.c_ff:g} fF\n",
                       markdown(["corner", "Psat dBm", "efficiency %", "gain dB", "Psat drive V"],
                                corner_rows(results, option, vcc, load)),
+                      "\n" + markdown(["corner", "stage gain dB", "cell Psat dBm", "block Psat dBm", "to 14 dBm",
+                                        "block gain dB", "to 14 dB", "note"], budget_rows(results, option, vcc, load)),
                       "\n" + markdown(["corner", f"peak Vce at {load.r_ohm:g} ohm", f"at {2 * load.r_ohm:g} ohm"],
                                       stress_table(results, option, vcc, load))]
     return "\n".join(parts)
+
+
+# BLOCK BUDGET
+# The block's Psat is the two cells' (main and auxiliary, alpha = 1) less the combiner and balun loss
+# of the architecture's budget (2.5 dB at 125 C, taken at every corner). Its gain is two stages of the
+# same stacked cell (driver and power cell) less the passives of the input side, which the architecture
+# does not budget: we take 3 dB for the split, 1.5 dB for the input balun and splitter and 0.5 dB for
+# the interstage, with the same 2.5 dB at the output, 7.5 dB in all, and no pre-driver.
+COMBINER_LOSS_DB = 2.5
+INPUT_LOSS_DB = 3.0 + 1.5 + 0.5
+PSAT_ROW_DBM = 14.0
+GAIN_ROW_DB = 14.0
+THIN_MARGIN_DB = 1.0
+
+
+def block_budget(psat_cell_dbm, stage_gain_db):
+    """Block Psat and gain implied by one cell's Psat and stage gain, and their margins to the rows."""
+    for value in (psat_cell_dbm, stage_gain_db):
+        if not finite(value):
+            raise LoadPullError(f"not a finite figure: {value!r}")
+    psat = psat_cell_dbm + 10 * math.log10(2) - COMBINER_LOSS_DB
+    gain = 2 * stage_gain_db - INPUT_LOSS_DB - COMBINER_LOSS_DB
+    return psat, gain, psat - PSAT_ROW_DBM, gain - GAIN_ROW_DB
+
+
+def budget_rows(results, option, vcc, load):
+    """Stage gain and Psat of one option, VCC and load at every corner, with the block's figures, margins
+    and a plain note where a margin is under THIN_MARGIN_DB."""
+    table = _index(results)
+    rows = []
+    for corner in corners():
+        result = table.get((option, vcc, load, corner))
+        if result is None or result.get("error") or result.get("gain_db") is None:
+            rows.append((corner, "no figure", "", "", "", "", "", ""))
+            continue
+        psat, gain, psat_margin, gain_margin = block_budget(result["psat_dbm"], result["gain_db"])
+        notes = [f"{name} margin under {THIN_MARGIN_DB:g} dB" for name, margin in (("Psat", psat_margin), ("gain", gain_margin))
+                 if margin < THIN_MARGIN_DB]
+        rows.append((corner, f"{result['gain_db']:.2f}", f"{result['psat_dbm']:.2f}", f"{psat:.2f}", f"{psat_margin:+.2f}",
+                     f"{gain:.2f}", f"{gain_margin:+.2f}", "; ".join(notes) or "-"))
+    return rows

@@ -28,11 +28,17 @@ class Session:
     """One ngspice of the shared library, driven command by command so that a transient can be paused,
     altered and resumed. The library keeps one circuit per process, so a process holds one session.
 
-    Only node voltages are read back, by their plain names. While the droop bench saved the branch
-    currents of a few dozen sources and looked vectors up as v() and i(), its paused runs crashed or
-    had the names of other vectors overwritten. Plain names cured that for node voltages. Branch
-    currents were not tried again, so a current that matters is turned into a voltage by a
-    current-controlled source.
+    Vectors are looked up by their plain names. While the droop bench saved the branch currents of a
+    few dozen sources and looked vectors up as v() and i(), its paused runs crashed or had the names of
+    other vectors overwritten, and plain names cured that.
+
+    A deck run here must hold no K element. Under valgrind, the droop bench (one K element) and the
+    load-pull with TF1's full model (six) each read and wrote a 32-byte block that the library had freed,
+    at the first resume after a pause: the library's code that checks the coupled inductors frees its
+    list of them in one pass and reads it in the next. In CI that run once ended in "malloc(): unsorted
+    double linked list corrupted". With the coupled halves written as a T, the same runs showed no
+    invalid access. load() refuses a deck whose own lines hold a K element; it does not read the files
+    that the deck includes.
     """
 
     def __init__(self, folder, name):
@@ -98,6 +104,9 @@ class Session:
         return printed
 
     def load(self, deck):
+        if coupled := [line.split()[0] for line in deck.split("\n") if re.match(r"\s*k\S*\s", line, re.I)]:
+            raise SpiceError(f"{self.name}: the deck holds the K element {coupled[0]}; a paused transient with K "
+                             "reads freed memory in the library, so write coupled halves as a T")
         path = self.folder / f"{self.name}.sp"
         path.write_text(deck)
         self.command(f"source {path}")

@@ -402,3 +402,21 @@ def test_study_tables_and_result_files(tmp_path):
         loadpull.read_results(tmp_path)
     with pytest.raises(LoadPullError, match="no result files"):
         loadpull.read_results(tmp_path / "none")
+
+
+def test_block_budget_by_hand():
+    # 16.0 dBm a cell: + 3.01 dB for two cells - 2.5 dB = 16.51 dBm; 20 dB a stage: 40 - 5 - 2.5 = 32.5 dB
+    psat, gain, psat_margin, gain_margin = loadpull.block_budget(16.0, 20.0)
+    assert psat == pytest.approx(16.5103, abs=1e-3) and gain == pytest.approx(32.5)
+    assert psat_margin == pytest.approx(2.5103, abs=1e-3) and gain_margin == pytest.approx(18.5)
+    with pytest.raises(LoadPullError, match="not a finite"):
+        loadpull.block_budget(math.nan, 20.0)
+
+
+def test_budget_rows_say_a_thin_margin_plainly():
+    results = study()
+    results = [dict(result, psat_dbm=14.4) if result["corner"] == "wcs_ss_hot" and result["load"][0] == 40 else result
+               for result in results]
+    rows = {row[0]: row for row in loadpull.budget_rows(results, "as_drawn", 1.5, Load(40, 95))}
+    assert rows["wcs_ss_hot"][7] == "Psat margin under 1 dB"      # 14.4 + 3.01 - 2.5 = 14.91 dBm
+    assert rows["typical"][7] == "-"

@@ -196,6 +196,14 @@ def test_session_fails_on_an_error(tmp_path, startup):
         session.command("op")
 
 
+def test_session_refuses_a_coupled_inductor(tmp_path, startup):
+    session = Session(tmp_path / "run", "rc")
+    coupled = DECK.replace("C1 b 0 1p", "C1 b 0 1p\nL1 b c 1n\nL2 c 0 1n\nK1 L1 L2 0.9")
+    with pytest.raises(SpiceError, match="K element K1"):
+        session.load(coupled)
+    session.load(DECK.replace("C1 b 0 1p", "C1 b 0 1p\nL1 b c 1.9n\nL2 c 0 1.9n\nL3 c 0 -0.9n"))
+
+
 def test_session_needs_the_startup_file(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     with pytest.raises(SpiceError, match="SPICE_USERINIT_DIR is not set"):
