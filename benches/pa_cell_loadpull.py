@@ -79,16 +79,20 @@ HAND_LOAD = (40.0, 95.0)     # the load whose output power and efficiency are ch
 # STUDY
 # Each option is a change to the cell or its rails. 'vcas' gives each VCAS port's voltage as
 # (fraction of VCC, volts added), or None where the port is tied to VCC; 'cap' the side in um of the
-# square upper-base capacitors (None: as drawn); 'schematic' runs the cell from the schematic writer at
-# that stack height, because the layout generator draws a stack of 2 only. In the stack of 3 the middle
-# base sits at a third of VCC plus one Vbe (0.85 V), so that each device holds about a third of VCC.
+# square upper-base capacitors of each stacked level (None: as drawn); 'schematic' runs the cell from
+# the schematic writer at that stack height, because the layout generator draws a stack of 2 only. In
+# the stack of 3 each upper base sits one Vbe (0.85 V) above a third and two thirds of VCC, so that each
+# device holds about a third of VCC at rest, and the top base's capacitor is the smaller, so that it
+# follows more of the output swing.
 OPTIONS = {
     "as_drawn": {"stack": 2, "vcc": (1.3, 1.4, 1.5), "vcas": {"VCAS2": None}, "cap": None, "schematic": False},
-    "cap_8": {"stack": 2, "vcc": (1.4, 1.5), "vcas": {"VCAS2": None}, "cap": 8.0, "schematic": False},
-    "cap_16": {"stack": 2, "vcc": (1.5,), "vcas": {"VCAS2": None}, "cap": 16.0, "schematic": False},
+    "cap_8": {"stack": 2, "vcc": (1.3, 1.4), "vcas": {"VCAS2": None}, "cap": {2: 8.0}, "schematic": False},
+    "cap_16": {"stack": 2, "vcc": (1.4,), "vcas": {"VCAS2": None}, "cap": {2: 16.0}, "schematic": False},
     "rail_015": {"stack": 2, "vcc": (1.4,), "vcas": {"VCAS2": (1.0, 0.15)}, "cap": None, "schematic": False},
-    "stack3": {"stack": 3, "vcc": (1.9, 2.1), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": None}, "cap": None,
-               "schematic": True},
+    "stack3_a": {"stack": 3, "vcc": (1.8, 2.0), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
+                 "cap": {2: 11.5, 3: 6.0}, "schematic": True},
+    "stack3_b": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
+                 "cap": {2: 9.5, 3: 6.0}, "schematic": True},
 }
 # The loads of the study: R at the tuning of the droop bench's rest capacitance, each at twice its
 # resistance too; two more tunings where R_opt and the output capacitance are read.
@@ -138,8 +142,11 @@ LDCP sp inp {choke_henry:g}
 LDCN sn inn {choke_henry:g}
 
 * CELL AND ITS HOLDS
+* rshunt puts 1 pS from every node to ground: at wcs_ss_hot into 80 ohm, with the holds engaged, the
+* operating point found a singular matrix and failed; with rshunt it converged, and the sweep into
+* 40 ohm gave the same Psat to 0.0001 dB.
 .include "holds.spice"
-.option klu reltol=1e-4
+.option klu reltol=1e-4 rshunt=1e12
 .end
 """
 
@@ -189,20 +196,22 @@ def outer_nodes(ports, vcas):
     return nodes
 
 
-def resize_caps(text, side_um):
-    """The netlist with every cap_cmim from an upper base to its VCAS port drawn side_um square."""
-    changed = 0
+def resize_caps(text, sides):
+    """The netlist with the cap_cmim from each upper base of level k to its VCAS port drawn sides[k] um square."""
+    changed = {level: 0 for level in sides}
     out = []
     for line in text.split("\n"):
         fields = line.split()
         if len(fields) >= 4 and fields[0].lower().startswith("x") and fields[3].lower() == "cap_cmim":
             nets = [reduce.net_name(field.lower()) for field in fields[1:3]]
-            if any(re.fullmatch(r"base\d+[pn]", net) for net in nets) and any(net.startswith("vcas") for net in nets):
-                line = re.sub(r"\bw=\S+", f"w={side_um:g}u", re.sub(r"\bl=\S+", f"l={side_um:g}u", line))
-                changed += 1
+            level = next((int(found[1]) for net in nets if (found := re.fullmatch(r"base(\d+)[pn]", net))), None)
+            if level in sides and any(net == f"vcas{level}" for net in nets):
+                side = sides[level]
+                line = re.sub(r"\bw=\S+", f"w={side:g}u", re.sub(r"\bl=\S+", f"l={side:g}u", line))
+                changed[level] += 1
         out.append(line)
-    if changed == 0:
-        raise loadpull.LoadPullError("no upper-base cap_cmim to resize")
+    if missing := [level for level, count in changed.items() if count == 0]:
+        raise loadpull.LoadPullError(f"no upper-base cap_cmim of level {', '.join(map(str, missing))} to resize")
     return "\n".join(out)
 
 

@@ -291,10 +291,12 @@ def test_the_upper_base_capacitors_are_resized():
     module = bench()
     text = ("X46 base2n__w_7047_1746t1 VCAS2__label0xt1 cap_cmim l=11.5u w=11.5u\n"
             "X80 VDD__label5xt91 GND__label7xt9 cap_cmim l=20u w=20u\n")
-    resized = module.resize_caps(text, 8.0).split("\n")
+    resized = module.resize_caps(text, {2: 8.0}).split("\n")
     assert resized[0].endswith("cap_cmim l=8u w=8u") and resized[1].endswith("l=20u w=20u")
-    with pytest.raises(LoadPullError, match="no upper-base"):
-        module.resize_caps(text.split("\n")[1], 8.0)
+    with pytest.raises(LoadPullError, match="no upper-base cap_cmim of level 2"):
+        module.resize_caps(text.split("\n")[1], {2: 8.0})
+    with pytest.raises(LoadPullError, match="of level 3"):
+        module.resize_caps(text, {2: 8.0, 3: 6.0})
 
 
 def test_the_bench_nodes_of_each_option():
