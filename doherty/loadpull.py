@@ -365,7 +365,7 @@ def screen(results, extremes=None):
     table = _index(results)
     verdicts = {}
     for option, vcc, load, _ in table:
-        if (option, vcc, load) in verdicts or (option, vcc, load.doubled(), extremes[0]) not in table:
+        if (option, vcc, load) in verdicts or not any(key[:3] == (option, vcc, load.doubled()) for key in table):
             continue
         reasons = []
         for corner in extremes:
