@@ -88,14 +88,18 @@ droop-reference: views
 # POWER-CELL CLOSURE STUDY
 # Outside CI. The load-pull of every option at every corner of the limits, each corner a signoff sim of
 # the study bench on the extracted cell; the results gather in build/loadpull, and the tables of
-# doc/power_cell.md come from them.
+# doc/power_cell.md come from them. The grid of loads of the stack of 3 follows, in build/loadpull_grid.
 LOADPULL_CORNERS := typical wcs_ss_hot bcs_ff_cold bcs_ss_cold wcs_ff_hot wcs_ss_cold wcs_ff_cold bcs_ss_hot bcs_ff_hot
 
 loadpull: views
 	for corner in $(LOADPULL_CORNERS); do \
 	    signoff sim $(CONFIG) loadpull_study --corner $$corner || exit 1; \
 	done
+	for corner in $(LOADPULL_CORNERS); do \
+	    signoff sim $(CONFIG) loadpull_grid --corner $$corner || exit 1; \
+	done
 	$(PYTHON) -m doherty loadpull-table build/loadpull
+	$(PYTHON) -m doherty loadpull-table build/loadpull_grid
 
 clean:
 	rm -rf build

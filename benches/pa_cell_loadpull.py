@@ -93,6 +93,11 @@ OPTIONS = {
                  "cap": {2: 11.5, 3: 6.0}, "schematic": True},
     "stack3_b": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
                  "cap": {2: 9.5, 3: 6.0}, "schematic": True},
+    # the stack of 3 that passed the first screen, on a finer grid of loads for R_opt and the output capacitance
+    "stack3_grid": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
+                    "cap": {2: 11.5, 3: 6.0}, "schematic": True,
+                    "loads": ((25.0, 75.0), (25.0, 95.0), (25.0, 115.0), (30.0, 75.0), (30.0, 95.0), (30.0, 115.0),
+                              (35.0, 95.0))},
 }
 # The loads of the study: R at the tuning of the droop bench's rest capacitance, each at twice its
 # resistance too; two more tunings where R_opt and the output capacitance are read.
@@ -579,7 +584,7 @@ def main(arguments):
                 raise loadpull.LoadPullError(f"no option {', '.join(unknown)} (options: {', '.join(OPTIONS)})")
             jobs = []
             for option in options:
-                chosen = STUDY_LOADS if option == "as_drawn" else OPTION_LOADS
+                chosen = OPTIONS[option].get("loads") or (STUDY_LOADS if option == "as_drawn" else OPTION_LOADS)
                 if option == "as_drawn" and corner in TUNING_CORNERS:
                     chosen = chosen + TUNING_LOADS
                 loads = loadpull.loads(chosen)

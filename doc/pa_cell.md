@@ -84,7 +84,7 @@ The goals are a phase margin of at least 45 degrees at every corner, and a sourc
 
 | part | stand-in |
 |---|---|
-| collector feed | two 87 pH halves at k = 0.99 from a 1.5 V tap, tuning 93.3 fF of differential output capacitance at 28 GHz |
+| collector feed | two 87 pH halves at k = 0.99 from a 1.5 V tap, tuning 93.3 fF of differential output capacitance at 28 GHz. They are written as their T equivalent (173.1 pH from each end to a node, -86.1 pH from there to the tap) with no K element, because the ngspice library read and wrote freed memory after each pause of a transient that held a K element (`doherty/session.py`) |
 | load | 40 ohm differential, until the closure study finds R_opt |
 | input | VBIAS to each lower base through 2 ohm, an ideal sine of opposite phase on each side, 5 ohm of source resistance bypassed at DC by 0.5 nH |
 | drive | 0.25 and 0.35 V amplitude first, then up or down the ladder 0.15, 0.25, 0.35, 0.5, 0.6 V until a run drive lies on each side of the efficiency peak |
