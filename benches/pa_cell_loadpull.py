@@ -499,6 +499,22 @@ def run_job(path):
     return 0
 
 
+def input_impedance(job):
+    """The P input's impedance at the drive frequency at rest, holds released, both inputs driven in
+    opposite phase: an .ac run of the sweep's own deck."""
+    text = deck(job).replace("VBASEP bp sp 0", "VBASEP bp sp 0 AC 1").replace("VBASEN bn sn 0", "VBASEN bn sn 0 AC 1 180")
+    text = text.replace(".end\n", f".control\nac lin 1 {FREQUENCY:g} {FREQUENCY:g}\nlet zin = v(inp) / i(vbasep)\n"
+                                    "let zr = real(zin)\nlet zi = imag(zin)\nprint zr zi\n.endc\n.end\n")
+    folder = Path(job["folder"])
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("header.spice", "held.spice", "holds.spice"):
+        shutil.copy(Path(job["common"]) / name, folder / name)
+    found = ngspice.values(ngspice.run(text, folder, "input"))
+    if "zr" not in found or "zi" not in found:
+        raise loadpull.LoadPullError(f"{job['label']}: the .ac run printed no input impedance")
+    return complex(found["zr"], found["zi"])
+
+
 def run_all(jobs, workers):
     """Each job in a process of its own, workers at a time; the results in the order of the jobs."""
     paths = []
@@ -593,6 +609,7 @@ def main(arguments):
                 jobs += prepare(folder / option, header, text, option, loads, OPTIONS[option]["vcc"], corner)
         else:
             jobs = prepare(folder / "as_drawn", header, netlist, "as_drawn", loadpull.loads(CI_LOADS), (CI_VCC,), corner)
+            impedances = {job["load"][0]: input_impedance(dict(job, folder=job["folder"] + "_input")) for job in jobs}
         began = time.monotonic()
         count = workers()
         results = run_all(jobs, count)
@@ -621,6 +638,9 @@ def main(arguments):
         return 1
     for result in results:
         name = f"{result['load'][0]:g}".replace(".", "p")
+        impedance = impedances[result["load"][0]]
+        print(f"zin_{name}ohm_re = {impedance.real:.4f}")
+        print(f"zin_{name}ohm_im = {impedance.imag:.4f}")
         print(f"psat_{name}ohm_dbm = {result['psat_dbm']:.3f}")
         print(f"efficiency_{name}ohm_pct = {result['efficiency_pct']:.2f}")
         for level, (vce, vcb) in result["peaks"].items():
