@@ -318,7 +318,8 @@ def test_a_failed_sweep_leaves_no_ropt(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     (tmp_path / "cells.spice").write_text(NETLIST)
-    monkeypatch.setattr(module, "prepare", lambda *args: [{"label": "x"}])
+    monkeypatch.setattr(module, "prepare", lambda *args: [{"label": "x", "load": [40.0, 95.0], "folder": str(tmp_path / "x")}])
+    monkeypatch.setattr(module, "input_impedance", lambda job: 0.9 - 11j)
     monkeypatch.setattr(module, "run_all", lambda jobs, workers: [
         {"label": "x", "error": "x, 0.5 V drive: not settled after 12 windows", "oscillating": False, "levels": []}])
 
