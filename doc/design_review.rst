@@ -69,10 +69,15 @@ Findings of the design review
        optuna study names these corners and takes stress as a constraint.
      - The power-cell closure study with its per-corner table. The psat and
        vce_stress rows at every corner.
-     - Not built yet. The power-cell closure study (``sizing:loadpull``), the
-       optuna study in the drivers, interstage and splitter step
-       (``sizing:optimize``), and the rows on the whole core laid out
-       (``doherty28:spec:psat``, ``doherty28:spec:vce_stress``).
+     - Built: the power-cell closure study (``doc/power_cell.md``), a
+       load-pull of the extracted cell and of five options at all nine
+       corners. No stack of 2 passes the stress screen. A stack of 3 at
+       VCC 1.8 V into 35 ohm does, with 14.20 dBm a cell at wcs_ff_hot
+       (0.71 dB of block margin) and 1.387 V of peak Vce, as schematic
+       figures; it is chosen, and the layout generator must draw it
+       (``pa_cell:stack3_layout``). The rows on the whole core stay open
+       (``doherty28:spec:psat``, ``doherty28:spec:vce_stress``) and the
+       optuna study (``sizing:optimize``).
    * - O3
      - A conjugate-matched half cell into 15 ohm gave 15.1 dB at typical,
        9.6 dB at wcs and 125 C with constant bias (11.1 dB with PTAT) and
@@ -109,10 +114,12 @@ Findings of the design review
        subcircuit of the interstage, tapped on both windings, matches
        scikit-rf's solution of the same network
        (``test_ngspice_two_port_matches_scikit_rf``).
-     - Model in place: every winding is two coupled halves, and a tapped one
-       has its tap lead (``doc/transformer.md``). Not built yet: the
-       power-cell closure study (``sizing:loadpull``) and the row on the
-       whole core (``doherty28:spec:vce_stress``).
+     - Built: the load-pull feeds the collectors through TF1's modelled
+       primary with its tap lead and bypass (``doc/power_cell.md``), and
+       its stress screen runs at all eight extreme corners at R and 2R. TF1's
+       secondary and the combiner's common-mode termination come with the
+       output stage (``sizing:loadpull_secondary``), and the row on the whole
+       core with the core (``doherty28:spec:vce_stress``).
    * - O5
      - TopMetal2 and TopMetal1 (3800 and 3700 ppm/K) are 1.37 times as
        resistive at 125 C, and the passive chain loses about 0.9 dB more at
@@ -141,7 +148,8 @@ Findings of the design review
      - As O2. Load-pull screens loads at the limiting corners at Psat drive,
        and the Psat budget is stated at wcs and 125 C.
      - As O2.
-     - As O2.
+     - As O2. In the study the upper device of every stack of 2 exceeds
+       1.4 V at the cold bcs corners at twice its load, up to 2.02 V.
    * - L2
      - An auxiliary reference of Nx = 1 at 6 uA through 1 kohm let the
        auxiliary base fall from 0.71 to 0.39 V at 0.6 V drive, and the cell
@@ -233,7 +241,9 @@ Findings of the design review
      - As O2, with R_opt also taken at wcs and 125 C, a Psat line for each
        corner, and the metal temperature coefficient in the model.
      - As O2.
-     - As O2, and the transformer model (``sizing:transformer``).
+     - As O2. R_opt is taken at wcs_ss_hot as well as typical (35 ohm at
+       both for the chosen stack of 3), and the study prints Psat at every
+       corner with the block's budget.
    * - B4
      - With 300 fF on the upper base the upper device peaked at 1.49 V at bcs
        and -40 C and VCC 1.45 V, and at 1.65 V into 30 ohm (2 R_opt) at
@@ -243,9 +253,8 @@ Findings of the design review
      - As O2. A load-pull load counts only if the cell also meets the stress
        rows at twice that load.
      - As O2, and the load-pull stress screen at 2 R_opt.
-     - Not built yet. The power-cell closure study (``sizing:loadpull``) and
-       the stress rows (``doherty28:spec:vce_stress``,
-       ``doherty28:spec:vcb_stress``).
+     - As O2. The study's screen counts a load only with its double; every
+       stack of 2 fails at 2R (``doc/power_cell.md``, Options).
    * - B5
      - At Psat drive the peak collector current was 2.3 mA per 0.07 x 0.9 um2
        stripe at typical and 3.1 mA at bcs and -40 C, at a Vce of 0.24 to
@@ -256,7 +265,9 @@ Findings of the design review
        range at every corner. ``cw28`` prints peak and mean current per
        stripe for every HBT.
      - An own goal on the peak current per stripe.
-     - Not built yet. The goal comes with the output stage and ``cw28``
+     - The study prints the peak current per stripe of one device of each
+       level: the chosen stack of 3 reaches 3.05 mA and the drawn stack of 2
+       up to 3.28 mA, over the model's 3 mA. The goal comes with ``cw28``
        (``check:stripe_current``).
 
 Cases from the second review
@@ -306,6 +317,53 @@ the compute budget of B1 must be recounted with them.
        points are recounted.
      - Not built yet. It comes with ``cw28`` in the output-stage step and ``mc``
        in the mismatch step (``review:p1db_scan``, ``bench:mc``).
+
+Findings after the first landing
+================================
+
+These came from runs on the landed ``pa_cell`` schematic with ideal passives
+around it, and they changed the scope of the closure study and of the
+stability checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 20 13 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - At wcs, ss and 125 C, at the drive of peak collector efficiency into
+       25 to 50 ohm, the lower device's peak Vce exceeded 1.4 V while the
+       upper device stayed well under it.
+     - High
+     - The load-pull counts a load only where every device meets the stress
+       rows at both limiting corners, each at its own Psat drive, with VCC
+       swept.
+     - The closure study's table of the peak Vce of each level at each
+       corner. The vce_stress row at every corner.
+     - Built (``doc/power_cell.md``). The lower device limits at the hot
+       corners: up to 1.55 V at bcs_ff_hot with the rail above VCC, and
+       1.369 V for the chosen stack of 3 into 60 ohm. The row on the whole
+       core stays open (``doherty28:spec:vce_stress``).
+   * - F2
+     - With each collector fed from VCC through its own 5 nH inductor the
+       cell oscillated near 5 GHz in common mode, up to 3.3 V peak to peak.
+       With the halves coupled at k = 0.99 nothing oscillated.
+     - High
+     - Every bench feeds the collectors through the modelled centre-tapped
+       winding with its tap lead and bypass, and the stability check covers
+       the common mode at every drive level.
+     - The stability goal of each cell in both modes. The load-pull, which
+       uses the transformer model's centre-tapped winding.
+     - Built for the load-pull: every drive level of the 564 sweeps of the
+       study was searched for lines that are not harmonics of the drive in
+       differential and common mode, and none exceeded -59.9 dBc. The record
+       is 0.39 ns long (``miss:loadpull_record``). The check from 1 to
+       150 GHz comes with the combiner model (``check:stability_150g``).
 
 Findings on the cost of settled drive points
 =============================================
@@ -390,6 +448,20 @@ are the comparisons built so far.
        dB and 0.2 points.
      - ``make droop-reference``, outside CI, and the table in
        ``doc/pa_cell.md`` (Reference)
+   * - Load-pull output power and efficiency
+     - At 40 ohm in the reduced form, V^2/(2R) of the simulated fundamental
+       against the mean power in the load resistor from its own current, and
+       the efficiency against that power over the DC power. The ratio must
+       lie between 0.95 and 1; a peak read as RMS or a swapped sign would
+       put it at 2 or below 0.
+     - The bench ``loadpull`` of the sign-off run, and
+       ``test_the_fundamental_of_a_record_against_its_mean_power`` in
+       ``tests/test_loadpull.py``
+   * - The transformer's primary alone, with no K element
+     - Its T form against the same halves with their K element, in
+       differential and common mode at 28 and 56 GHz, within 1e-6.
+     - ``test_k_free_primary_matches_the_coupled_halves`` in
+       ``tests/test_transformer.py``
    * - Relations of Section II
      - Hand values and property tests of the current law, back-off and
        targets. The prototype's transformation ratios of Section II.B.1

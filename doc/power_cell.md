@@ -1,0 +1,168 @@
+# Power-cell closure study
+
+The stress rows and the Psat row pull the power cell in opposite directions at opposite corners: the upper device of the stack is at risk at bcs and -40 C, the lower device at wcs and 125 C, and Psat is shortest at wcs and 125 C (Design review of the first plan, findings O2, L1, B3, B4, O4, B5, F1 and F2). This study runs a load-pull of the extracted `pa_cell` and of the options around it at every corner of the limits, before the combiner is sized around the cell.
+
+## Load-pull
+
+`benches/pa_cell_loadpull.py` sweeps the drive of the cell into each load of a fixed list, with `doherty/loadpull.py` for the loads, the network values, the stress and stability figures and the tables. Each load and VCC is one sweep of the settling module (`doc/pa_cell.md`, Settled drive points), in a process and a run folder of its own with one ngspice thread, and the sweeps of a corner share the cores.
+
+| part | in the bench |
+|---|---|
+| cell | the extracted `pa_cell` of the sign-off run, its MOS fingers merged (`doherty/reduce.py`), with the real replica bias loop; for the stack of 3, the schematic writer's cell |
+| collector feed | the centre-tapped primary of TF1 alone (`tf1_primary`, written by `python3 -m doherty transformers`): the two halves with their coupling, the tap lead, the loss at the run's temperature and the capacitance to the substrate. VCC reaches the tap through 0.2 ohm and 0.2 nH with 5 ohm across the inductance, and two cap_cmim of 50 um square bypass the tap |
+| load | a resistor R across the collectors, and an ideal inductor or capacitor that, with the winding, tunes a stated capacitance C at 28 GHz: the load admittance is 1/R - j w C, and the winding's own loss is the network's |
+| input | VBIAS to each lower base through 2 ohm, an ideal sine of opposite phase on each side behind 5 ohm, bypassed at DC by 0.5 nH (as the droop bench) |
+| drive | 0.01 V first (small signal), then 0.25 and 0.35 V, then up or down the ladder 0.15, 0.25, 0.35, 0.5, 0.65, 0.8 V until a run drive lies on each side of the efficiency peak |
+| Psat | as the limits define it: the output power at the drive of peak collector efficiency among drives within 3 dB of the largest output of the sweep |
+| VCAS ports | tied to VCC, or on a rail of their own for the options that say so |
+
+A load's twice is 2R at the same tuning: the main cell's load when the auxiliary current lags.
+
+**Settling.** Each drive level counts only when, between its last two windows, the output power has moved under 0.05 dB, the efficiency under 0.2 points, the collector current under 0.05 dB, and VBIAS, each lower base and each upper base under 0.5 mV (review case `review:bias_settling`), with the loop amplifier's output current under 5 nA and the next Newton step on the VBIAS hold under 0.2 mV. The settling module's 50 uV for that step lies under the window-to-window scatter at Psat drive, where VBIAS carries about 150 mV of ripple. A level that has not counted after 12 windows stops its sweep with a message, and the sweep gives no figure.
+
+**Stress.** At Psat drive the bench reads the collector, base and emitter of every HBT over the last window and prints the peak Vce and Vcb of each level of the stack. The HBTs are named by their base: the inputs make the lower level, BASE2 the upper of a stack of 2 (the middle of a stack of 3) and BASE3 the upper of a stack of 3. The peak is taken on the simulator's time points, at most a fortieth of a cycle apart, which can read a sine's peak up to 0.3 % of its swing low.
+
+**Collector current.** A zero-volt source in the collector of one P-half device of each level gives its current; the peak over the window, over the device's 10 stripes, is the peak current per stripe against the model's 3 mA.
+
+**Stability.** At every drive level the bench takes the last 11 cycles of the differential and the common-mode output, removes the mean cycle and a quadratic drift, and searches what is left with a Hann window. The largest line against the differential fundamental is printed, and a level with a line above -40 dBc marks its sweep as oscillating, which then counts for no load. The record is 0.39 ns long, so lines closer than about 2.5 GHz to each other or to a harmonic are not told apart, and the loop's holds load the bias nodes below about 16 GHz, so a slow oscillation of the bias loop itself would not show here.
+
+**Screen.** A load counts where its sweeps at it and at twice it, at each of the eight extreme corners, gave their figures, did not oscillate and kept every device under 1.4 V of Vce and 3.8 V of Vcb. R_opt at a corner is the load of largest Psat among those that count, and the output capacitance is the capacitance that load tunes.
+
+**Stage gain.** The small-signal gain is the output power over the power that the inputs draw at 0.01 V drive, which is the transducer gain with a lossless conjugate match at the input. Where the inputs draw no power (a negative input resistance at 28 GHz), the bench says so and gives no gain.
+
+**Hand check.** In the reduced form, at 40 ohm, the output power from the fundamental, V^2/(2R), is held against the mean power in the load resistor over whole cycles, read from its own current: the ratio must lie between 0.95 and 1, the harmonics' share. The efficiency from the resistor's power over the DC power is printed beside the bench's.
+
+### Where the bench differs from the block
+
+- TF1's secondary is left out, with the capacitance between the windings, because the combiner that loads it is not built yet. The winding is written as a T of its two halves with no K element, because a paused transient with K elements read freed memory in the ngspice library (`doherty/session.py`).
+- The transformer model gives each skin pair's inductance as a function of `temper`, which ngspice turns into a behavioural source; with the stack of 3 the transient then stopped in its first picoseconds. The bench fixes the temperature of its copy of the model at the run's own `.temp`.
+- A sweep that ngspice stops with 'timestep too small' runs once more from rest at 50 steps a cycle, and its result says so.
+
+## Options
+
+Every option was run at each of the nine corners into R at 95 fF of tuning and into 2R, for R of 30 and 40 ohm (and 50 ohm for the cell as drawn), with the VCC values of the table. The upper-base capacitors of the stack of 2 are 11.5 um square as drawn. The options differ from it as follows.
+
+| option | cell | VCC | upper bases |
+|---|---|---|---|
+| as_drawn | the extracted `pa_cell` | 1.3, 1.4, 1.5 V | VCAS2 at VCC, cap_cmim 11.5 um square |
+| cap_8, cap_16 | the extracted `pa_cell` with the two upper-base cap_cmim redrawn 8 or 16 um square in its netlist | 1.3 and 1.4 V, and 1.4 V | VCAS2 at VCC |
+| rail_015 | the extracted `pa_cell` | 1.4 V | VCAS2 on a rail 0.15 V above VCC |
+| stack3_a, stack3_b | the schematic writer's stack of 3 | 1.8 and 2.0 V, and 1.8 V | VCAS2 at VCC/3 + 0.85 V and VCAS3 at 2 VCC/3 + 0.85 V, cap_cmim of 11.5 and 6 um (a) or 9.5 and 6 um (b) |
+
+In the table, Psat, efficiency and gain are at R, the largest Vce is over every device, corner and both loads, and the screen counts the corner and load pairs that fail it. The figures of the stack of 3 are schematic figures, and the rest are of the extracted cell.
+
+| option | VCC V | R ohm | least Psat dBm (corner) | Psat at wcs_ss_hot dBm | efficiency at wcs_ss_hot % | gain at typical dB | least gain dB | largest Vce V (device, corner, load) | peak Ic a stripe mA | screen |
+|---|---|---|---|---|---|---|---|---|---|---|
+| as_drawn | 1.3 | 30 | 11.53 (wcs_ss_cold) | 13.19 | 21.0 | 18.7 | 13.0 | 1.633 (upper, bcs_ff_cold, 60 ohm) | 2.61 | fails at 5 |
+| as_drawn | 1.3 | 40 | 12.00 (wcs_ss_cold) | 13.19 | 24.5 | 20.2 | 13.9 | 1.784 (upper, bcs_ff_cold, 80 ohm) | 2.45 | fails at 8 |
+| as_drawn | 1.3 | 50 | 12.25 (wcs_ss_cold) | 13.40 | 27.0 | 21.5 | 14.6 | 1.889 (upper, bcs_ff_cold, 100 ohm) | 2.32 | fails at 8 |
+| as_drawn | 1.4 | 30 | 13.90 (wcs_ss_cold) | 14.58 | 23.4 | 19.1 | 13.4 | 1.788 (upper, bcs_ss_cold, 60 ohm) | 2.96 | fails at 6 |
+| as_drawn | 1.4 | 40 | 13.74 (wcs_ff_cold) | 14.96 | 27.2 | 20.7 | 14.3 | 1.917 (upper, bcs_ss_cold, 80 ohm) | 2.76 | fails at 8 |
+| as_drawn | 1.4 | 50 | 13.96 (wcs_ss_cold) | 14.70 | 29.8 | 22.1 | 15.0 | 1.960 (upper, bcs_ff_cold, 100 ohm) | 2.60 | fails at 16 |
+| as_drawn | 1.5 | 30 | 15.34 (wcs_ss_cold) | 15.73 | 25.4 | 19.5 | 13.7 | 1.855 (upper, bcs_ss_cold, 60 ohm) | 3.28 | fails at 14 |
+| as_drawn | 1.5 | 40 | 15.78 (wcs_ss_cold) | 16.08 | 29.4 | 21.1 | 14.6 | 1.927 (upper, bcs_ff_cold, 80 ohm) | 3.03 | fails at 20 |
+| as_drawn | 1.5 | 50 | 15.73 (wcs_ss_hot) | 15.73 | 31.9 | 22.6 | 15.3 | 2.023 (upper, bcs_ff_cold, 100 ohm) | 2.85 | fails at 20 |
+| cap_8 | 1.3 | 30 | 10.69 (wcs_ss_cold) | 12.00 | 18.5 | 16.4 | 11.5 | 1.448 (upper, bcs_ff_cold, 60 ohm) | 2.42 | fails at 3 |
+| cap_8 | 1.3 | 40 | 11.07 (wcs_ss_cold) | 12.36 | 21.3 | 17.4 | 12.2 | 1.506 (upper, bcs_ff_cold, 80 ohm) | 2.27 | fails at 4 |
+| cap_8 | 1.4 | 30 | 12.42 (wcs_ss_cold) | 13.84 | 20.7 | 16.8 | 11.8 | 1.587 (upper, bcs_ss_cold, 60 ohm) | 3.03 | fails at 7 |
+| cap_8 | 1.4 | 40 | 12.80 (wcs_ss_cold) | 13.72 | 23.9 | 17.8 | 12.6 | 1.727 (upper, bcs_ff_cold, 80 ohm) | 2.59 | fails at 10 |
+| cap_16 | 1.4 | 30 | 14.49 (wcs_ss_cold) | 15.01 | 25.2 | 22.7 | 15.0 | 1.796 (upper, bcs_ss_cold, 60 ohm) | 3.06 | fails at 8 |
+| cap_16 | 1.4 | 40 | 15.00 (wcs_ss_cold) | 15.36 | 29.0 | 26.1 | 16.2 | 1.870 (upper, bcs_ff_cold, 80 ohm) | 2.84 | fails at 12 |
+| rail_015 | 1.4 | 30 | 15.85 (wcs_ss_cold) | 15.85 | 27.1 | 19.5 | 13.6 | 1.551 (lower, bcs_ff_hot, 60 ohm) | 3.24 | fails at 12 |
+| rail_015 | 1.4 | 40 | 15.57 (wcs_ss_hot) | 15.57 | 30.4 | 21.1 | 14.6 | 1.642 (upper, bcs_ff_cold, 80 ohm) | 3.00 | fails at 12 |
+| stack3_a | 1.8 | 30 | 13.91 (wcs_ff_hot) | 14.41 | 16.3 | 15.7 | 10.9 | 1.369 (lower, bcs_ff_hot, 60 ohm) | 3.11 | passes |
+| stack3_a | 1.8 | 40 | 14.41 (wcs_ff_hot) | 14.90 | 18.9 | 16.7 | 11.7 | 1.468 (upper, bcs_ff_cold, 80 ohm) | 2.99 | fails at 4 |
+| stack3_a | 2 | 30 | 15.23 (wcs_ss_cold) | 15.32 | 16.7 | 15.9 | 11.2 | 1.543 (middle, bcs_ss_cold, 60 ohm) | 3.74 | fails at 11 |
+| stack3_a | 2 | 40 | 15.81 (wcs_ss_cold) | 15.81 | 19.4 | 16.9 | 12.0 | 1.705 (upper, bcs_ss_cold, 80 ohm) | 3.40 | fails at 12 |
+| stack3_b | 1.8 | 30 | 13.57 (wcs_ss_cold) | 13.72 | 14.8 | 15.2 | 10.2 | 1.470 (lower, bcs_ff_hot, 30 ohm) | 3.29 | fails at 4 |
+| stack3_b | 1.8 | 40 | 14.12 (wcs_ss_cold) | 14.22 | 17.2 | 16.1 | 11.0 | 1.504 (upper, bcs_ff_cold, 80 ohm) | 2.94 | fails at 6 |
+
+No stack of 2 passes the screen. At twice its load the upper device exceeds 1.4 V at the cold bcs corners in every variant, from 1.45 V (cap_8 at 1.3 V into 60 ohm) to 2.02 V (as drawn at 1.5 V into 100 ohm). A smaller upper-base capacitor or a lower VCC moves the upper device under the row only by giving up Psat (cap_8 at 1.3 V gives 10.69 dBm at wcs_ss_cold), and the rail above VCC moves the stress onto the lower device at the hot corners (1.55 V at bcs_ff_hot). The two devices together must hold the whole swing at 2R, about 2.8 to 3 V at VCC 1.4 to 1.5 V, so no division between them keeps both under 1.4 V at both temperature extremes.
+
+The stack of 3 at 1.8 V (stack3_a) passes into 30 ohm, with 1.369 V on the lower device at bcs_ff_hot into 60 ohm as its largest Vce. At 2.0 V it fails at twice the load on the middle and upper devices at the cold corners, and the smaller level-2 capacitor of stack3_b puts the lower device over 1.4 V at the hot bcs corners.
+
+No sweep of the study oscillated. The largest line that was not a harmonic of the drive, over every drive level of every sweep, was -59.9 dBc, in differential mode near 662 GHz, which is the transient's own noise.
+
+## R_opt and output capacitance
+
+No load of the drawn cell passes the screen, so it has no R_opt. Among all its loads, the largest Psat at VCC 1.5 V lies at 50 ohm and 95 fF at typical (17.31 dBm) and at 40 ohm and 95 fF at wcs_ss_hot (16.08 dBm).
+
+For the chosen stack of 3 at 1.8 V, a second grid ran 25 ohm at 75, 95 and 115 fF, 30 ohm at the same three, and 35 ohm at 95 fF, each with its double. All but 30 ohm at 115 fF pass the screen (its middle device reaches 1.408 V at bcs_ss_cold into 60 ohm). The largest Psat among those that pass is at 35 ohm and 95 fF, both at typical (16.21 dBm) and at wcs_ss_hot (14.70 dBm). So R_opt is 35 ohm differential, and the output capacitance that the load tunes is 95 fF, at both corners. The grid's steps are 5 ohm and 20 fF, and 40 ohm fails the screen at the cold corners (1.468 V on the upper device into 80 ohm), so R_opt lies between 35 and 40 ohm.
+
+## The chosen cell at every corner
+
+The stack of 3 at VCC 1.8 V into 35 ohm tuning 95 fF, schematic figures.
+
+| corner | Psat dBm | efficiency % | gain dB | Psat drive V |
+|---|---|---|---|---|
+| typical | 16.21 | 23.0 | 16.21 | 0.50 |
+| wcs_ss_cold | 14.61 | 18.6 | 14.53 | 0.50 |
+| wcs_ss_hot | 14.70 | 17.7 | 11.35 | 0.65 |
+| wcs_ff_cold | 14.63 | 18.6 | 15.18 | 0.50 |
+| wcs_ff_hot | 14.20 | 17.7 | 11.87 | 0.50 |
+| bcs_ss_cold | 17.02 | 27.1 | 20.57 | 0.35 |
+| bcs_ss_hot | 17.35 | 26.5 | 17.02 | 0.50 |
+| bcs_ff_cold | 17.05 | 27.1 | 21.49 | 0.35 |
+| bcs_ff_hot | 17.38 | 26.4 | 17.69 | 0.50 |
+
+Peak Vce of each level at Psat drive, at R_opt and at twice it:
+
+| corner | peak Vce at 35 ohm | at 70 ohm |
+|---|---|---|
+| typical | lower 1.140, middle2 1.021, upper 0.812 | lower 1.200, middle2 1.256, upper 1.127 |
+| wcs_ss_cold | lower 1.024, middle2 0.937, upper 0.833 | lower 1.078, middle2 1.152, upper 1.095 |
+| wcs_ss_hot | lower 1.291, middle2 0.977, upper 0.648 | lower 1.344, middle2 1.084, upper 0.812 |
+| wcs_ff_cold | lower 1.030, middle2 0.939, upper 0.836 | lower 1.080, middle2 1.154, upper 1.093 |
+| wcs_ff_hot | lower 1.211, middle2 0.891, upper 0.641 | lower 1.261, middle2 1.056, upper 0.776 |
+| bcs_ss_cold | lower 0.997, middle2 1.112, upper 0.987 | lower 1.057, middle2 1.386, upper 1.383 |
+| bcs_ss_hot | lower 1.317, middle2 1.087, upper 0.684 | lower 1.381, middle2 1.344, upper 1.031 |
+| bcs_ff_cold | lower 0.999, middle2 1.114, upper 0.990 | lower 1.060, middle2 1.387, upper 1.387 |
+| bcs_ff_hot | lower 1.319, middle2 1.089, upper 0.687 | lower 1.383, middle2 1.347, upper 1.033 |
+
+The largest Vce is 1.387 V, on the middle and upper devices at bcs_ff_cold into 70 ohm, 13 mV under the row. The largest Vcb of the whole study is 1.35 V, against 3.8 V. The peak collector current reaches 3.05 mA a stripe, over the 3 mA of the model's range.
+
+## Stage gain and Psat budget
+
+The block's Psat is taken as the two cells' (main and auxiliary, alpha = 1) less the 2.5 dB of combiner and balun loss that the architecture budgets at 125 C, applied at every corner. The block's gain is taken as two stages of the same cell (driver and power cell) less 7.5 dB of passives: 3 dB for the split, 1.5 dB for the input balun and splitter, 0.5 dB for the interstage and the same 2.5 dB at the output. The architecture does not budget the input side, so those 5 dB are ours. No pre-driver is counted. The stage gain is the small-signal power gain with the input conjugately matched.
+
+| corner | stage gain dB | cell Psat dBm | block Psat dBm | to 14 dBm | block gain dB | to 14 dB | note |
+|---|---|---|---|---|---|---|---|
+| typical | 16.21 | 16.21 | 16.72 | +2.72 | 24.93 | +10.93 | - |
+| wcs_ss_cold | 14.53 | 14.61 | 15.12 | +1.12 | 21.57 | +7.57 | - |
+| wcs_ss_hot | 11.35 | 14.70 | 15.21 | +1.21 | 15.20 | +1.20 | - |
+| wcs_ff_cold | 15.18 | 14.63 | 15.14 | +1.14 | 22.87 | +8.87 | - |
+| wcs_ff_hot | 11.87 | 14.20 | 14.71 | +0.71 | 16.25 | +2.25 | Psat margin under 1 dB |
+| bcs_ss_cold | 20.57 | 17.02 | 17.53 | +3.53 | 33.63 | +19.63 | - |
+| bcs_ss_hot | 17.02 | 17.35 | 17.86 | +3.86 | 26.54 | +12.54 | - |
+| bcs_ff_cold | 21.49 | 17.05 | 17.57 | +3.57 | 35.49 | +21.49 | - |
+| bcs_ff_hot | 17.69 | 17.38 | 17.89 | +3.89 | 27.88 | +13.88 | - |
+
+The Psat margin is under 1 dB at wcs_ff_hot (0.71 dB). These are schematic figures; the extracted drawn cell gave about 0.24 dB less output power than its schematic (Architecture of the 28 GHz Doherty stage and its sizing tool, Compute budget), which would leave about 0.5 dB. The gain margin is 1.20 dB at wcs_ss_hot with two stages and the passives as assumed.
+
+## Choice
+
+We choose the stack of 3 at VCC 1.8 V, with VCAS2 at VCC/3 + 0.85 V, VCAS3 at 2 VCC/3 + 0.85 V, upper-base cap_cmim of 11.5 um (level 2) and 6 um (level 3) square, and R_opt of 35 ohm differential tuning 95 fF. It is the only option of the study whose loads pass the stress screen at all eight extreme corners, at R and at 2R, and it keeps the block's Psat over 14 dBm at every corner. Its costs are a collector efficiency of 17.7 % at the hot wcs corners against 27 to 30 % for the stack of 2, a Psat margin of 0.71 dB at wcs_ff_hot, 13 mV of Vce margin at bcs_ff_cold and 2R, and a peak current of 3.05 mA a stripe. The layout generator draws a stack of 2 only, so the design file, the drawn cell and its benches stay the stack of 2 until it draws the third level (`pa_cell:stack3_layout`). The margins are thin, and the extracted stack of 3 must be screened again once it is drawn.
+
+## The drawn cell's input
+
+At the cold bcs corners the small-signal sweeps found the inputs drawing no power at 28 GHz. An .ac run of each sweep's deck at rest, which the reduced form prints (`zin_*`), gives the drawn cell's input impedance into 40 ohm as 0.91 - j11.06 ohm at typical and -0.26 - j12.32 ohm at bcs_ff_cold, and -0.56 - j11.73 ohm into 50 ohm at bcs_ff_cold. The small-signal gain is therefore not given where the inputs draw no power (70 of the 564 sweeps, 62 of them at the bcs corners), and the gains above about 25 dB at the cold corners come from a conjugate match to an input resistance near zero. This stands in the pending list (`pa_cell:input_resistance`) for the stability step.
+
+## Runs and cost
+
+The tables of the options and of the stack of 3 come from `make loadpull` on a clean clone, at commit 4843f2a for the options (`python3 -m doherty loadpull-table build/loadpull`) and at commit f3d9a84 for the grid of the stack of 3 (the second loop of the same target, `python3 -m doherty loadpull-table build/loadpull_grid`), on this machine's 8 cores. The input impedances come from `signoff sim signoff/doherty28.toml loadpull --corner bcs_ff_cold` and `--corner typical` at commit 3ef9748.
+
+| run | sweeps | settled drive points | CPU s | wall time |
+|---|---|---|---|---|
+| options, nine corners | 438 | 2051 | 14,261 | 50.8 min |
+| grid of the stack of 3, nine corners | 126 | 622 | 4,376 | 27.8 min |
+| both | 564 | 2673 | 18,637 | 50.8 min, the two side by side |
+
+A settled drive point took 6.3 CPU s on average, and a sweep of four to six points 25 to 60 CPU s. The two runs shared the cores with each other and with two valgrind runs, so the wall times are longer than the CPU time over 8 cores. 12 sweeps were run again at 50 steps a cycle after 'timestep too small', and 13 gave no figure: 11 drive levels whose VBIAS hold still stepped 0.1 to 0.5 mV after 12 windows, and 2 operating points that did not converge with the holds engaged. Each counts against its load in the screen (`miss:loadpull_no_figure`).
+
+CI runs the reduced form, three sweeps at typical: 105 CPU s and 132 s of wall time on 2 workers in the clean-clone CI run of 616b3c6, pinned to 2 cores while the study ran beside it.
+
+## Checks
+
+- The reduced form holds the output power from the fundamental, V^2/(2R), against the resistor's mean power over whole cycles, at 40 ohm. In the clean-clone CI run of 616b3c6 (`build/signoff/doherty28/spec/loadpull/typical/command.log`) they were 53.249 mW and 53.658 mW (ratio 0.9924, within the harmonics' 5 %), and the efficiencies from the two 35.81 % and 36.08 %.
+- `tests/test_loadpull.py` holds the loads, corners and VCC range against bad input, the tuning element against the load it must give, the stress peaks and the worst over devices and corners in both orders, the line search against records with and without a line between the harmonics, the screen just past the Vce row, the optimum, the block budget by hand and the study tables.
+- `tests/test_transformer.py` holds the K-free primary against the same halves with their K element, in differential and common mode at 28 and 56 GHz, within 1e-6.
