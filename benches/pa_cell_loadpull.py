@@ -74,7 +74,7 @@ CHOKE_HENRY = 0.5e-9
 # REDUCED FORM (CI): three loads at the tuning that the droop bench found at rest (93.5 fF at typical)
 CI_LOADS = ((30.0, 95.0), (40.0, 95.0), (50.0, 95.0))
 CI_VCC = 1.5
-HAND_LOAD = (40.0, 95.0)     # the load whose output power and efficiency are checked by hand
+HAND_LOAD = (40.0, 95.0)     # the load of the hand comparison of output power and efficiency
 
 # STUDY
 # Each option is a change to the cell or its rails. 'vcas' gives each VCAS port's voltage as
@@ -106,6 +106,14 @@ OPTION_LOADS = ((30.0, 95.0), (40.0, 95.0))
 TUNING_LOADS = ((40.0, 75.0), (40.0, 115.0))
 TUNING_CORNERS = ("typical", "wcs_ss_hot")
 
+# the supply to the winding's tap, in both decks
+FEED = f"""RSUP vcc sup {SUPPLY_OHM:g}
+LSUP sup otap {SUPPLY_HENRY:g}
+RDAMP sup otap {DAMP_OHM:g}
+XCBY1 otap 0 cap_cmim w={BYPASS_UM:g}u l={BYPASS_UM:g}u
+XCBY2 otap 0 cap_cmim w={BYPASS_UM:g}u l={BYPASS_UM:g}u
+"""
+
 DECK = """* pa_cell load-pull sweep: {label}
 .include "header.spice"
 .include "held.spice"
@@ -118,12 +126,7 @@ HICC icc 0 VCC 1
 {rails}
 * OUTPUT: the winding from OUTP to OUTN, VCC at its tap
 XTF outp outn otap 0 {winding}
-RSUP vcc sup {supply_ohm:g}
-LSUP sup otap {supply_henry:g}
-RDAMP sup otap {damp_ohm:g}
-XCBY1 otap 0 cap_cmim w={bypass:g}u l={bypass:g}u
-XCBY2 otap 0 cap_cmim w={bypass:g}u l={bypass:g}u
-VRS outp outr 0
+{feed}VRS outp outr 0
 HIR ir 0 VRS 1
 RLOAD outr outn {r_ohm:.6g}
 {tune}
@@ -159,12 +162,7 @@ WINDING_DECK = """* winding of the load-pull network alone: differential admitta
 .include "header.spice"
 VCC vcc 0 1.5
 XTF p n otap 0 {winding}
-RSUP vcc sup {supply_ohm:g}
-LSUP sup otap {supply_henry:g}
-RDAMP sup otap {damp_ohm:g}
-XCBY1 otap 0 cap_cmim w={bypass:g}u l={bypass:g}u
-XCBY2 otap 0 cap_cmim w={bypass:g}u l={bypass:g}u
-RP p 0 1g
+{feed}RP p 0 1g
 RN n 0 1g
 IPROBE n p DC 0 AC 1
 .control
@@ -255,8 +253,7 @@ def fixed_header(header, folder):
 
 
 def winding_admittance(folder, header):
-    deck = WINDING_DECK.format(winding=WINDING, supply_ohm=SUPPLY_OHM, supply_henry=SUPPLY_HENRY, damp_ohm=DAMP_OHM, bypass=BYPASS_UM,
-                               frequency=FREQUENCY)
+    deck = WINDING_DECK.format(winding=WINDING, feed=FEED, frequency=FREQUENCY)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(header, folder / "header.spice")
     text = ngspice.run(deck, folder, "winding")
@@ -370,7 +367,7 @@ def deck(job):
     rails = "\n".join(f"V{port} {port.lower()} 0 {voltage:.6g}\nHI{port} i{port.lower()} 0 V{port} 1"
                       for port, voltage in job["rails"].items() if voltage is not None)
     return DECK.format(label=job["label"], vcc=job["vcc"], frequency=FREQUENCY, rails=rails or "* VCAS tied to VCC",
-                       winding=WINDING, supply_ohm=SUPPLY_OHM, supply_henry=SUPPLY_HENRY, damp_ohm=DAMP_OHM, bypass=BYPASS_UM,
+                       winding=WINDING, feed=FEED,
                        r_ohm=r_ohm, tune=tune, tap_ohm=TAP_OHM, source_ohm=SOURCE_OHM, choke_henry=CHOKE_HENRY)
 
 

@@ -535,6 +535,22 @@ def _tap_inductance(model, this, frequency):
     return inductance
 
 
+def _winding_lines(model, winding_, halves, frequency):
+    """A winding's strips around the given inductor lines of its halves, its substrate capacitance and
+    its tap lead."""
+    side, first, last, this, tapped = winding_
+    middle = f"{side}m"
+    lines = _series(f"{side}a", first, f"{side}a_2", this, "half", frequency) + halves
+    lines += _series(f"{side}b", f"{side}b_2", last, this, "half", frequency)
+    quarter = this.substrate_capacitance / 4
+    lines += [f"C{side}1 {first} sub {quarter:.6e}", f"C{side}m {middle} sub {2 * quarter:.6e}",
+              f"C{side}2 {last} sub {quarter:.6e}"]
+    if tapped:
+        lines += _series(f"{side}t", middle, f"{side}t_2", this, "tap", frequency)
+        lines.append(f"L{side}t {side}t_2 {side}t {_tap_inductance(model, this, frequency):.6e}")
+    return lines
+
+
 def spice(model, frequency=28e9):
     """A subcircuit of the model: ports p1 p2 s1 s2, a port pt or st for each tap, and sub. It needs the
     functions() of the same frequency and sheet factor."""
@@ -547,16 +563,8 @@ def spice(model, frequency=28e9):
         middle = f"{side}m"
         lines.append(f"* {'primary' if side == 'p' else 'secondary'} on {this.metal.name}, "
                      f"{this.inductance * 1e12:.1f} pH")
-        lines += _series(f"{side}a", first, f"{side}a_2", this, "half", frequency)
-        lines += [f"L{side}a {side}a_2 {middle} {net[side + 'a']:.6e}",
-                  f"L{side}b {middle} {side}b_2 {net[side + 'b']:.6e}"]
-        lines += _series(f"{side}b", f"{side}b_2", last, this, "half", frequency)
-        quarter = this.substrate_capacitance / 4
-        lines += [f"C{side}1 {first} sub {quarter:.6e}", f"C{side}m {middle} sub {2 * quarter:.6e}",
-                  f"C{side}2 {last} sub {quarter:.6e}"]
-        if tapped:
-            lines += _series(f"{side}t", middle, f"{side}t_2", this, "tap", frequency)
-            lines.append(f"L{side}t {side}t_2 {side}t {_tap_inductance(model, this, frequency):.6e}")
+        halves = [f"L{side}a {side}a_2 {middle} {net[side + 'a']:.6e}", f"L{side}b {middle} {side}b_2 {net[side + 'b']:.6e}"]
+        lines += _winding_lines(model, (side, first, last, this, tapped), halves, frequency)
     between = model.winding_capacitance / 4
     lines += ["* between the windings, at the points that face each other",
               f"Cw1 p1 sm {between:.6e}", f"Cw2 p2 sm {between:.6e}",
@@ -590,17 +598,10 @@ def spice_winding(model, side="primary", frequency=28e9):
     lines = [f".subckt {geometry.name}_{side} {' '.join(ports)}",
              f"* {side} of {geometry.name} alone on {this.metal.name}, {this.inductance * 1e12:.1f} pH; halves as a T, "
              f"M = {coupling * 1e12:.3f} pH"]
-    lines += _series(f"{letter}a", first, f"{letter}a_2", this, "half", frequency)
-    lines += [f"L{letter}a {letter}a_2 {split} {net[letter + 'a'] + coupling:.6e}",
+    halves = [f"L{letter}a {letter}a_2 {split} {net[letter + 'a'] + coupling:.6e}",
               f"L{letter}b {split} {letter}b_2 {net[letter + 'b'] + coupling:.6e}",
               f"L{letter}x {split} {middle} {-coupling:.6e}"]
-    lines += _series(f"{letter}b", f"{letter}b_2", last, this, "half", frequency)
-    quarter = this.substrate_capacitance / 4
-    lines += [f"C{letter}1 {first} sub {quarter:.6e}", f"C{letter}m {middle} sub {2 * quarter:.6e}",
-              f"C{letter}2 {last} sub {quarter:.6e}"]
-    if tapped:
-        lines += _series(f"{letter}t", middle, f"{letter}t_2", this, "tap", frequency)
-        lines.append(f"L{letter}t {letter}t_2 {letter}t {_tap_inductance(model, this, frequency):.6e}")
+    lines += _winding_lines(model, (letter, first, last, this, tapped), halves, frequency)
     lines.append(f".ends {geometry.name}_{side}")
     return "\n".join(lines) + "\n"
 

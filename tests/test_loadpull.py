@@ -310,38 +310,35 @@ def test_the_bench_nodes_of_each_option():
         module.outer_nodes(ports + ["VSPARE"], {"VCAS2": None})
 
 
-def test_a_failed_sweep_leaves_no_ropt(tmp_path, monkeypatch):
-    """The reduced form must fail, and print no R_opt, when a sweep gives no figure."""
-    module = bench()
+class Arguments:
+    study = None
+    netlist = None
+    copy = None
+
+
+def signoff_run(tmp_path, monkeypatch, corner):
+    """The bench module, with the environment that signoff gives a command bench."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
     (tmp_path / "cells.spice").write_text(NETLIST)
+    return bench()
+
+
+def test_a_failed_sweep_leaves_no_ropt(tmp_path, monkeypatch, capsys):
+    """The reduced form must fail, and print no R_opt, when a sweep gives no figure."""
+    module = signoff_run(tmp_path, monkeypatch, "typical")
     monkeypatch.setattr(module, "prepare", lambda *args: [{"label": "x", "load": [40.0, 95.0], "folder": str(tmp_path / "x")}])
     monkeypatch.setattr(module, "input_impedance", lambda job: 0.9 - 11j)
     monkeypatch.setattr(module, "run_all", lambda jobs, workers: [
         {"label": "x", "error": "x, 0.5 V drive: not settled after 12 windows", "oscillating": False, "levels": []}])
-
-    class Arguments:
-        study = None
-        netlist = None
-        copy = None
     assert module.main(Arguments()) == 1
+    assert "ropt_ohm" not in capsys.readouterr().out
 
 
 def test_an_unknown_corner_fails_the_bench(tmp_path, monkeypatch, capsys):
-    module = bench()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
-    (tmp_path / "cells.spice").write_text(NETLIST)
-
-    class Arguments:
-        study = None
-        netlist = None
-        copy = None
+    module = signoff_run(tmp_path, monkeypatch, "nocorner")
     assert module.main(Arguments()) == 1
     assert "no corner 'nocorner'" in capsys.readouterr().err
 
