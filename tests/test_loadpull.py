@@ -326,13 +326,19 @@ def signoff_run(tmp_path, monkeypatch, corner):
     return bench()
 
 
-def test_a_failed_sweep_leaves_no_ropt(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("error", [
+    "x, 0.5 V drive: not settled after 12 windows",
+    "x: oscillating at 0.25 V drive, a common-mode line at 5.10 GHz -31.0 dBc",
+    "the efficiency peaks at the largest drive, 0.8 V; the sweep does not pass the peak",
+    "loadpull: ngspice printed 'Timestep too small' at 'resume'; see loadpull.out",
+])
+def test_a_failed_sweep_leaves_no_ropt(tmp_path, monkeypatch, capsys, error):
     """The reduced form must fail, and print no R_opt, when a sweep gives no figure."""
     module = signoff_run(tmp_path, monkeypatch, "typical")
     monkeypatch.setattr(module, "prepare", lambda *args: [{"label": "x", "load": [40.0, 95.0], "folder": str(tmp_path / "x")}])
     monkeypatch.setattr(module, "input_impedance", lambda job: 0.9 - 11j)
     monkeypatch.setattr(module, "run_all", lambda jobs, workers: [
-        {"label": "x", "error": "x, 0.5 V drive: not settled after 12 windows", "oscillating": False, "levels": []}])
+        {"label": "x", "error": error, "oscillating": "oscillating" in error, "levels": []}])
     assert module.main(Arguments()) == 1
     assert "ropt_ohm" not in capsys.readouterr().out
 
