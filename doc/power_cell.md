@@ -16,7 +16,7 @@ The stress rows and the Psat row pull the power cell in opposite directions at o
 | Psat | as the limits define it: the output power at the drive of peak collector efficiency among drives within 3 dB of the largest output of the sweep |
 | VCAS ports | tied to VCC, or on a rail of their own for the options that say so |
 
-A load's twice is 2R at the same tuning: the main cell's load when the auxiliary current lags.
+Twice a load means 2R at the same tuning, the main cell's load when the auxiliary current lags.
 
 **Settling.** Each drive level counts only when, between its last two windows, the output power has moved under 0.05 dB, the efficiency under 0.2 points, the collector current under 0.05 dB, and VBIAS, each lower base and each upper base under 0.5 mV (review case `review:bias_settling`), with the loop amplifier's output current under 5 nA and the next Newton step on the VBIAS hold under 0.2 mV. The settling module's 50 uV for that step lies under the window-to-window scatter at Psat drive, where VBIAS carries about 150 mV of ripple. A level that has not counted after 12 windows stops its sweep with a message, and the sweep gives no figure.
 
@@ -40,7 +40,7 @@ A load's twice is 2R at the same tuning: the main cell's load when the auxiliary
 
 ## Options
 
-Every option was run at each of the nine corners into R at 95 fF of tuning and into 2R, for R of 30 and 40 ohm (and 50 ohm for the cell as drawn), with the VCC values of the table. The upper-base capacitors of the stack of 2 are 11.5 um square as drawn. The options differ from it as follows.
+Every option was run at each of the nine corners into R at 95 fF of tuning and into 2R, for R of 30 and 40 ohm (and 50 ohm for the cell as drawn), with the VCC values of the table. The cell as drawn also ran 40 ohm at 75 and 115 fF at typical and wcs_ss_hot, for its output capacitance. The upper-base capacitors of the stack of 2 are 11.5 um square as drawn. The options differ from it as follows.
 
 | option | cell | VCC | upper bases |
 |---|---|---|---|
