@@ -23,10 +23,11 @@ build/.deps: pyproject.toml
 
 # SCHEMATIC
 # The committed copy is what signoff compares; build/ holds the fresh one.
-schematic: build/schematic/pa_cell.spice build/schematic/coils.spice
+CELLS := pa_cell aux_cell doherty28_core
+schematic: $(CELLS:%=build/schematic/%.spice) build/schematic/coils.spice
 
-build/schematic/pa_cell.spice: $(DESIGN) doherty/design.py doherty/schematic.py doherty/__main__.py
-	$(PYTHON) -m doherty schematic --design $(DESIGN) --out $@
+$(CELLS:%=build/schematic/%.spice): build/schematic/%.spice: $(DESIGN) doherty/design.py doherty/schematic.py doherty/__main__.py
+	$(PYTHON) -m doherty schematic --design $(DESIGN) --cell $* --out $@
 
 build/schematic/coils.spice: $(DESIGN) doherty/design.py doherty/transformer.py doherty/coil_schematic.py
 	$(PYTHON) -m doherty.coil_schematic --design $(DESIGN) --out $@
@@ -46,12 +47,18 @@ build/models/transformers.spice: $(DESIGN) doherty/transformer.py doherty/design
 	$(PYTHON) -m doherty transformers --design $(DESIGN) --out $@
 
 # LAYOUT
-layout: build/gds/pa_cell.gds coils
+layout: build/gds/doherty28_core.gds coils
 
 # The kit's PCell library writes and deletes a file of fixed name in TMPDIR at start-up, so each
 # KLayout run here takes a TMPDIR of its own, away from any other KLayout started at the same time.
-build/gds/pa_cell.gds: $(DESIGN) doherty/design.py layout/pa_cell.py layout/sg13g2.py
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/pa_cell.py -rd design=$(DESIGN) -rd output=$@; \
+# One generator draws both power cells.
+build/gds/pa_cell.gds build/gds/aux_cell.gds: build/gds/%.gds: $(DESIGN) doherty/design.py layout/pa_cell.py layout/sg13g2.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/pa_cell.py -rd design=$(DESIGN) -rd cell=$* \
+	    -rd output=$@; status=$$?; rm -rf $$scratch; exit $$status
+
+build/gds/doherty28_core.gds: build/gds/pa_cell.gds build/gds/aux_cell.gds $(DESIGN) layout/doherty28_core.py layout/sg13g2.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/doherty28_core.py -rd design=$(DESIGN) \
+	    -rd main=build/gds/pa_cell.gds -rd aux=build/gds/aux_cell.gds -rd output=$@; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
 # Transformer coils, one top cell each

@@ -9,7 +9,7 @@ from . import design as design_file
 
 def _schematic(arguments):
     design = design_file.load(arguments.design)
-    text = schematic.pa_cell(design)
+    text = schematic.VIEWS[arguments.cell](design)
     schematic.write(text, arguments.out)
     print(f"wrote {arguments.out}")
 
@@ -95,7 +95,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="doherty", description="Sizing tool for the 28 GHz Doherty stage.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    writer = commands.add_parser("schematic", help="write the pa_cell subcircuit from the design file")
+    writer = commands.add_parser("schematic", help="write a cell's subcircuit from the design file")
+    writer.add_argument("--cell", default="pa_cell", choices=sorted(schematic.VIEWS), help="cell (default: %(default)s)")
     writer.add_argument("--design", default=design_file.DEFAULT_PATH, help="design file (default: %(default)s)")
     writer.add_argument("--out", default="schematic/pa_cell.spice", help="subcircuit to write")
     writer.set_defaults(run=_schematic)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -17,6 +18,8 @@ CMIM_MAX_F = 8e-12
 STACK = (2, 3)
 DEVICES = (1, 16)
 LV_MOS_MAX_V = 1.2
+VCC_V = (1.0, 2.4)
+ALPHA = (0.5, 2.0)
 GRID_UM = 0.005
 
 
@@ -43,17 +46,28 @@ class Plate:
 
 
 @dataclass(frozen=True)
+class Offset:
+    """The class-C offset of a loop: VDD through top into the feedback gate, and down through resistor to VBIAS."""
+    top: Plate
+    resistor: Plate
+
+
+@dataclass(frozen=True)
 class PaCell:
+    name: str
     stack: int
     vdd: float
+    vcc: float
+    alpha: float
     nx: int
     devices: int
     columns: str
     dummy_nx: int
     reference_nx: int
     reference_resistor: Plate
-    cascode_cap: Plate
+    cascode_caps: tuple         # one Plate a level, level 2 first
     cascode_feed: Plate
+    rails: tuple                # VCAS2, VCAS3, ... at VCC, in V
     pass_device: Mos
     pair: Mos
     mirror: Mos
@@ -62,6 +76,13 @@ class PaCell:
     bypass: Plate
     supply_bypass: Plate
     compensation: Plate
+    offset: Offset | None = None
+
+    def rail(self, level):
+        return self.rails[level - 2]
+
+    def cascode_cap(self, level):
+        return self.cascode_caps[level - 2]
 
 
 @dataclass(frozen=True)
@@ -69,6 +90,11 @@ class Design:
     path: Path
     study_run: str
     pa_cell: PaCell
+    aux_cell: PaCell
+
+    @property
+    def cells(self):
+        return (self.pa_cell, self.aux_cell)
 
 
 def _on_grid(value):
@@ -146,6 +172,33 @@ def _columns(data, where, devices):
     return columns
 
 
+def _levels(data, key, where, stack, read):
+    """One entry a stacked level above the first, level 2 first."""
+    if key not in data:
+        raise DesignError(f"{where}: missing entry '{key}'")
+    entries = data[key]
+    if not isinstance(entries, list) or len(entries) != stack - 1:
+        raise DesignError(f"{where}.{key}: give one entry for each of the {stack - 1} upper levels")
+    return tuple(read({f"{key}[{index}]": entry}, f"{key}[{index}]", where) for index, entry in enumerate(entries))
+
+
+def _loop(loop, where):
+    return dict(
+        pass_device=_mos(loop, "pass", where),
+        pair=_mos(loop, "pair", where),
+        mirror=_mos(loop, "mirror", where),
+        tail=_plate(loop, "tail", where, RPPD_UM),
+        bleed=_plate(loop, "bleed", where, RPPD_UM),
+        bypass=_capacitor(loop, "bypass", where),
+        supply_bypass=_capacitor(loop, "supply_bypass", where),
+        compensation=_capacitor(loop, "compensation", where),
+    )
+
+
+def _rail(entries, key, where):
+    return _number(entries, key, where, 0.1, VCC_V[1] + 1.0)
+
+
 def parse(data, path=Path("<memory>")):
     """Check a design already read into a dict and return its sizes."""
     if not isinstance(data, dict):
@@ -161,31 +214,54 @@ def parse(data, path=Path("<memory>")):
     cascode = _table(cell, "cascode", where)
     loop = _table(cell, "loop", where)
 
+    stack = _number(cell, "stack", where, *STACK, integer=True)
     devices = _number(hbt, "devices", f"{where}.hbt", *DEVICES, integer=True)
+    main = PaCell(
+        name="pa_cell",
+        stack=stack,
+        vdd=_number(cell, "vdd", where, 0.1, LV_MOS_MAX_V),
+        vcc=_number(cell, "vcc", where, *VCC_V),
+        alpha=1.0,
+        nx=_number(hbt, "nx", f"{where}.hbt", *NPN_NX, integer=True),
+        devices=devices,
+        columns=_columns(hbt, f"{where}.hbt", devices),
+        dummy_nx=_number(hbt, "dummy_nx", f"{where}.hbt", *NPN_NX, integer=True),
+        reference_nx=_number(reference, "nx", f"{where}.reference", *NPN_NX, integer=True),
+        reference_resistor=_plate(reference, "resistor", f"{where}.reference", RPPD_UM),
+        cascode_caps=_levels(cascode, "caps", f"{where}.cascode", stack, _capacitor),
+        cascode_feed=_plate(cascode, "feed", f"{where}.cascode", RPPD_UM),
+        rails=_levels(cascode, "rails", f"{where}.cascode", stack, _rail),
+        **_loop(loop, f"{where}.loop"),
+    )
+    return Design(path=Path(path), study_run=study["run"], pa_cell=main, aux_cell=_aux(data, path, main))
 
-    return Design(
-        path=Path(path),
-        study_run=study["run"],
-        pa_cell=PaCell(
-            stack=_number(cell, "stack", where, *STACK, integer=True),
-            vdd=_number(cell, "vdd", where, 0.1, LV_MOS_MAX_V),
-            nx=_number(hbt, "nx", f"{where}.hbt", *NPN_NX, integer=True),
-            devices=devices,
-            columns=_columns(hbt, f"{where}.hbt", devices),
-            dummy_nx=_number(hbt, "dummy_nx", f"{where}.hbt", *NPN_NX, integer=True),
-            reference_nx=_number(reference, "nx", f"{where}.reference", *NPN_NX, integer=True),
-            reference_resistor=_plate(reference, "resistor", f"{where}.reference", RPPD_UM),
-            cascode_cap=_capacitor(cascode, "cap", f"{where}.cascode"),
-            cascode_feed=_plate(cascode, "feed", f"{where}.cascode", RPPD_UM),
-            pass_device=_mos(loop, "pass", f"{where}.loop"),
-            pair=_mos(loop, "pair", f"{where}.loop"),
-            mirror=_mos(loop, "mirror", f"{where}.loop"),
-            tail=_plate(loop, "tail", f"{where}.loop", RPPD_UM),
-            bleed=_plate(loop, "bleed", f"{where}.loop", RPPD_UM),
-            bypass=_capacitor(loop, "bypass", f"{where}.loop"),
-            supply_bypass=_capacitor(loop, "supply_bypass", f"{where}.loop"),
-            compensation=_capacitor(loop, "compensation", f"{where}.loop"),
-        ),
+
+def _aux(data, path, main):
+    """The auxiliary cell: the main cell's stack, supplies and upper bases, alpha times its devices, and a loop of its own."""
+    where = "aux_cell"
+    cell = _table(data, where, str(path))
+    hbt = _table(cell, "hbt", where)
+    reference = _table(cell, "reference", where)
+    offset = _table(cell, "offset", where)
+    loop = _table(cell, "loop", where)
+
+    alpha = _number(cell, "alpha", where, *ALPHA)
+    devices = alpha * main.devices
+    if abs(devices - round(devices)) > 1e-9 or not DEVICES[0] <= round(devices) <= DEVICES[1]:
+        raise DesignError(f"{where}.alpha = {alpha}: alpha times the main cell's {main.devices} devices "
+                          f"must be a whole number from {DEVICES[0]} to {DEVICES[1]}")
+    devices = round(devices)
+    return dataclasses.replace(
+        main,
+        name=where,
+        alpha=alpha,
+        devices=devices,
+        columns=_columns(hbt, f"{where}.hbt", devices),
+        reference_nx=_number(reference, "nx", f"{where}.reference", *NPN_NX, integer=True),
+        reference_resistor=_plate(reference, "resistor", f"{where}.reference", RPPD_UM),
+        offset=Offset(top=_plate(offset, "top", f"{where}.offset", RPPD_UM),
+                      resistor=_plate(offset, "resistor", f"{where}.offset", RPPD_UM)),
+        **_loop(loop, f"{where}.loop"),
     )
 
 

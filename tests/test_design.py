@@ -26,7 +26,7 @@ def test_missing_file(tmp_path):
 
 
 def test_garbled_toml(cases):
-    with pytest.raises(DesignError, match=r"design_garbled\.toml: not valid TOML .*line 22"):
+    with pytest.raises(DesignError, match=r"design_garbled\.toml: not valid TOML .*line 26"):
         design.load(cases / "design_garbled.toml")
 
 
@@ -64,9 +64,28 @@ LIMITS = [
     ("pa_cell.hbt.nx", 0, 1),
     ("pa_cell.hbt.nx", 11, 10),
     ("pa_cell.vdd", 1.25, 1.2),
-    ("pa_cell.stack", 1, 2),
-    ("pa_cell.stack", 4, 3),
+    ("pa_cell.vcc", 0.95, 1.0),
+    ("pa_cell.vcc", 2.45, 2.4),
+    ("aux_cell.alpha", 0.45, 0.5),
+    ("aux_cell.alpha", 2.05, 2.0),
 ]
+
+
+def with_stack(data, stack):
+    """The design at another stack height, with one capacitor and rail a level above the first."""
+    cascode = data["pa_cell"]["cascode"]
+    data["pa_cell"]["stack"] = stack
+    cascode["caps"] = [{"w": 8.0, "l": 8.0}] * max(stack - 1, 0)
+    cascode["rails"] = [1.0 + 0.5 * level for level in range(max(stack - 1, 0))]
+    return data
+
+
+def with_alpha(data, alpha):
+    """The auxiliary cell at another alpha, its column order sized to match."""
+    data["aux_cell"]["alpha"] = alpha
+    devices = round(alpha * data["pa_cell"]["hbt"]["devices"])
+    data["aux_cell"]["hbt"]["columns"] = "P" * devices + "R" + "N" * devices
+    return data
 
 
 @pytest.mark.parametrize("entry, past, edge", LIMITS)
@@ -75,8 +94,83 @@ def test_past_limit_rejected(variant, entry, past, edge):
 
 
 @pytest.mark.parametrize("entry, past, edge", LIMITS)
-def test_limit_accepted(variant, entry, past, edge):
-    design.parse(variant(entry, edge))
+def test_limit_accepted(design_data, variant, entry, past, edge):
+    data = variant(entry, edge)
+    if entry == "aux_cell.alpha":
+        data = with_alpha(data, edge)
+    design.parse(data)
+
+
+@pytest.mark.parametrize("past, edge", [(1, 2), (4, 3)])
+def test_stack_limits(design_data, past, edge):
+    rejects(with_stack(design_data, past), f"pa_cell.stack = {past}")
+    assert design.parse(with_stack(design_data, edge)).pa_cell.stack == edge
+
+
+# STACKED LEVELS
+
+def test_one_capacitor_a_level(design_data):
+    design_data["pa_cell"]["cascode"]["caps"].pop()
+    rejects(design_data, "pa_cell.cascode.caps: give one entry for each of the 2 upper levels")
+
+
+def test_one_rail_a_level(design_data):
+    design_data["pa_cell"]["cascode"]["rails"].append(2.5)
+    rejects(design_data, "pa_cell.cascode.rails: give one entry for each of the 2 upper levels")
+
+
+def test_rail_not_a_number(design_data):
+    design_data["pa_cell"]["cascode"]["rails"][1] = "2.05"
+    rejects(design_data, "pa_cell.cascode.rails[1]: '2.05' is not a number")
+
+
+def test_capacitor_of_each_level(design_data):
+    design_data["pa_cell"]["cascode"]["caps"][1] = {"w": 74.0, "l": 74.0}
+    rejects(design_data, "pa_cell.cascode.caps[1]: 8.21 pF exceeds")
+
+
+def test_levels_in_order():
+    cell = design.load().pa_cell
+    assert cell.cascode_cap(2).w > cell.cascode_cap(3).w
+    assert cell.rail(2) < cell.rail(3)
+
+
+# AUXILIARY CELL
+
+def test_auxiliary_takes_the_main_stack_and_supplies():
+    loaded = design.load()
+    main, aux = loaded.pa_cell, loaded.aux_cell
+    for entry in ("stack", "vdd", "vcc", "nx", "dummy_nx", "cascode_caps", "cascode_feed", "rails"):
+        assert getattr(aux, entry) == getattr(main, entry)
+    assert aux.devices == round(aux.alpha * main.devices)
+    assert main.offset is None and aux.offset is not None
+    assert [cell.name for cell in loaded.cells] == ["pa_cell", "aux_cell"]
+
+
+def test_alpha_that_leaves_part_of_a_device(variant):
+    rejects(variant("aux_cell.alpha", 1.1), "aux_cell.alpha = 1.1: alpha times the main cell's 4 devices")
+
+
+def test_auxiliary_columns_follow_alpha(design_data):
+    data = with_alpha(design_data, 1.5)
+    assert design.parse(data).aux_cell.devices == 6
+    data["aux_cell"]["hbt"]["columns"] = "PNNPRPNNP"
+    rejects(data, "aux_cell.hbt.columns = 'PNNPRPNNP': 4 P columns for devices = 6")
+
+
+def test_missing_offset(design_data):
+    del design_data["aux_cell"]["offset"]
+    rejects(design_data, "aux_cell: missing table [offset]")
+
+
+def test_missing_offset_resistor(design_data):
+    del design_data["aux_cell"]["offset"]["resistor"]
+    rejects(design_data, "aux_cell.offset: missing table [resistor]")
+
+
+def test_missing_auxiliary_cell(design_data):
+    del design_data["aux_cell"]
+    rejects(design_data, "missing table [aux_cell]")
 
 
 def test_cmim_over_8_pf(variant):

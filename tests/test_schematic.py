@@ -47,38 +47,54 @@ def test_hbt_counts(committed):
 
 
 def test_port_order():
-    assert subckt_ports(COMMITTED.read_text()) == ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VBIAS", "VDD", "GND"]
+    assert subckt_ports(COMMITTED.read_text()) == ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VBIAS", "VDD", "GND"]
 
 
 def test_each_column_is_its_own_stack(committed):
     npn = instances(COMMITTED.read_text(), "npn13G2")
-    lower = {fields[0][3:]: fields[1] for fields in npn if fields[0].startswith("XQ1")}
-    upper = {fields[0][3:]: fields[3] for fields in npn if fields[0].startswith("XQ2")}
-    assert lower == upper
-    assert len(set(lower.values())) == 2 * committed.pa_cell.devices
+    for level in range(1, committed.pa_cell.stack):
+        below = {fields[0][3:]: fields[1] for fields in npn if fields[0].startswith(f"XQ{level}")}
+        above = {fields[0][3:]: fields[3] for fields in npn if fields[0].startswith(f"XQ{level + 1}")}
+        assert below == above
+        assert len(set(below.values())) == 2 * committed.pa_cell.devices
 
 
-# STACK OF THREE
-
-def test_stack3_ports(variant):
-    text = schematic.pa_cell(design.parse(variant("pa_cell.stack", 3)))
-    assert subckt_ports(text) == ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VBIAS", "VDD", "GND"]
-
-
-def test_stack3_levels(variant):
-    text = schematic.pa_cell(design.parse(variant("pa_cell.stack", 3)))
-    levels = {fields[0][2] for fields in instances(text, "npn13G2") if fields[0][2].isdigit()}
-    assert levels == {"1", "2", "3"}
+def test_each_level_has_its_own_rail_and_capacitor(committed):
+    text = COMMITTED.read_text()
+    cell = committed.pa_cell
+    for level in (2, 3):
+        caps = instances(text, "cap_cmim")
+        mine = [fields for fields in caps if fields[0].startswith(f"XCB{level}")]
+        assert {fields[2] for fields in mine} == {f"VCAS{level}"}
+        assert {fields[4] for fields in mine} == {f"w={cell.cascode_cap(level).w:g}u"}
     top = [fields for fields in instances(text, "npn13G2") if fields[0].startswith("XQ3")]
     assert {fields[1] for fields in top} == {"OUTP", "OUTN"}
+
+
+# STACK OF TWO
+
+def stack2(data):
+    data["pa_cell"]["stack"] = 2
+    data["pa_cell"]["cascode"]["caps"] = data["pa_cell"]["cascode"]["caps"][:1]
+    data["pa_cell"]["cascode"]["rails"] = [data["pa_cell"]["vcc"]]
+    return data
+
+
+def test_stack2_ports(design_data):
+    text = schematic.pa_cell(design.parse(stack2(design_data)))
+    assert subckt_ports(text) == ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VBIAS", "VDD", "GND"]
+    levels = {fields[0][2] for fields in instances(text, "npn13G2") if fields[0][2].isdigit()}
+    assert levels == {"1", "2"}
 
 
 @settings(max_examples=30, deadline=None)
 @given(stack=st.integers(2, 3), devices=st.integers(1, 16), nx=st.integers(1, 10))
 def test_hbt_count_follows_design(stack, devices, nx):
     data = copy.deepcopy(DESIGN_DATA)
-    data["pa_cell"]["stack"] = stack
+    if stack == 2:
+        stack2(data)
     data["pa_cell"]["hbt"].update(nx=nx, devices=devices, columns="P" * devices + "R" + "N" * devices)
+    data["aux_cell"]["hbt"]["columns"] = "P" * devices + "R" + "N" * devices
     text = schematic.pa_cell(design.parse(data))
     stacked = [fields for fields in instances(text, "npn13G2") if fields[0][2].isdigit()]
     assert len(stacked) == 2 * stack * devices
@@ -88,13 +104,53 @@ def test_hbt_count_follows_design(stack, devices, nx):
 # LV MOS DOMAIN
 
 @pytest.mark.parametrize("stack", [2, 3])
-def test_lv_mos_stays_in_domain(variant, stack):
-    text = schematic.pa_cell(design.parse(variant("pa_cell.stack", stack)))
+@pytest.mark.parametrize("view", ["pa_cell", "aux_cell"])
+def test_lv_mos_stays_in_domain(design_data, stack, view):
+    data = stack2(design_data) if stack == 2 else design_data
+    text = schematic.VIEWS[view](design.parse(data))
     mos = [line for line in text.splitlines() if "sg13_lv_" in line]
     assert len(mos) == 5
     for line in mos:
         terminals = line.split()[1:5]
-        assert set(terminals) <= LV_DOMAIN, line
+        assert set(terminals) <= LV_DOMAIN | {"FB"}, line
+
+
+# AUXILIARY CELL AND CORE
+
+def test_auxiliary_loop_senses_one_offset_above_vbias(committed):
+    text = schematic.aux_cell(committed)
+    feedback = next(line.split() for line in text.splitlines() if line.startswith("XMFB"))
+    assert feedback[2] == "FB"
+    resistors = {fields[0]: fields[1:3] for fields in instances(text, "rppd")}
+    assert resistors["XRTOP"] == ["VDD", "FB"]
+    assert resistors["XROFF"] == ["FB", "VBIAS"]
+    main = schematic.pa_cell(committed)
+    assert "FB" not in main.split() and "XRTOP" not in main
+
+
+def test_auxiliary_devices_follow_alpha(committed):
+    npn = instances(schematic.aux_cell(committed), "npn13G2")
+    stacked = [fields for fields in npn if fields[0][2].isdigit()]
+    aux = committed.aux_cell
+    assert len(stacked) == 2 * aux.stack * round(aux.alpha * committed.pa_cell.devices)
+
+
+def test_core_instantiates_both_cells(committed):
+    text = schematic.doherty28_core(committed)
+    ports = subckt_ports(text[text.index(".subckt doherty28_core"):])
+    assert ports == schematic.core_ports(committed)
+    assert ports[-2:] == ["VDD", "GND"]
+    rows = {line.split()[-1]: line.split()[1:-1] for line in text.splitlines() if line.startswith("XPA_CELL")
+            or line.startswith("XAUX_CELL")}
+    assert rows["pa_cell"][:4] == ["MINP", "MINN", "MOUTP", "MOUTN"]
+    assert rows["aux_cell"][:4] == ["AINP", "AINN", "AOUTP", "AOUTN"]
+    assert rows["pa_cell"][-2:] == rows["aux_cell"][-2:] == ["VDD", "GND"]
+    assert text.count(".subckt pa_cell ") == text.count(".subckt aux_cell ") == 1
+
+
+@pytest.mark.parametrize("view", sorted(schematic.VIEWS))
+def test_committed_views_are_fresh(committed, view):
+    assert (ROOT / "schematic" / f"{view}.spice").read_text() == schematic.VIEWS[view](committed)
 
 
 # CLI WITH A BAD DESIGN
