@@ -56,7 +56,8 @@ build/gds/pa_cell.gds build/gds/aux_cell.gds: build/gds/%.gds: $(DESIGN) doherty
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/pa_cell.py -rd design=$(DESIGN) -rd cell=$* \
 	    -rd output=$@; status=$$?; rm -rf $$scratch; exit $$status
 
-build/gds/doherty28_core.gds: build/gds/pa_cell.gds build/gds/aux_cell.gds $(DESIGN) layout/doherty28_core.py layout/sg13g2.py
+build/gds/doherty28_core.gds: build/gds/pa_cell.gds build/gds/aux_cell.gds $(DESIGN) layout/doherty28_core.py layout/sg13g2.py \
+    doherty/design.py doherty/schematic.py doherty/transformer.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/doherty28_core.py -rd design=$(DESIGN) \
 	    -rd main=build/gds/pa_cell.gds -rd aux=build/gds/aux_cell.gds -rd output=$@; \
 	status=$$?; rm -rf $$scratch; exit $$status

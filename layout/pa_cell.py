@@ -6,10 +6,10 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 
 from doherty import design as design_file  # noqa: E402
-from sg13g2 import Canvas, via_stack  # noqa: E402
+from sg13g2 import MIN_SPACE, Canvas, via_stack  # noqa: E402
 
 DEVICE_GAP = 0.5            # between npn13G2 outlines
-ROW_PITCH = 11.2            # lower emitter line to upper emitter line
+ROW_PITCH = 11.2            # between the emitter lines of neighbouring rows
 STRIPE_PITCH = 1.85         # npn13G2 emitter pitch
 STRAP_HALF = 0.25           # half width of the M3 straps between levels
 PAD_HALF = 0.31             # half width of the via pads on the bars
@@ -23,6 +23,15 @@ BAND_OUT = 2.5              # height of each output band
 BAND_SPACE = 2.0            # between the P and N bands of one bus, against their fringe coupling
 RISER_STEP = 4              # a riser at every fourth gap between emitter stripes
 OUT_RISER_HALF = 0.5
+VERTICAL_OFFSET = 2.5       # upper-base verticals either side of the centre
+PAD = 1.64                  # TopMetal1 pads and risers of the upper bases
+PAD_RISE = 0.4              # pad above its row's emitter line, clear of the next row's bands
+FEED_GAP = 0.6              # feed resistors either side of the centre
+LINE_PITCH = 1.4            # between the VCAS lines up the centre
+LINE_HALF = 0.5
+CAP_GAP = 2.0               # least gap between the two capacitors of a level
+CAP_RISE = 3.0              # output bands to the capacitor row
+PAIR_GAP = 1.0              # between the bottom plates of neighbouring capacitor pairs
 HALVES = ("P", "N")
 GRID = 0.005
 BUS_METAL = {"P": "Metal4", "N": "Metal5"}
@@ -192,6 +201,7 @@ class Rppd:
         canvas.box("Metal2", low.left, low.bottom, jog_right, low.top)
         self.left = x + self.cell.dbbox().left
         self.right = jog_right
+        self.bottom = y + self.cell.dbbox().bottom
         self.pins = [
             Pin(upper, high.left, min(high.right, high.left + 0.6), high.bottom),
             Pin(lower, jog_right - 0.45, jog_right - 0.05, low.bottom),
@@ -213,6 +223,7 @@ class Cmim:
         via_stack(canvas, "Metal5", "TopMetal1", *landing)
         self.left = x - 0.6
         self.right = x + w + 0.6
+        self.bottom = y + self.cell.dbbox().bottom
         self.plates = [(bottom_net, x - 0.6, x + 3.0), (top_net, landing[0], landing[2])]
 
 
@@ -249,41 +260,43 @@ def span(devices, bar):
 
 # GENERATOR
 
-def generate(design, output):
-    cell = design.pa_cell
-    if cell.stack != 2:
-        raise LayoutError(f"pa_cell.stack = {cell.stack}: the layout generator draws a stack of 2 only")
+def generate(design, name, output):
+    cells = {cell.name: cell for cell in design.cells}
+    if name not in cells:
+        raise LayoutError(f"no power cell named {name!r} in the design file ({' or '.join(cells)})")
+    cell = cells[name]
     if cell.nx < 2:
-        raise LayoutError("pa_cell.hbt.nx = 1: the layout generator needs two stripes or more per device")
+        raise LayoutError(f"{name}.hbt.nx = {cell.nx}: the layout generator needs two stripes or more per device")
 
-    canvas = Canvas("pa_cell")
+    canvas = Canvas(name)
+    levels = range(1, cell.stack + 1)
+    upper_levels = range(2, cell.stack + 1)
 
     # ARRAY PLACEMENT
-    # Both rows take the same column order, so each lower collector meets its own upper emitter.
+    # Every row takes the same column order, so each collector meets its own emitter in the row above.
     centre_width = Npn.width(canvas, cell.reference_nx) + 2 * DEVICE_GAP + 2.0
     rows = [place_row(canvas, cell.columns, cell.nx, cell.dummy_nx, centre_width, (level - 1) * ROW_PITCH)
-            for level in (1, 2)]
-    lower, upper = rows
+            for level in levels]
+    lower, top_row = rows[0], rows[-1]
     centre = lower["centre"]
     reference = Npn(canvas, cell.reference_nx, centre - STRIPE_PITCH * (cell.reference_nx - 1) / 2, lower["y"])
-    device_bottom = lower["P"][0].outline.bottom
-    upper_top = upper["P"][0].outline.top
 
     # BUS BANDS
     # The halves cross each other along every bus, so the P half runs on Metal4 and the N half on
     # Metal5. The N half's band lies further from the row, and its drops pass over the P band.
-    in_top = device_bottom - 0.6
-    out_bottom = upper_top + 0.5
+    in_top = lower["P"][0].outline.bottom - 0.6
+    out_bottom = top_row["P"][0].outline.top + 0.5
     bands = {
         ("IN", "P"): (in_top - BAND_IN, in_top),
         ("IN", "N"): (in_top - 2 * BAND_IN - BAND_SPACE, in_top - BAND_IN - BAND_SPACE),
-        ("BASE2", "P"): (upper["y"] - 4.2, upper["y"] - 4.2 + BAND_BASE),
-        ("BASE2", "N"): (upper["y"] - 8.2, upper["y"] - 8.2 + BAND_BASE),
         ("OUT", "P"): (out_bottom, out_bottom + BAND_OUT),
         ("OUT", "N"): (out_bottom + BAND_OUT + BAND_SPACE, out_bottom + 2 * BAND_OUT + BAND_SPACE),
     }
-    vertical_offset = 2.5       # upper-base verticals sit this far either side of the centre
-    verticals = {"P": centre - vertical_offset, "N": centre + vertical_offset}
+    for level in upper_levels:
+        y = rows[level - 1]["y"]
+        bands[f"BASE{level}", "P"] = (y - 4.2, y - 4.2 + BAND_BASE)
+        bands[f"BASE{level}", "N"] = (y - 8.2, y - 8.2 + BAND_BASE)
+    verticals = {"P": centre - VERTICAL_OFFSET, "N": centre + VERTICAL_OFFSET}
     buses = {}
 
     # LOWER ROW
@@ -295,88 +308,61 @@ def generate(design, output):
         metal = BUS_METAL[half]
         bar_stack(canvas, device, "base", metal)
         risers(canvas, metal, device, "base", bands["IN", half][0], PAD_HALF)
+    # Each band of the input and output buses spans both halves, so that the half in the outer
+    # columns carries no more bus than the other.
+    x0, x1 = span(lower["P"] + lower["N"], "base")
     for half in HALVES:
-        x0, x1 = span(lower[half], "base")
         y0, y1 = bands["IN", half]
         buses[f"IN{half}"] = canvas.box(BUS_METAL[half], x0, y0, x1, y1)
 
-    # UPPER ROW
-    # Bases drop between the straps to their band below the row; collectors rise to theirs above it.
-    for half, device in upper["columns"]:
+    # UPPER ROWS
+    # Bases drop between the straps to their band below the row. The top row's collectors rise to
+    # the output bands.
+    for level in upper_levels:
+        row = rows[level - 1]
+        base = f"BASE{level}"
+        for half, device in row["columns"]:
+            metal = BUS_METAL[half]
+            bar_stack(canvas, device, "base", metal)
+            risers(canvas, metal, device, "base", bands[base, half][0], PAD_HALF)
+        for half in HALVES:
+            x0, x1 = span(row[half], "base")
+            x0, x1 = min(x0, verticals[half] - 0.75), max(x1, verticals[half] + 0.75)
+            buses[f"{base}{half}"] = canvas.box(BUS_METAL[half], x0, bands[base, half][0], x1, bands[base, half][1])
+    for half, device in top_row["columns"]:
         metal = BUS_METAL[half]
-        bar_stack(canvas, device, "base", metal)
         bar_stack(canvas, device, "collector", metal)
-        risers(canvas, metal, device, "base", bands["BASE2", half][0], PAD_HALF)
         risers(canvas, metal, device, "collector", bands["OUT", half][1], OUT_RISER_HALF)
+    x0, x1 = span(top_row["P"] + top_row["N"], "collector")
     for half in HALVES:
-        x0, x1 = span(upper[half], "collector")
         buses[f"OUT{half}"] = canvas.box(BUS_METAL[half], x0, bands["OUT", half][0], x1, bands["OUT", half][1])
-        x0, x1 = span(upper[half], "base")
-        x0, x1 = min(x0, verticals[half] - 0.75), max(x1, verticals[half] + 0.75)
-        buses[f"BASE2{half}"] = canvas.box(BUS_METAL[half], x0, bands["BASE2", half][0], x1, bands["BASE2", half][1])
+
+    # DUMMIES
+    # One Metal3 strap per side joins the dummies of every row to the ground strip.
     for side in ("dummy_left", "dummy_right"):
         low_left, low_right = ground_dummy(canvas, lower[side])
-        ground_dummy(canvas, upper[side])
+        for row in rows[1:]:
+            ground_dummy(canvas, row[side])
         middle = (low_left + low_right) / 2
-        strap = (middle - 0.6, lower[side].base.bottom, middle + 0.6, upper[side].collector.top)
+        strap = (middle - 0.6, lower[side].base.bottom, middle + 0.6, top_row[side].collector.top)
         canvas.box("Metal3", *strap)
-        for dummy in (lower[side], upper[side]):
+        for row in rows:
+            dummy = row[side]
             via_stack(canvas, "Metal2", "Metal3", strap[0], dummy.emitter.bottom, strap[2], dummy.emitter.top)
 
     # STRAPS BETWEEN LEVELS
-    # One Metal3 strap over each emitter stripe joins a lower collector to the upper emitter.
-    for (_, low), (_, high) in zip(lower["columns"], upper["columns"]):
-        for x in low.stripes():
-            canvas.box("Metal3", x - STRAP_HALF, low.collector.bottom, x + STRAP_HALF, high.emitter.top)
-            via_stack(canvas, "Metal1", "Metal3", x - STRAP_HALF, low.collector.bottom,
-                      x + STRAP_HALF, low.collector.top)
-            via_stack(canvas, "Metal2", "Metal3", x - STRAP_HALF, high.emitter.bottom + 0.1,
-                      x + STRAP_HALF, high.emitter.top - 0.1)
+    # One Metal3 strap over each emitter stripe joins a collector to the emitter above it.
+    for below, above in zip(rows, rows[1:]):
+        for (_, low), (_, high) in zip(below["columns"], above["columns"]):
+            for x in low.stripes():
+                canvas.box("Metal3", x - STRAP_HALF, low.collector.bottom, x + STRAP_HALF, high.emitter.top)
+                via_stack(canvas, "Metal1", "Metal3", x - STRAP_HALF, low.collector.bottom,
+                          x + STRAP_HALF, low.collector.top)
+                via_stack(canvas, "Metal2", "Metal3", x - STRAP_HALF, high.emitter.bottom + 0.1,
+                          x + STRAP_HALF, high.emitter.top - 0.1)
 
     # CASCODE BASES
-    # Feed resistors in the centre of the upper row, split capacitors above the output bands. Each
-    # base rises on its own metal past its feed resistor, then on TopMetal1 over both output bands.
-    feed = cell.cascode_feed
-    cap = cell.cascode_cap
-    cap_gap = 2.0
-    cap_bottom = bands["OUT", "N"][1] + 2.0
-    pad_bottom = upper["y"] + 1.2
-    for half, sign in (("P", -1), ("N", 1)):
-        metal = BUS_METAL[half]
-        vertical_x = verticals[half]
-        pad = (vertical_x - 0.82, pad_bottom, vertical_x + 0.82, pad_bottom + 1.64)
-        canvas.box(metal, vertical_x - 0.75, bands["BASE2", half][0], vertical_x + 0.75, pad[3])
-        canvas.box(metal, *pad)
-        via_stack(canvas, metal, "TopMetal1", *pad)
-        canvas.box("TopMetal1", pad[0], pad[1], pad[2], cap_bottom + 0.5)
-
-        resistor = canvas.pcell("rppd", {"w": f"{feed.w:g}u", "l": f"{feed.l:g}u", "b": 0})
-        body = resistor.dbbox()
-        if sign < 0:
-            rx = centre - 0.6 - body.right
-        else:
-            rx = centre + 0.6 - body.left
-        ry = upper["y"] - feed.l / 2
-        canvas.place(resistor, rx, ry)
-        pins = sorted((box.moved(rx, ry) for box in canvas.shapes_of(resistor, "Metal1")),
-                      key=lambda box: box.center().y)
-        low, high = pins[0], pins[-1]
-        inner = (high.right - 0.62, high.right) if sign < 0 else (high.left, high.left + 0.62)
-        if abs((inner[0] + inner[1]) / 2 - vertical_x) < 0.75 + 0.31 + 0.3:
-            raise LayoutError("the cascode feed resistor is too narrow to reach both nets")
-        via_stack(canvas, "Metal1", metal, vertical_x - 0.6, low.bottom, vertical_x + 0.6, low.top)
-        via_stack(canvas, "Metal1", "Metal3", inner[0], high.bottom, inner[1], high.top + 0.2)
-        canvas.box("Metal1", inner[0], high.bottom, inner[1], high.top + 0.2)
-        canvas.box("Metal3", min(inner[0], centre - 0.5), high.bottom, max(inner[1], centre + 0.5), high.top + 0.2)
-
-        mim_x = centre - cap_gap / 2 - cap.w if sign < 0 else centre + cap_gap / 2
-        canvas.place(canvas.pcell("cmim", {"w": f"{cap.w:g}u", "l": f"{cap.l:g}u"}), mim_x, cap_bottom)
-
-    # midpoint of the split capacitors, reached on Metal3 under the output bands
-    canvas.box("Metal5", centre - cap_gap / 2 - 0.6, cap_bottom - 0.6, centre + cap_gap / 2 + 0.6, cap_bottom + cap.l + 0.6)
-    canvas.box("Metal3", centre - 0.5, high.bottom, centre + 0.5, cap_bottom + 0.4)
-    via_stack(canvas, "Metal3", "Metal5", centre - 0.5, cap_bottom - 0.6, centre + 0.5, cap_bottom + 0.4)
-    canvas.label("Metal5", "VCAS2", centre, cap_bottom + cap.l / 2)
+    cap_top = cascode_bases(canvas, cell, rows, centre, bands, verticals)
 
     # REFERENCE DIODE
     ref_x = (reference.x - PAD_HALF, reference.x + PAD_HALF)
@@ -385,18 +371,21 @@ def generate(design, output):
 
     # LOOP ROW AND CHANNEL
     nets = ["GND", "VDD", "VBIAS", "VREF", "GATE", "MIRROR", "TAIL"]
+    if cell.offset:
+        nets.append("FB")
     channel_top = bands["IN", "N"][0] - 1.2
     tracks = {net: channel_top - index * TRACK_PITCH for index, net in enumerate(nets)}
     loop_top = tracks[nets[-1]] - TRACK_WIDTH - 2.0
     canvas.box("Metal3", ref_x[0], tracks["VREF"] - TRACK_WIDTH, ref_x[1], reference.collector.top)
     pins = [Pin("VREF", ref_x[0], ref_x[1], tracks["VREF"] - TRACK_WIDTH, bottom=None)]
 
-    loop = cell
+    # the class-C loop compares the reference with FB, one offset above VBIAS
+    feedback = "FB" if cell.offset else "VBIAS"
     devices = []
     x = centre + 4.0
-    nmos_height = loop.pair.finger_w
-    for name, net_drain, net_gate in (("MIN", "GATE", "VREF"), ("MFB", "MIRROR", "VBIAS")):
-        device = Mos(canvas, "nmos", loop.pair, x + 1.2, loop_top - nmos_height - 1.0, "TAIL", net_drain, net_gate)
+    nmos_height = cell.pair.finger_w
+    for net_drain, net_gate in (("GATE", "VREF"), ("MIRROR", feedback)):
+        device = Mos(canvas, "nmos", cell.pair, x + 1.2, loop_top - nmos_height - 1.0, "TAIL", net_drain, net_gate)
         devices.append(device)
         x = device.right + 2.0
 
@@ -415,25 +404,27 @@ def generate(design, output):
 
     ntap = ntap_at(x)
     x = ntap[2] + 1.5
-    for name, kind_size, net_drain, net_gate in (("MLD", loop.mirror, "MIRROR", "MIRROR"),
-                                                 ("MLO", loop.mirror, "GATE", "MIRROR"),
-                                                 ("MPASS", loop.pass_device, "VBIAS", "GATE")):
-        height = kind_size.finger_w
-        device = Mos(canvas, "pmos", kind_size, x + 1.2, loop_top - height - 1.0, "VDD", net_drain, net_gate)
+    for name, size, net_drain, net_gate in (("MLD", cell.mirror, "MIRROR", "MIRROR"),
+                                            ("MLO", cell.mirror, "GATE", "MIRROR"),
+                                            ("MPASS", cell.pass_device, "VBIAS", "GATE")):
+        device = Mos(canvas, "pmos", size, x + 1.2, loop_top - size.finger_w - 1.0, "VDD", net_drain, net_gate)
         devices.append(device)
         if name == "MPASS":
             pass_device = device
         x = ntap_at(device.right + 1.0)[2] + 1.5
     well_right = x - 0.5
-    well_bottom = loop_top - max(loop.mirror.finger_w, loop.pass_device.finger_w) - 1.0 - 1.6
+    well_bottom = loop_top - max(cell.mirror.finger_w, cell.pass_device.finger_w) - 1.0 - 1.6
     canvas.box("NWell", well_left, min(well_bottom, ntap[1] - 0.6), well_right, loop_top + 0.2)
     x += 2.0
 
-    for name, size, upper_net, lower_net in (("RREF", loop.reference_resistor, "VDD", "VREF"),
-                                              ("RTAIL", loop.tail, "TAIL", "GND"),
-                                              ("RBLEED", loop.bleed, "VBIAS", "GND")):
+    resistors = [(cell.reference_resistor, "VDD", "VREF"), (cell.tail, "TAIL", "GND"), (cell.bleed, "VBIAS", "GND")]
+    if cell.offset:
+        resistors += [(cell.offset.top, "VDD", "FB"), (cell.offset.resistor, "FB", "VBIAS")]
+    loop_bottom = loop_top
+    for size, upper_net, lower_net in resistors:
         resistor = Rppd(canvas, size, x + 0.5, loop_top - size.l - 1.0, upper_net, lower_net)
         devices.append(resistor)
+        loop_bottom = min(loop_bottom, resistor.bottom)
         x = resistor.right + 2.5
 
     for device in devices:
@@ -442,13 +433,13 @@ def generate(design, output):
     # bypass capacitors left of the centre
     caps = []
     cap_x = centre - 6.0
-    for size, top_net, bottom_net in ((loop.bypass, "VBIAS", "GND"), (loop.supply_bypass, "VDD", "GND"),
-                                      (loop.compensation, "GATE", "VBIAS")):
+    for size, top_net, bottom_net in ((cell.bypass, "VBIAS", "GND"), (cell.supply_bypass, "VDD", "GND"),
+                                      (cell.compensation, "GATE", "VBIAS")):
         cap_x -= size.w + 1.2
         capacitor = Cmim(canvas, size, cap_x, loop_top - 4.0 - size.l, top_net, bottom_net, tracks)
         caps.append(capacitor)
+        loop_bottom = min(loop_bottom, capacitor.bottom)
         cap_x -= 4.0
-    loop_bottom = min(loop_top - 4.0 - size.l for size in (loop.bypass, loop.supply_bypass, loop.compensation)) - 0.6
 
     # ACCESS LINES
     # Each pin rises on Metal3 to its net's Metal4 track.
@@ -468,10 +459,10 @@ def generate(design, output):
             spans[net] = (min(low, x0), max(high, x1))
 
     # RING AND GROUND
-    left = min(rows[0]["dummy_left"].outline.left, min(c.left for c in caps)) - RING_MARGIN
-    right = max(rows[0]["dummy_right"].outline.right, x) + RING_MARGIN
+    left = min(lower["dummy_left"].outline.left, min(c.left for c in caps)) - RING_MARGIN
+    right = max(lower["dummy_right"].outline.right, x) + RING_MARGIN
     bottom = loop_bottom - RING_MARGIN
-    top = cap_bottom + cap.l + 0.6 + RING_MARGIN
+    top = cap_top + RING_MARGIN
     ring = ring_around(canvas, left, bottom, right, top)
     spans["GND"] = (left - RING_WIDTH, right + RING_WIDTH)
     for net, (x0, x1) in spans.items():
@@ -484,9 +475,9 @@ def generate(design, output):
 
     # PORT LABELS
     for half in HALVES:
-        for name in (f"IN{half}", f"OUT{half}"):
-            box = buses[name]
-            canvas.label(BUS_METAL[half], name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        for port in (f"IN{half}", f"OUT{half}"):
+            box = buses[port]
+            canvas.label(BUS_METAL[half], port, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     # VBIAS and VDD are taken out at the pass device, so that its current never runs along a track
     # and the feedback gate, further along the VBIAS track, sees the port's own voltage
     for pin in pass_device.pins:
@@ -496,6 +487,111 @@ def generate(design, output):
 
     canvas.write(output)
     return canvas
+
+
+def cascode_bases(canvas, cell, rows, centre, bands, verticals):
+    """Feed resistors, split capacitors and VCAS label of every upper level; returns the top of the capacitor row.
+
+    Each base rises on its own metal to a pad in the centre of its row, then on TopMetal1 over the
+    rows and bands above to its capacitor.
+    """
+    upper_levels = range(2, cell.stack + 1)
+    feed = cell.cascode_feed
+    space = MIN_SPACE["TopMetal1"] + 0.2
+    lines = {level: centre + (level - (cell.stack + 2) / 2) * LINE_PITCH for level in upper_levels}
+    cap_bottom = bands["OUT", "N"][1] + CAP_RISE
+    bar = (cap_bottom - 2.4, cap_bottom - 1.4)          # Metal4 joint of the outer pair of a stack of 3
+
+    # CAPACITOR PAIRS
+    # The pairs sit side by side above the output bands, the top level's innermost, and a lower
+    # level's riser passes outside the pairs inside its own.
+    pairs = {}
+    inner = CAP_GAP / 2
+    for level in reversed(upper_levels):
+        size = cell.cascode_cap(level)
+        capacitor = canvas.pcell("cmim", {"w": f"{size.w:g}u", "l": f"{size.l:g}u"})
+        plate = canvas.shapes_of(capacitor, "TopMetal1")[0]
+        outline = capacitor.dbbox()
+        if level == cell.stack:
+            riser = VERTICAL_OFFSET
+            inner = max(inner, riser + PAD / 2 - plate.right)
+        else:
+            riser = max(VERTICAL_OFFSET + PAD + space, inner + plate.left + PAD / 2)
+        if inner + plate.left > riser - PAD / 2 + 1e-6 or riser + PAD / 2 > inner + plate.right + 1e-6:
+            raise LayoutError(f"{cell.name}.cascode.caps: the level {level} capacitor, {size.w:g} um wide, "
+                              f"is too narrow to take its base riser ({PAD} um of TopMetal1)")
+        pairs[level] = (capacitor, size, plate, inner, riser)
+        inner += outline.right + PAIR_GAP - outline.left
+
+    cap_top = cap_bottom
+    for level in upper_levels:
+        row = rows[level - 1]
+        y = row["y"]
+        capacitor, size, plate, inner, riser = pairs[level]
+        pad_bottom = y + PAD_RISE
+        crossbar = []
+        tabs = []
+        for half, sign in (("P", -1), ("N", 1)):
+            metal = BUS_METAL[half]
+            vertical_x = verticals[half]
+
+            # base vertical, pad and TopMetal1 riser
+            pad = (vertical_x - PAD / 2, pad_bottom, vertical_x + PAD / 2, pad_bottom + PAD)
+            canvas.box(metal, vertical_x - 0.75, bands[f"BASE{level}", half][0], vertical_x + 0.75, pad[3])
+            canvas.box(metal, *pad)
+            via_stack(canvas, metal, "TopMetal1", *pad)
+            riser_x = centre + sign * riser
+            canvas.box("TopMetal1", min(pad[0], riser_x - PAD / 2), pad[1], max(pad[2], riser_x + PAD / 2), pad[3])
+            canvas.box("TopMetal1", riser_x - PAD / 2, pad[1], riser_x + PAD / 2, cap_bottom + plate.bottom + 1.0)
+
+            # capacitor, its plate over the riser
+            cap_x = centre - inner - size.w if sign < 0 else centre + inner
+            canvas.place(capacitor, cap_x, cap_bottom)
+            edge = centre + sign * (inner - 0.6)
+            tabs.append((min(edge, edge + sign * 2.0), max(edge, edge + sign * 2.0)))
+
+            # feed resistor, its outer end on the base and its inner end on the crossbar
+            resistor = canvas.pcell("rppd", {"w": f"{feed.w:g}u", "l": f"{feed.l:g}u", "b": 0})
+            body = resistor.dbbox()
+            rx = centre - FEED_GAP - body.right if sign < 0 else centre + FEED_GAP - body.left
+            ry = y - feed.l / 2
+            canvas.place(resistor, rx, ry)
+            pins = sorted((box.moved(rx, ry) for box in canvas.shapes_of(resistor, "Metal1")),
+                          key=lambda box: box.center().y)
+            low, high = pins[0], pins[-1]
+            end = (high.right - 0.62, high.right) if sign < 0 else (high.left, high.left + 0.62)
+            if abs((end[0] + end[1]) / 2 - vertical_x) < 0.75 + 0.31 + 0.3:
+                raise LayoutError("the cascode feed resistor is too narrow to reach both nets")
+            via_stack(canvas, "Metal1", metal, vertical_x - 0.6, low.bottom, vertical_x + 0.6, low.top)
+            canvas.box("Metal1", end[0], high.bottom, end[1], high.top + 0.2)
+            via_stack(canvas, "Metal1", "Metal2", end[0], high.bottom, end[1], high.top + 0.2)
+            crossbar += [end[0], end[1]]
+            crossbar_y = (high.bottom, high.top + 0.2)
+
+        # The crossbar is on Metal2, so that the VCAS lines of the levels below pass over it on Metal3.
+        line = lines[level]
+        canvas.box("Metal2", min(crossbar), crossbar_y[0], max(crossbar), crossbar_y[1])
+        via_stack(canvas, "Metal2", "Metal3", line - LINE_HALF, crossbar_y[0], line + LINE_HALF, crossbar_y[1])
+
+        # midpoint of the split capacitors
+        # The innermost pair is joined on Metal5 between its plates, the outer pair by a Metal4 bar
+        # under the capacitor row, reached by a Metal5 tab down from each bottom plate.
+        if level == cell.stack:
+            joint = inner + 0.6
+            canvas.box("Metal3", line - LINE_HALF, crossbar_y[0], line + LINE_HALF, cap_bottom + 0.4)
+            canvas.box("Metal5", centre - joint, cap_bottom - 0.6, centre + joint, cap_bottom + size.l + 0.6)
+            via_stack(canvas, "Metal3", "Metal5", line - LINE_HALF, cap_bottom - 0.6, line + LINE_HALF, cap_bottom + 0.4)
+            canvas.label("Metal5", f"VCAS{level}", centre, cap_bottom + size.l / 2)
+        else:
+            canvas.box("Metal3", line - LINE_HALF, crossbar_y[0], line + LINE_HALF, bar[1])
+            canvas.box("Metal4", tabs[0][0], bar[0], tabs[1][1], bar[1])
+            via_stack(canvas, "Metal3", "Metal4", line - LINE_HALF, bar[0], line + LINE_HALF, bar[1])
+            for x0, x1 in tabs:
+                canvas.box("Metal5", x0, bar[0], x1, cap_bottom - 0.6)
+                via_stack(canvas, "Metal4", "Metal5", x0, bar[0], x1, bar[1])
+            canvas.label("Metal5", f"VCAS{level}", (tabs[1][0] + tabs[1][1]) / 2, (bar[0] + bar[1]) / 2)
+        cap_top = max(cap_top, cap_bottom + capacitor.dbbox().top)
+    return cap_top
 
 
 def well_tap(canvas, box, substrate):
@@ -548,16 +644,17 @@ def ring_around(canvas, left, bottom, right, top):
 
 def main():
     arguments = globals()
+    name = arguments.get("cell", "pa_cell")
     design_path = arguments.get("design", design_file.DEFAULT_PATH)
-    output = arguments.get("output", "build/gds/pa_cell.gds")
+    output = arguments.get("output", f"build/gds/{name}.gds")
     try:
         design = design_file.load(design_path)
         partial = output + ".partial.gds"
         os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-        generate(design, partial)
+        generate(design, name, partial)
         os.replace(partial, output)
     except Exception as error:  # noqa: BLE001, every failure must leave no partial GDS
-        sys.stderr.write(f"pa_cell layout: {error}\n")
+        sys.stderr.write(f"{name} layout: {error}\n")
         if os.path.exists(output + ".partial.gds"):
             os.remove(output + ".partial.gds")
         sys.exit(1)

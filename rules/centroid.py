@@ -32,8 +32,8 @@ def offsets(found):
 
 def main(argv):
     try:
-        path, netlist, _ = npn_array.arguments(argv, "centroid.py")
-        _, _, found = npn_array.load(path, netlist)
+        command = npn_array.arguments(argv, "centroid.py")
+        found = npn_array.load(command.path, command.netlist, command.cell, command.ports).devices
         worst_x, worst_y = offsets(found)
     except RuleError as error:
         sys.stderr.write(f"centroid: {error}\n")

@@ -21,46 +21,54 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
-def ring_interior(layout, top):
-    """Area enclosed by a closed, contacted ptap ring: active and p implant outside NWell, under Metal1."""
+def ring_interiors(layout, top):
+    """Each area enclosed by a closed, contacted ptap ring: active and p implant outside NWell, under Metal1.
+
+    Nested rings give nested interiors, which are kept apart.
+    """
     ring = (region(layout, top, ACTIV) & region(layout, top, PSD) & region(layout, top, METAL1)) \
         - region(layout, top, NWELL)
     reach = round(CONTACT_REACH_UM / layout.dbu)
     contacted = (ring & (region(layout, top, CONT) & ring).sized(reach)).merged()
-    interior = db.Region()
+    interiors = []
     for polygon in contacted.each():
         for hole in range(polygon.holes()):
-            interior.insert(db.Polygon(list(polygon.each_point_hole(hole))))
-    return interior.merged()
+            interiors.append(db.Region(db.Polygon(list(polygon.each_point_hole(hole)))))
+    return interiors
 
 
-def unguarded(found, interior, dbu):
-    """Devices whose outline does not lie wholly inside a ring's interior."""
-    outside = []
-    for device in found:
-        box = db.Region(device.box.to_itype(dbu))
-        if box.not_inside(interior).count():
-            outside.append(device)
-    return outside
+def unguarded(found, others, interiors, dbu):
+    """Devices that lie wholly inside no ring of their own cell.
+
+    A ring that also holds an npn13G2 of another cell guards neither, so that one ring around two
+    pairs can't stand in for the open ring of one of them.
+    """
+    def outline(device):
+        return db.Region(device.box.to_itype(dbu))
+
+    own = [interior for interior in interiors
+           if not any(interior.interacting(outline(other)).count() for other in others)]
+    return [device for device in found
+            if not any(outline(device).inside(interior).count() for interior in own)]
 
 
 def main(argv):
     try:
         # --check exits 1 when a device is unguarded, for the planted fault, which no goal can catch
-        path, netlist, flags = npn_array.arguments(argv, "guard_ring.py", ("--check",))
-        layout, top, found = npn_array.load(path, netlist)
+        command = npn_array.arguments(argv, "guard_ring.py", ("--check",))
+        array = npn_array.load(command.path, command.netlist, command.cell, command.ports)
     except RuleError as error:
         sys.stderr.write(f"guard_ring: {error}\n")
         return 1
-    interior = ring_interior(layout, top)
-    outside = unguarded(found, interior, layout.dbu)
-    if interior.is_empty():
-        sys.stderr.write(f"guard_ring: no closed, contacted ptap ring in {top.name}\n")
+    interiors = ring_interiors(array.layout, array.top)
+    outside = unguarded(array.devices, array.others, interiors, array.layout.dbu)
+    if not interiors:
+        sys.stderr.write(f"guard_ring: no closed, contacted ptap ring in {array.top.name}\n")
     for device in outside:
         print(f"* outside a closed ring: {device.where()} ({device.role})")
-    print(f"ring_guarded_devices = {len(found) - len(outside)}")
+    print(f"ring_guarded_devices = {len(array.devices) - len(outside)}")
     print(f"ring_unguarded_devices = {len(outside)}")
-    return 1 if "--check" in flags and outside else 0
+    return 1 if "--check" in command.flags and outside else 0
 
 
 if __name__ == "__main__":

@@ -7,17 +7,37 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-PORTS = ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VBIAS", "VDD", "GND"]
-LABEL_DATATYPE = 25
+from doherty import design as design_file
 
-# nx = 1 and stack = 3 pass the design checks but the generator draws neither
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+DESIGN = ROOT / "design" / "doherty28.toml"
+LABEL_DATATYPE = 25
+GRID_NM = 5
+PARALLEL = 4                # KLayout runs at a time
+
+# metal of each port label (GDS layer number)
+PORT_METALS = {"INP": 50, "INN": 67, "OUTP": 50, "OUTN": 67, "VCAS2": 67, "VCAS3": 67,
+               "VBIAS": 50, "VDD": 50, "GND": 8}
+
 BAD = {
-    "design_nx0.toml": "pa_cell.hbt.nx = 0",
-    "design_nx11.toml": "pa_cell.hbt.nx = 11",
-    "design_garbled.toml": "not valid TOML",
-    "design_nx1.toml": "pa_cell.hbt.nx = 1",
-    "design_stack3.toml": "pa_cell.stack = 3",
+    "nx0": (CASES / "design_nx0.toml", "pa_cell", "pa_cell.hbt.nx = 0"),
+    "nx11": (CASES / "design_nx11.toml", "pa_cell", "pa_cell.hbt.nx = 11"),
+    "garbled": (CASES / "design_garbled.toml", "pa_cell", "not valid TOML"),
+    "missing": (CASES / "absent.toml", "pa_cell", "design file not found"),
+    "nx1": (CASES / "design_nx1.toml", "pa_cell", "pa_cell.hbt.nx = 1: the layout generator needs two stripes"),
+    "nx1_aux": (CASES / "design_nx1.toml", "aux_cell", "aux_cell.hbt.nx = 1"),
+    "cell": (DESIGN, "driver_cell", "no power cell named 'driver_cell'"),
+    "cap2": (CASES / "layout_cap2_narrow.toml", "pa_cell", "the level 2 capacitor, 2.35 um wide, is too narrow"),
+    "cap3": (CASES / "layout_cap3_narrow.toml", "aux_cell", "the level 3 capacitor, 2.35 um wide, is too narrow"),
+}
+
+GOOD = {
+    "pa_cell": (DESIGN, "pa_cell"),
+    "aux_cell": (DESIGN, "aux_cell"),
+    "stack2": (CASES / "layout_stack2.toml", "pa_cell"),
+    "caps_swapped": (CASES / "layout_caps_swapped.toml", "pa_cell"),
+    "caps_least": (CASES / "layout_caps_least.toml", "aux_cell"),
 }
 
 
@@ -54,33 +74,70 @@ def finish(process):
     return process.returncode, stdout, stderr
 
 
+def run_all(runs, directory):
+    """Each run's folder, exit code, stdout and stderr, a few KLayout runs at a time."""
+    results = {}
+    names = list(runs)
+    for first in range(0, len(names), PARALLEL):
+        started = {}
+        for name in names[first:first + PARALLEL]:
+            design, cell = runs[name]
+            folder = directory / name
+            folder.mkdir()
+            started[name] = (folder, start(design, folder / f"{cell}.gds", cell=cell))
+        for name, (folder, process) in started.items():
+            results[name] = (folder, *finish(process))
+    return results
+
+
 # RUNS
-# The bad cases are started together because each KLayout start-up costs seconds.
 
 @pytest.fixture(scope="module")
 def bad_runs(tmp_path_factory):
-    cases = Path(__file__).resolve().parent / "cases"
-    runs = {}
-    for name in BAD:
-        directory = tmp_path_factory.mktemp(Path(name).stem)
-        runs[name] = (directory, start(cases / name, directory / "pa_cell.gds"))
-    return {name: (directory, *finish(process)) for name, (directory, process) in runs.items()}
+    return run_all({name: (design, cell) for name, (design, cell, _) in BAD.items()}, tmp_path_factory.mktemp("bad"))
 
 
 @pytest.fixture(scope="module")
-def good_run(tmp_path_factory):
-    directory = tmp_path_factory.mktemp("good")
-    output = directory / "pa_cell.gds"
-    code, stdout, stderr = finish(start(ROOT / "design" / "doherty28.toml", output))
-    assert code == 0, stderr
-    return directory, output
+def good_runs(tmp_path_factory):
+    results = run_all(GOOD, tmp_path_factory.mktemp("good"))
+    for name, (_, code, _, stderr) in results.items():
+        assert code == 0, f"{name}: {stderr}"
+    return results
 
 
 @pytest.fixture(scope="module")
-def gds(good_run):
-    layout = db.Layout()
-    layout.read(str(good_run[1]))
-    return layout
+def layouts(good_runs):
+    loaded = {}
+    for name, (folder, *_) in good_runs.items():
+        layout = db.Layout()
+        layout.read(str(folder / f"{GOOD[name][1]}.gds"))
+        loaded[name] = layout
+    return loaded
+
+
+def power_cell(name):
+    design, cell = GOOD[name]
+    return getattr(design_file.load(design), cell)
+
+
+def labels(layout):
+    top = layout.top_cell()
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == LABEL_DATATYPE:
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                found.setdefault(shape.text_string, []).append(info.layer)
+    return found
+
+
+def instances(layout):
+    """How many times each PCell is placed in the top cell."""
+    counts = {}
+    for instance in layout.top_cell().each_inst():
+        name = instance.cell.basic_name()
+        counts[name] = counts.get(name, 0) + 1
+    return counts
 
 
 def test_tools_present():
@@ -92,33 +149,97 @@ def test_tools_present():
 
 @pytest.mark.parametrize("name", BAD)
 def test_bad_design_exits_with_message(bad_runs, name):
-    directory, code, stdout, stderr = bad_runs[name]
+    folder, code, stdout, stderr = bad_runs[name]
+    _, cell, message = BAD[name]
     assert code != 0
-    assert "pa_cell layout:" in stderr
-    assert BAD[name] in stderr
+    assert f"{cell} layout:" in stderr
+    assert message in stderr
 
 
 @pytest.mark.parametrize("name", BAD)
 def test_bad_design_writes_no_gds(bad_runs, name):
-    directory = bad_runs[name][0]
-    assert list(directory.iterdir()) == []
+    assert list(bad_runs[name][0].iterdir()) == []
 
 
-# COMMITTED DESIGN
+# DRAWN CELLS
 
-def test_good_run_leaves_only_gds(good_run):
-    directory, output = good_run
-    assert list(directory.iterdir()) == [output]
-
-
-def test_top_cell(gds):
-    assert [cell.name for cell in gds.top_cells()] == ["pa_cell"]
+@pytest.mark.parametrize("name", GOOD)
+def test_run_leaves_only_gds(good_runs, name):
+    folder = good_runs[name][0]
+    assert [path.name for path in folder.iterdir()] == [f"{GOOD[name][1]}.gds"]
 
 
-def test_port_labels(gds):
-    top = gds.cell("pa_cell")
-    labels = set()
-    for index in gds.layer_indexes():
-        if gds.get_info(index).datatype == LABEL_DATATYPE:
-            labels |= {shape.text_string for shape in top.shapes(index).each(db.Shapes.STexts)}
-    assert set(PORTS) <= labels, f"missing labels: {sorted(set(PORTS) - labels)}"
+@pytest.mark.parametrize("name", GOOD)
+def test_top_cell_is_named_after_the_cell(layouts, name):
+    assert [cell.name for cell in layouts[name].top_cells()] == [GOOD[name][1]]
+
+
+@pytest.mark.parametrize("name", GOOD)
+def test_port_labels_on_their_metals(layouts, name):
+    cell = power_cell(name)
+    expected = {port: [PORT_METALS[port]] for port in
+                ["INP", "INN", "OUTP", "OUTN", *(f"VCAS{level}" for level in range(2, cell.stack + 1)),
+                 "VBIAS", "VDD", "GND"]}
+    assert labels(layouts[name]) == expected
+
+
+@pytest.mark.parametrize("name", GOOD)
+def test_device_counts(layouts, name):
+    cell = power_cell(name)
+    upper = cell.stack - 1
+    offset = 2 if cell.offset else 0
+    assert instances(layouts[name]) == {
+        "npn13G2": cell.stack * (2 * cell.devices + 2) + 1,
+        "rppd": 2 * upper + 3 + offset,
+        "cmim": 2 * upper + 3,
+        "nmos": 2,
+        "pmos": 3,
+    }
+
+
+@pytest.mark.parametrize("name", GOOD)
+def test_one_row_per_level(layouts, name):
+    layout = layouts[name]
+    rows = {round(instance.dcplx_trans.disp.y, 3) for instance in layout.top_cell().each_inst()
+            if instance.cell.basic_name() == "npn13G2"}
+    assert len(rows) == power_cell(name).stack
+
+
+@pytest.mark.parametrize("name", GOOD)
+def test_contacts_on_grid(layouts, name):
+    layout = layouts[name]
+    contacts = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(6, 0)))
+    assert not contacts.is_empty()
+    for box in contacts.each():
+        box = box.bbox()
+        assert all(value % GRID_NM == 0 for value in (box.left, box.bottom, box.right, box.top)), box
+
+
+@pytest.mark.parametrize("name", GOOD)
+def test_ring_is_the_outline(layouts, name):
+    # only the ring's own p implant reaches past its active area
+    layout = layouts[name]
+    top = layout.top_cell()
+    ring = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).bbox()
+    implant = layout.layer(14, 0)
+    for index in layout.layer_indexes():
+        drawn = db.Region(top.begin_shapes_rec(index)).bbox()
+        if index != implant and not drawn.empty():
+            assert drawn.inside(ring), layout.get_info(index)
+    assert top.bbox() == ring.enlarged(100, 100)
+
+
+def text_at(layout, port):
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == LABEL_DATATYPE:
+            for shape in layout.top_cell().shapes(index).each(db.Shapes.STexts):
+                if shape.text_string == port:
+                    return shape.dtext.x, shape.dtext.y
+    return None
+
+
+def test_both_cells_share_the_buses(layouts):
+    # the buses span both halves, so their ports sit alike whatever the column order
+    assert labels(layouts["pa_cell"]) == labels(layouts["aux_cell"])
+    for port in ("INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VBIAS", "VDD"):
+        assert text_at(layouts["pa_cell"], port) == text_at(layouts["aux_cell"], port)
