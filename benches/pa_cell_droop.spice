@@ -1,18 +1,21 @@
-* pa_cell droop bench: drive sweep at 28 GHz into a stand-in load, quasi-static bias and temperature
+* power cell droop bench: drive sweep at 28 GHz into the load-pull target, quasi-static bias and temperature
 .include "header.spice"
 .include "held.spice"
-.param vcc=1.5 frequency=28e9 load=40 source=5 tap=2 choke=0.5n winding=87p coupling=0.99
+.param frequency=28e9 source=5 tap=2 choke=0.5n coupling=0.99 tuned=95f
 
 * SUPPLIES
+* The bench writes supplies.spice from the design file: the parameters vcc, load and winding, and a
+* source for each VCAS rail, which feeds its upper bases through rppd.
+.include "supplies.spice"
 VVDD vdd 0 {vdd}
 VCC vcc 0 {vcc}
 
 * OUTPUT
 * One winding in one sense, OUTP to tap to OUTN, so that the halves aid for the differential signal and
-* cancel for the common mode. 2 x 87 pH x 1.99 tunes 93.3 fF at 28 GHz, the cell's differential output
-* capacitance at rest at typical. IPROBE is open in the transient and reads that capacitance in the AC run.
-* The two coupled halves are written as their T equivalent, L + M from each end and -M to the tap, with
-* no K element: a paused transient with a K element read and wrote freed memory (valgrind).
+* cancel for the common mode. Its halves tune the parameter tuned, the output capacitance that the
+* closure study found at R_opt. IPROBE is open in the transient and reads the cell's own capacitance in
+* the AC run. The two coupled halves are written as their T equivalent, L + M from each end and -M to
+* the tap, with no K element: a paused transient with a K element read and wrote freed memory (valgrind).
 LWP outp wt {winding*(1+coupling)}
 LWN wt outn {winding*(1+coupling)}
 LWT wt vcc {-winding*coupling}

@@ -1,9 +1,9 @@
 """Load-pull of the extracted pa_cell at 28 GHz: a drive sweep into each load of a fixed list, past Psat.
 
 Run by signoff as a command bench, it runs the reduced form that CI holds: the loads of CI_LOADS at
-VCC 1.5 V, at the corner signoff names. With --study it runs the closure study's grid at that corner.
-Each load and VCC is one sweep in a process of its own (the ngspice library keeps one circuit a
-process), in its own folder, with one ngspice thread; the sweeps share the cores.
+the design's VCC and rails, at the corner signoff names. With --study it runs the closure study's grid
+at that corner. Each load and VCC is one sweep in a process of its own (the ngspice library keeps one
+circuit a process), in its own folder, with one ngspice thread; the sweeps share the cores.
 
     python3 benches/pa_cell_loadpull.py                       the reduced form (signoff bench)
     python3 benches/pa_cell_loadpull.py --study OPTION        the study grid of one option
@@ -25,7 +25,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from doherty import droop, loadpull, ngspice, reduce, settle  # noqa: E402
+from doherty import droop, loadpull, ngspice, reduce, schematic, settle  # noqa: E402
+from doherty import design as design_file  # noqa: E402
 
 import numpy  # noqa: E402
 
@@ -71,40 +72,46 @@ SOURCE_OHM = 5.0
 TAP_OHM = 2.0
 CHOKE_HENRY = 0.5e-9
 
-# REDUCED FORM (CI): three loads at the tuning that the droop bench found at rest (93.5 fF at typical)
+# REDUCED FORM (CI): the drawn cell at the design's VCC and rails, into three loads at the tuning of
+# R_opt in the closure study
 CI_LOADS = ((30.0, 95.0), (40.0, 95.0), (50.0, 95.0))
-CI_VCC = 1.5
 HAND_LOAD = (40.0, 95.0)     # the load of the hand comparison of output power and efficiency
 
 # STUDY
-# Each option is a change to the cell or its rails. 'vcas' gives each VCAS port's voltage as
-# (fraction of VCC, volts added), or None where the port is tied to VCC; 'cap' the side in um of the
-# square upper-base capacitors of each stacked level (None: as drawn); 'schematic' runs the cell from
-# the schematic writer at that stack height, because the layout generator draws a stack of 2 only. In
-# the stack of 3 each upper base sits one Vbe (0.85 V) above a third and two thirds of VCC, so that each
-# device holds about a third of VCC at rest, and the top base's capacitor is the smaller, so that it
-# follows more of the output swing.
-OPTIONS = {
-    "as_drawn": {"stack": 2, "vcc": (1.3, 1.4, 1.5), "vcas": {"VCAS2": None}, "cap": None, "schematic": False},
-    "cap_8": {"stack": 2, "vcc": (1.3, 1.4), "vcas": {"VCAS2": None}, "cap": {2: 8.0}, "schematic": False},
-    "cap_16": {"stack": 2, "vcc": (1.4,), "vcas": {"VCAS2": None}, "cap": {2: 16.0}, "schematic": False},
-    "rail_015": {"stack": 2, "vcc": (1.4,), "vcas": {"VCAS2": (1.0, 0.15)}, "cap": None, "schematic": False},
-    "stack3_a": {"stack": 3, "vcc": (1.8, 2.0), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
-                 "cap": {2: 11.5, 3: 6.0}, "schematic": True},
-    "stack3_b": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
-                 "cap": {2: 9.5, 3: 6.0}, "schematic": True},
-    # the stack of 3 that passed the first screen, on a finer grid of loads for R_opt and the output capacitance
-    "stack3_grid": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
-                    "cap": {2: 11.5, 3: 6.0}, "schematic": True,
-                    "loads": ((25.0, 75.0), (25.0, 95.0), (25.0, 115.0), (30.0, 75.0), (30.0, 95.0), (30.0, 115.0),
-                              (35.0, 95.0))},
-}
-# The loads of the study: R at the tuning of the droop bench's rest capacitance, each at twice its
-# resistance too; two more tunings where R_opt and the output capacitance are read.
+# The loads of the study: R at 95 fF of tuning, each at twice its resistance too; two more tunings of the
+# drawn cell at the corners where R_opt and the output capacitance are read.
 STUDY_LOADS = ((30.0, 95.0), (40.0, 95.0), (50.0, 95.0))
 OPTION_LOADS = ((30.0, 95.0), (40.0, 95.0))
 TUNING_LOADS = ((40.0, 75.0), (40.0, 115.0))
 TUNING_CORNERS = ("typical", "wcs_ss_hot")
+
+# Each option is a change to the cell or its rails. 'vcas' gives each VCAS port's voltage as
+# (fraction of VCC, volts added), or None where the port is tied to VCC; 'cap' the side in um of the
+# square upper-base capacitors of each stacked level (None: as drawn). In the stack of 3 each upper base
+# sits one Vbe (0.85 V) above a third and two thirds of VCC, so that each device holds about a third of
+# VCC at rest, and the top base's capacitor is the smaller, so that it follows more of the output swing.
+#
+# The drawn cell is the stack of 3, so as_drawn and the stack3 options run on the extracted cell of the
+# sign-off run, as_drawn at the design's VCC and rails. The stack of 2 is no longer drawn: stack2 (the
+# cell that was drawn, upper-base cap_cmim of 11.5 um) and its variants cap_8, cap_16 and rail_015 run
+# the schematic writer's cell at stack 2 ('schematic'), so their figures are schematic figures.
+OPTIONS = {
+    "as_drawn": {"design": True, "cap": None, "schematic": False, "loads": STUDY_LOADS, "tunings": True},
+    "stack3_a": {"stack": 3, "vcc": (1.8, 2.0), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
+                 "cap": {2: 11.5, 3: 6.0}, "schematic": False},
+    "stack3_b": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
+                 "cap": {2: 9.5, 3: 6.0}, "schematic": False},
+    # the stack of 3 that passed the first screen, on a finer grid of loads for R_opt and the output capacitance
+    "stack3_grid": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
+                    "cap": {2: 11.5, 3: 6.0}, "schematic": False,
+                    "loads": ((25.0, 75.0), (25.0, 95.0), (25.0, 115.0), (30.0, 75.0), (30.0, 95.0), (30.0, 115.0),
+                              (35.0, 95.0))},
+    "stack2": {"stack": 2, "vcc": (1.3, 1.4, 1.5), "vcas": {"VCAS2": None}, "cap": {2: 11.5}, "schematic": True,
+               "loads": STUDY_LOADS},
+    "cap_8": {"stack": 2, "vcc": (1.3, 1.4), "vcas": {"VCAS2": None}, "cap": {2: 8.0}, "schematic": True},
+    "cap_16": {"stack": 2, "vcc": (1.4,), "vcas": {"VCAS2": None}, "cap": {2: 16.0}, "schematic": True},
+    "rail_015": {"stack": 2, "vcc": (1.4,), "vcas": {"VCAS2": (1.0, 0.15)}, "cap": {2: 11.5}, "schematic": True},
+}
 
 # the supply to the winding's tap, in both decks
 FEED = f"""RSUP vcc sup {SUPPLY_OHM:g}
@@ -160,7 +167,7 @@ LDCN sn inn {choke_henry:g}
 
 WINDING_DECK = """* winding of the load-pull network alone: differential admittance at the drive frequency
 .include "header.spice"
-VCC vcc 0 1.5
+VCC vcc 0 {vcc:g}
 XTF p n otap 0 {winding}
 {feed}RP p 0 1g
 RN n 0 1g
@@ -252,8 +259,8 @@ def fixed_header(header, folder):
     (folder / "header.spice").write_text(fixed)
 
 
-def winding_admittance(folder, header):
-    deck = WINDING_DECK.format(winding=WINDING, feed=FEED, frequency=FREQUENCY)
+def winding_admittance(folder, header, vcc):
+    deck = WINDING_DECK.format(winding=WINDING, feed=FEED, frequency=FREQUENCY, vcc=vcc)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(header, folder / "header.spice")
     text = ngspice.run(deck, folder, "winding")
@@ -285,12 +292,12 @@ def instrumented(text, stack_devices):
     return "\n".join(lines), senses
 
 
-def prepare(folder, header, netlist_text, option, loads, vccs, corner):
+def prepare(folder, header, netlist_text, option, settings, loads, corner):
     """Held netlist, hold lines and the job files of one corner and option."""
     folder.mkdir(parents=True, exist_ok=True)
-    settings = OPTIONS[option]
     text = netlist_text
-    if settings["cap"] is not None:
+    # the schematic writer draws a schematic option's capacitors itself
+    if settings["cap"] is not None and not settings["schematic"]:
         text = resize_caps(text, settings["cap"])
     ports = ports_of(text)
     stack_devices = loadpull.devices(text, CELL)
@@ -301,12 +308,13 @@ def prepare(folder, header, netlist_text, option, loads, vccs, corner):
     held = settle.held_netlist(reduce.reduce(text), CELL, "VBIAS", LOOP_NETS)
     held_text, senses = instrumented(held.text, stack_devices)
     outer = outer_nodes(ports, settings["vcas"])
-    nodes = [*held.nets, "vbias"]
+    # ngspice keeps vector names in lower case, and the committed schematic's nets are in capitals
+    nodes = [*(net.lower() for net in held.nets), "vbias"]
     instance = " ".join(["XDUT", *outer, *held.nets, *held.ammeters, *held.thermals, CELL])
     (folder / "held.spice").write_text(held_text)
     (folder / "holds.spice").write_text("\n".join(settle.hold_lines(nodes, held.thermals, stiff=LOOP_NETS) + [instance]) + "\n")
     fixed_header(header, folder)
-    winding = winding_admittance(folder / "winding", folder / "header.spice")
+    winding = winding_admittance(folder / "winding", folder / "header.spice", settings["vcc"][0])
 
     # every device terminal that is not ground, by its saved vector
     terminals = []
@@ -325,9 +333,9 @@ def prepare(folder, header, netlist_text, option, loads, vccs, corner):
             found = re.search(r"\bnx\s*=\s*(\d+)", line, re.I)
             nx[fields[0]] = int(found[1]) if found else None
     jobs = []
-    for vcc in vccs:
+    for vcc in settings["vcc"]:
         loadpull.check_vcc(vcc, settings["stack"])
-        rails = {port: (None if rail is None else rail[0] * vcc + rail[1]) for port, rail in settings["vcas"].items()}
+        rails = {port: rail_volts(rail, vcc) for port, rail in settings["vcas"].items()}
         for load in loads:
             part = loadpull.element(load, winding, FREQUENCY)
             label = f"{option}_{corner}_{vcc:g}V_{load.label}"
@@ -342,12 +350,38 @@ def prepare(folder, header, netlist_text, option, loads, vccs, corner):
     return jobs
 
 
-def stack_schematic(stack):
-    """The schematic writer's pa_cell from the design file, at another stack height."""
-    from doherty import design as design_file, schematic
-    design = design_file.load()
-    # in lower case, as ngspice names its vectors
-    return schematic.pa_cell(dataclasses.replace(design, pa_cell=dataclasses.replace(design.pa_cell, stack=stack))).lower()
+def rail_volts(rail, vcc):
+    """A VCAS port's voltage at this VCC, or None where it is tied to VCC."""
+    return None if rail is None else rail[0] * vcc + rail[1]
+
+
+def settings_of(option, design):
+    """An option's settings; as_drawn takes the drawn cell's stack, VCC and rails from the design."""
+    if option not in OPTIONS:
+        raise loadpull.LoadPullError(f"no option {option} (options: {', '.join(OPTIONS)})")
+    settings = dict(OPTIONS[option])
+    if settings.pop("design", False):
+        cell = design.pa_cell
+        settings.update(stack=cell.stack, vcc=(cell.vcc,),
+                        vcas={f"VCAS{level}": (0.0, cell.rail(level)) for level in range(2, cell.stack + 1)})
+    return settings
+
+
+def option_schematic(design, settings):
+    """The schematic writer's pa_cell at the option's stack height and upper-base capacitors, in lower case
+    as ngspice names its vectors. Its rails are the option's at its first VCC."""
+    levels = range(2, settings["stack"] + 1)
+    sides = settings["cap"] or {}
+    if missing := [level for level in levels if level not in sides]:
+        raise loadpull.LoadPullError(f"a schematic option needs the upper-base capacitor of level "
+                                     f"{', '.join(map(str, missing))}")
+    vcc = settings["vcc"][0]
+    rails = [rail_volts(settings["vcas"][f"VCAS{level}"], vcc) for level in levels]
+    cell = dataclasses.replace(
+        design.pa_cell, stack=settings["stack"],
+        cascode_caps=tuple(design_file.Plate(sides[level], sides[level]) for level in levels),
+        rails=tuple(vcc if rail is None else rail for rail in rails))
+    return schematic.pa_cell(design, cell).lower()
 
 
 # ONE SWEEP
@@ -591,27 +625,28 @@ def main(arguments):
         return 1
     try:
         loadpull.check_corner(corner)
+        design = design_file.load()
         if arguments.study:
-            options = arguments.study.split(",")
-            if unknown := [option for option in options if option not in OPTIONS]:
-                raise loadpull.LoadPullError(f"no option {', '.join(unknown)} (options: {', '.join(OPTIONS)})")
             jobs = []
-            for option in options:
-                chosen = OPTIONS[option].get("loads") or (STUDY_LOADS if option == "as_drawn" else OPTION_LOADS)
-                if option == "as_drawn" and corner in TUNING_CORNERS:
+            for option in arguments.study.split(","):
+                settings = settings_of(option, design)
+                chosen = settings.get("loads", OPTION_LOADS)
+                if settings.get("tunings") and corner in TUNING_CORNERS:
                     chosen = chosen + TUNING_LOADS
                 loads = loadpull.loads(chosen)
                 loads = loads + tuple(load.doubled() for load in loads if load.doubled() not in loads)
-                text = stack_schematic(OPTIONS[option]["stack"]) if OPTIONS[option]["schematic"] else netlist
-                jobs += prepare(folder / option, header, text, option, loads, OPTIONS[option]["vcc"], corner)
+                text = option_schematic(design, settings) if settings["schematic"] else netlist
+                jobs += prepare(folder / option, header, text, option, settings, loads, corner)
         else:
-            jobs = prepare(folder / "as_drawn", header, netlist, "as_drawn", loadpull.loads(CI_LOADS), (CI_VCC,), corner)
+            jobs = prepare(folder / "as_drawn", header, netlist, "as_drawn", settings_of("as_drawn", design),
+                           loadpull.loads(CI_LOADS), corner)
             impedances = {job["load"][0]: input_impedance(dict(job, folder=job["folder"] + "_input")) for job in jobs}
         began = time.monotonic()
         count = workers()
         results = run_all(jobs, count)
         wall = time.monotonic() - began
-    except (loadpull.LoadPullError, settle.SettleError, reduce.ReduceError, ngspice.SpiceError, OSError) as error:
+    except (loadpull.LoadPullError, settle.SettleError, reduce.ReduceError, ngspice.SpiceError, design_file.DesignError,
+            OSError) as error:
         sys.stderr.write(f"loadpull: {error}\n")
         return 1
     (folder / "results.json").write_text(json.dumps(results, indent=1))
@@ -656,17 +691,17 @@ def main(arguments):
     # HAND CHECK at HAND_LOAD: the fundamental's V^2/(2R) against the resistor's mean power, and the
     # efficiency against that power over the DC power
     hand = next(result for result in results if result["load"] == list(HAND_LOAD))
-    ratio = hand["fundamental_w"] / hand["resistor_w"]
     efficiency = 100 * hand["resistor_w"] / hand["pdc_w"]
     print(f"* hand check at {HAND_LOAD[0]:g} ohm: V^2/(2R) {hand['fundamental_w'] * 1e3:.3f} mW, mean power in the "
           f"resistor {hand['resistor_w'] * 1e3:.3f} mW, DC power {hand['pdc_w'] * 1e3:.3f} mW; efficiency "
           f"{hand['efficiency_pct']:.2f} % against {efficiency:.2f} % from the resistor's power")
-    print(f"hand_power_ratio = {ratio:.4f}")
     print(f"hand_efficiency_points = {hand['efficiency_pct'] - efficiency:.3f}")
-    if not (0.95 <= ratio <= 1.0 + 1e-3 and hand["pdc_w"] > 0):
-        sys.stderr.write(f"loadpull: the output power from the fundamental is {ratio:.4f} times the resistor's mean power; "
-                         "it must lie within 5 % below it, the harmonics' share\n")
+    try:
+        ratio = loadpull.hand_ratio(hand["fundamental_w"], hand["resistor_w"])
+    except loadpull.LoadPullError as error:
+        sys.stderr.write(f"loadpull: {error}\n")
         return 1
+    print(f"hand_power_ratio = {ratio:.4f}")
     return 0
 
 

@@ -12,6 +12,21 @@ class BiasError(ValueError):
     """A loop that can't be probed, or a measurement that gives no figure."""
 
 
+# CELL NETS
+
+def feedback_net(cell):
+    """The net that the loop's feedback gate senses: VBIAS, or FB one offset above it in a class-C cell."""
+    return "FB" if cell.offset else "VBIAS"
+
+
+def check_ports(text, cell, ports):
+    """Refuse a netlist whose subcircuit `cell` does not have exactly `ports`, in that order."""
+    lines, start, _ = ngspice.subcircuit(text, cell, BiasError)
+    found = lines[start].split()[2:]
+    if [name.lower() for name in found] != [name.lower() for name in ports]:
+        raise BiasError(f"{cell} has the ports {' '.join(found) or '(none)'}, the bench expects {' '.join(ports)}")
+
+
 # LOOP BREAK
 
 def break_loop(text, cell, net, model):
@@ -144,3 +159,28 @@ def source_capability(load, voltage, current, drop=0.01):
     index = below[0]
     share = (voltage[index - 1] - target) / (voltage[index - 1] - voltage[index])
     return current[index - 1] + share * (current[index] - current[index - 1])
+
+
+# CLASS-C TARGET
+
+HALF_FIGURES = ("iq_p", "iq_n", "vb_p", "vb_n")
+
+
+def core_targets(main, auxiliary):
+    """Bias target of the class-C cell against the main cell, from one operating point of the core.
+
+    main and auxiliary map iq_p and iq_n (collector currents, A) and vb_p and vb_n (lower bases, V)
+    of each cell. Returns the auxiliary over the main quiescent current of both halves in percent, and
+    the main less the auxiliary lower-base voltage of the P and the N half in mV.
+    """
+    for name, figures in (("main", main), ("auxiliary", auxiliary)):
+        if missing := [figure for figure in HALF_FIGURES if figure not in figures]:
+            raise BiasError(f"the {name} cell's operating point gives no {', '.join(missing)}")
+        if not all(numpy.isfinite(figures[figure]) for figure in HALF_FIGURES):
+            raise BiasError(f"a figure of the {name} cell's operating point is not finite")
+        if min(figures["iq_p"], figures["iq_n"]) < 0:
+            raise BiasError(f"a collector current of the {name} cell flows backwards")
+    if min(main["iq_p"], main["iq_n"]) == 0:
+        raise BiasError("a half of the main cell carries no current at rest")
+    ratio = 100 * (auxiliary["iq_p"] + auxiliary["iq_n"]) / (main["iq_p"] + main["iq_n"])
+    return ratio, 1e3 * (main["vb_p"] - auxiliary["vb_p"]), 1e3 * (main["vb_n"] - auxiliary["vb_n"])

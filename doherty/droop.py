@@ -2,9 +2,15 @@ import math
 
 import numpy
 
+from doherty import relations
+
 
 class DroopError(ValueError):
     """A drive sweep that gives no figure: no whole cycles, no output, or no peak passed."""
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 # WAVEFORMS
@@ -29,11 +35,17 @@ def dbm(watts):
     return 10 * math.log10(watts * 1e3)
 
 
-def efficiency(power, supply_v, supply_a):
-    """Collector efficiency: output power over the DC power drawn from the supply."""
-    if not supply_a > 0:
-        raise DroopError(f"the supply delivers no current ({supply_a * 1e3:.4f} mA)")
-    return power / (supply_v * supply_a)
+def efficiency(power, supplies):
+    """Collector efficiency: output power over the DC power drawn from the supplies, each a (volts, amperes) pair."""
+    supplies = list(supplies)
+    if not supplies:
+        raise DroopError("no supply to take the DC power from")
+    if not all(finite(volts) and finite(amperes) for volts, amperes in supplies):
+        raise DroopError("a supply's voltage or current is not finite")
+    drawn = sum(volts * amperes for volts, amperes in supplies)
+    if not drawn > 0:
+        raise DroopError(f"the supplies deliver no power ({drawn * 1e3:.4f} mW)")
+    return power / drawn
 
 
 # PSAT
@@ -90,3 +102,71 @@ def next_drive(ladder, drives, pout_dbm, efficiencies, window_db=3.0):
 def drop_mv(rest, driven):
     """Fall of a DC level from rest to drive in mV, positive for a fall."""
     return (rest - driven) * 1e3
+
+
+def largest_line(amplitudes):
+    """Order and amplitude of the largest of a node's harmonic lines, given by order."""
+    if not amplitudes:
+        raise DroopError("no harmonic lines to pick from")
+    if bad := [order for order, amplitude in amplitudes.items() if not (finite(amplitude) and amplitude >= 0)]:
+        raise DroopError(f"the line of order {bad[0]} is not a finite amplitude")
+    order = max(amplitudes, key=amplitudes.get)
+    if list(amplitudes.values()).count(amplitudes[order]) > 1:
+        raise DroopError(f"two harmonics share the largest amplitude {amplitudes[order]:.6g}")
+    return order, amplitudes[order]
+
+
+# BENCH
+
+CELLS = ("pa_cell", "aux_cell")
+FIXED_NODES = {"INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn", "VBIAS": "vbias", "VDD": "vdd", "GND": "0"}
+
+
+def cell_of(design, name):
+    """The design's power cell of that name."""
+    if name not in CELLS:
+        raise DroopError(f"no power cell '{name}' (cells: {', '.join(CELLS)})")
+    return getattr(design, name)
+
+
+def rails(cell):
+    """Each VCAS port of a cell and its rail in V, from the design."""
+    return {f"VCAS{level}": cell.rail(level) for level in range(2, cell.stack + 1)}
+
+
+def bench_nodes(ports, rail_volts):
+    """The bench's node for each port of the cell, in order; each VCAS port on a rail of its own."""
+    upper = [port.upper() for port in ports]
+    nodes = []
+    for port in upper:
+        if port in FIXED_NODES:
+            nodes.append(FIXED_NODES[port])
+        elif port in rail_volts:
+            nodes.append(port.lower())
+        else:
+            raise DroopError(f"the cell's port {port} has no node in the droop bench")
+    if missing := [port for port in [*FIXED_NODES, *rail_volts] if port not in upper]:
+        raise DroopError(f"the cell has no port {', '.join(missing)}")
+    return nodes
+
+
+def target_load(design, cell, r_opt):
+    """The cell's load-pull target in ohm: (1 + alpha) R_opt / 2 for the main cell and (1 + alpha) R_opt / (2 alpha) for
+    the auxiliary cell."""
+    alpha = design.aux_cell.alpha
+    if cell.name == "aux_cell":
+        return relations.aux_target(r_opt, alpha)
+    return relations.main_target(r_opt, alpha)
+
+
+def winding_henry(tuned_farad, coupling, frequency):
+    """Each half of a centre-tapped winding whose halves, coupled at `coupling`, tune `tuned_farad` across
+    the whole winding at `frequency`."""
+    if not (finite(tuned_farad) and tuned_farad > 0):
+        raise DroopError(f"the tuned capacitance must be positive, not {tuned_farad!r}")
+    if not (finite(coupling) and 0 <= coupling < 1):
+        raise DroopError(f"the coupling must lie from 0 to under 1, not {coupling!r}")
+    if not (finite(frequency) and frequency > 0):
+        raise DroopError(f"the frequency must be positive, not {frequency!r}")
+    omega = 2 * math.pi * frequency
+    return 1 / (omega ** 2 * tuned_farad * 2 * (1 + coupling))

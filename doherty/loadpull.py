@@ -313,6 +313,23 @@ def power_from_fundamental(amplitude, resistance):
     return abs(amplitude) ** 2 / (2 * resistance)
 
 
+# The fundamental's power may lie under the resistor's mean power by the harmonics' share, and over it
+# by no more than the simulator's rounding.
+HAND_RATIO = (0.95, 1.001)
+
+
+def hand_ratio(fundamental_w, resistor_w):
+    """The fundamental's V^2 / (2 R) over the resistor's mean power, refused outside HAND_RATIO."""
+    for name, value in (("fundamental", fundamental_w), ("resistor's mean", resistor_w)):
+        if not (finite(value) and value > 0):
+            raise LoadPullError(f"the {name} power must be positive and finite, not {value!r}")
+    ratio = fundamental_w / resistor_w
+    if not HAND_RATIO[0] <= ratio <= HAND_RATIO[1]:
+        raise LoadPullError(f"the output power from the fundamental is {ratio:.4f} times the resistor's mean power; "
+                            f"it must lie from {HAND_RATIO[0]:g} to {HAND_RATIO[1]:g} times it, the harmonics' share")
+    return ratio
+
+
 # STUDY TABLES
 # The study's runs write one JSON list of sweep results a corner (benches/pa_cell_loadpull.py --study
 # --copy FOLDER). These functions put them together: the screen, R_opt and the tables of the notes.

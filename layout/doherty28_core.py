@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 import pya  # noqa: E402
 
 from doherty import design as design_file, schematic, transformer  # noqa: E402
-from sg13g2 import GRID, LAYERS, METALS, MIN_AREA, MIN_WIDTH, Canvas, snap  # noqa: E402
+from sg13g2 import GRID, LAYERS, METALS, MIN_AREA, MIN_WIDTH, Canvas, snap, via_stack  # noqa: E402
 
 NAME = "doherty28_core"
 COILS = {"pa_cell": "tf1", "aux_cell": "tf2"}     # each cell's outputs feed this coil's primary
@@ -18,7 +18,11 @@ COIL_GAP = 20.0             # clear gap between the two coils' footprints
 CELL_GAP = 5.0              # least gap between the two cells' outlines, for the joins
 GROUND_BAR = 5.0            # height of the Metal1 bar between the two rings
 RING_OVERLAP = 0.5          # of that bar onto each ring
-SUPPLY_WIDTH = 1.0          # shared supply route
+SUPPLY_WIDTH = 1.0          # supply legs on the cells' own VDD track
+SUPPLY_METALS = ("Metal4", "Metal5")    # legs and straps, and the join in the gap on both
+STRAP_WIDTH = 4.6           # Metal5 over each leg, across the neighbouring tracks
+JOIN_MARGIN = 1.0           # join to each cell's outline
+JOIN_REACH = 10.0           # join below the lower strap
 LABEL_DATATYPE = 25
 DBU = 0.001
 
@@ -74,7 +78,7 @@ class Child:
         self.metal = {metal: pya.Region(self.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[metal]))).merged()
                       for metal in METALS}
         self.labels = self.find_labels(canvas.layout, ports)
-        self.offset = pya.DVector()
+        self.trans = pya.DTrans()
 
     def find_labels(self, layout, ports):
         numbers = {LAYERS[metal][0]: metal for metal in METALS}
@@ -101,10 +105,16 @@ class Child:
         raise LayoutError(f"{self.path}: the label {port} of {self.name} lies on no {metal}")
 
     def placed(self, region):
-        return region.moved(round(self.offset.x / DBU), round(self.offset.y / DBU))
+        return region.transformed(self.trans.to_itype(DBU))
 
     def outline(self):
-        return self.box.moved(self.offset)
+        return self.box.transformed(self.trans)
+
+    def port_point(self, port):
+        """Where a port's label lands in the core."""
+        _, x, y = self.labels[port]
+        point = self.trans * pya.DPoint(x, y)
+        return snap(point.x), snap(point.y)
 
 
 def to_region(box):
@@ -123,11 +133,16 @@ def lands_on(child, piece, port):
         raise LayoutError(f"the core's {metal} for {port} leaves the {port} metal of {child.name}")
 
 
-def clear_of(child, piece, port):
-    """Raise if a core shape would touch another net's metal in a child."""
-    metal, polygon = child.port_polygon(port)
-    others = child.placed(child.metal[metal].not_interacting(polygon))
-    if not (piece.sized(1) & others).is_empty():
+def clear_of(child, piece, port, metal=None):
+    """Raise if a core shape would touch another net's metal in a child. On a metal other than the
+    port's own, every piece of the child's metal counts as another net."""
+    port_metal, polygon = child.port_polygon(port)
+    metal = metal or port_metal
+    if metal == port_metal:
+        others = child.metal[metal].not_interacting(polygon)
+    else:
+        others = child.metal[metal]
+    if not (piece.sized(1) & child.placed(others)).is_empty():
         raise LayoutError(f"the core's {metal} for {port} would short to other metal in {child.name}")
 
 
@@ -150,15 +165,17 @@ def generate(design, paths, output):
     # cells' centres stand the wider coil footprint plus COIL_GAP apart, or further where the cells
     # themselves need more room. Note that the two primaries still couple at about -0.025 across a
     # 20 um gap (filament sum of doherty/transformer.py), and the combiner model leaves that out.
+    # The auxiliary cell is mirrored in x, so that both loop rows, and the supply they draw, end at
+    # the gap.
     footprints = {coil: coil_footprint(entries[coil].geometry) for coil in COILS.values()}
     coil_pitch = max(width for width, _ in footprints.values()) + COIL_GAP
-    cell_pitch = (main.box.right - main.box.center().x) + (aux.box.center().x - aux.box.left) + CELL_GAP
+    cell_pitch = (main.box.right - main.box.center().x) + aux.box.width() / 2 + CELL_GAP
     pitch = max(coil_pitch, cell_pitch)
-    main.offset = pya.DVector(snap(-main.box.center().x), snap(-main.box.center().y))
-    aux_x = ceil_grid(main.offset.x + main.box.center().x + pitch - aux.box.center().x)
-    aux.offset = pya.DVector(aux_x, snap(-aux.box.center().y))
+    main.trans = pya.DTrans(snap(-main.box.center().x), snap(-main.box.center().y))
+    aux_x = ceil_grid(main.outline().center().x + pitch + aux.box.center().x)
+    aux.trans = pya.DTrans(pya.DTrans.M90, pya.DVector(aux_x, snap(-aux.box.center().y)))
     for child in (main, aux):
-        canvas.top.insert(pya.DCellInstArray(child.cell.cell_index(), pya.DTrans(child.offset)))
+        canvas.top.insert(pya.DCellInstArray(child.cell.cell_index(), child.trans))
     placed = aux.outline().center().x - main.outline().center().x
     if placed < coil_pitch - 1e-6:
         raise LayoutError(f"the cells' centres are {placed:.3f} um apart, under the {coil_pitch:.3f} um the coils need")
@@ -177,37 +194,51 @@ def generate(design, paths, output):
     canvas.top.shapes(canvas.index["Metal1"]).insert(ground)
 
     # SHARED SUPPLY
-    # Each cell's VDD metal is carried out along its own label's line to the middle of the gap, and
-    # a riser there joins the two ends. A route that would short is refused here, but spacing is
-    # left to DRC, so that a cell with a planted spacing fault still builds into the core.
-    metals = {child.labels["VDD"][0] for child in (main, aux)}
-    if len(metals) != 1:
-        raise LayoutError(f"VDD is labelled on {' and '.join(sorted(metals))} in the two cells, where one metal "
-                          f"was expected")
-    supply = metals.pop()
-    middle = snap((main.outline().right + aux.outline().left) / 2)
+    # Each cell's VDD leaves along its label's line on a Metal4 leg over the cell's own track, under a
+    # wider Metal5 strap joined to it by a row of vias. In the gap one plate on each metal takes both
+    # legs and carries the core's VDD label, so each loop draws from the near end of its own row.
+    # Fed from the main cell, the auxiliary loop's current ran along both rows, and its reference and
+    # class-C offset sat 12 mV below the port. The top metals are left to the coils. A route that
+    # would short is refused here, but spacing is left to DRC, so that a cell with a planted spacing
+    # fault still builds into the core.
+    for child in (main, aux):
+        if child.labels["VDD"][0] != SUPPLY_METALS[0]:
+            raise LayoutError(f"VDD is labelled on {child.labels['VDD'][0]} in {child.name}, where "
+                              f"{SUPPLY_METALS[0]} was expected")
+    join_left = main.outline().right + JOIN_MARGIN
+    join_right = aux.outline().left - JOIN_MARGIN
     ends = []
-    for child, towards in ((main, 1), (aux, -1)):
-        _, x, y = child.labels["VDD"]
-        x, y = x + child.offset.x, y + child.offset.y
-        leg = to_region((x, y - SUPPLY_WIDTH / 2, middle + towards * SUPPLY_WIDTH / 2, y + SUPPLY_WIDTH / 2))
-        clear_of(child, leg, "VDD")
-        canvas.top.shapes(canvas.index[supply]).insert(leg)
+    for child, edge, towards in ((main, join_left, 1), (aux, join_right, -1)):
+        x, y = child.port_point("VDD")
+        x0, x1 = sorted((x, edge + towards * SUPPLY_WIDTH))
+        leg = (x0, y - SUPPLY_WIDTH / 2, x1, y + SUPPLY_WIDTH / 2)
+        strap = (x0, y - STRAP_WIDTH / 2, x1, y + STRAP_WIDTH / 2)
+        clear_of(child, to_region(leg), "VDD")
+        clear_of(child, to_region(strap), "VDD", SUPPLY_METALS[1])
+        canvas.box(SUPPLY_METALS[0], *leg)
+        canvas.box(SUPPLY_METALS[1], *strap)
+        # The leg's vias stop at the join, whose own field would fall out of step with them.
+        x0, x1 = sorted((x, edge))
+        via_stack(canvas, *SUPPLY_METALS, x0, leg[1], x1, leg[3])
         ends.append(y)
     low, high = sorted(ends)
-    if high - low > 1e-6:
-        riser = to_region((middle - SUPPLY_WIDTH / 2, low, middle + SUPPLY_WIDTH / 2, high))
-        canvas.top.shapes(canvas.index[supply]).insert(riser)
+    join = (join_left, low - STRAP_WIDTH / 2 - JOIN_REACH, join_right, high + STRAP_WIDTH / 2)
+    for metal in SUPPLY_METALS:
+        canvas.box(metal, *join)
+    via_stack(canvas, *SUPPLY_METALS, *join)
+    supply_pin = (snap((join[0] + join[2]) / 2), snap((join[1] + join[3]) / 2))
 
     # PORT LABELS
     # A small piece of top-level metal inside each child's own port metal carries the core's name.
+    # VDD goes on the supply plate instead.
+    canvas.label(SUPPLY_METALS[0], "VDD", *supply_pin)
     for prefix, child in children:
-        for port, (metal, x, y) in child.labels.items():
-            if port in schematic.SHARED and child is not main:
+        for port, (metal, _, _) in child.labels.items():
+            if port == "VDD" or (port in schematic.SHARED and child is not main):
                 continue
             name = port if port in schematic.SHARED else prefix + port
             side = max(MIN_WIDTH[metal], ceil_grid(math.sqrt(MIN_AREA)))
-            x, y = snap(x + child.offset.x), snap(y + child.offset.y)
+            x, y = child.port_point(port)
             box = (x - side / 2, y - side / 2, x + side / 2, y + side / 2)
             _, polygon = child.port_polygon(port)
             if not (to_region(box) - child.placed(polygon)).is_empty():

@@ -2,7 +2,7 @@ import numpy
 import pytest
 from scipy.optimize import brentq
 
-from doherty import bias, ngspice
+from doherty import bias, design, ngspice, schematic
 
 
 def two_poles(frequency, dc, first, second):
@@ -20,6 +20,32 @@ def second_pole_for(margin, dc=1000.0, first=1e3):
 
 
 FREQUENCY = numpy.logspace(3, 11, 161)     # 20 points a decade, as the bench sweeps
+
+
+# CELL NETS
+
+def test_feedback_net_of_each_cell():
+    plan = design.load()
+    assert bias.feedback_net(plan.pa_cell) == "VBIAS"
+    assert bias.feedback_net(plan.aux_cell) == "FB"
+
+
+def test_ports_in_the_bench_order_pass_in_either_case(cases):
+    ports = schematic.pa_cell_ports(design.load().aux_cell)
+    bias.check_ports((cases / "bias_aux_loop.spice").read_text(), "aux_cell", ports)
+    bias.check_ports((cases / "bias_aux_loop.spice").read_text().lower(), "aux_cell", ports)
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("bias_loop.spice", "pa_cell", "has the ports INP INN OUTP OUTN VCAS2 VBIAS VDD GND, the bench expects"),
+    ("core_ports_swapped.spice", "doherty28_core", "AVBIAS AVCAS3 VDD GND, the bench expects"),
+    ("bias_aux_loop.spice", "doherty28_core", "no subcircuit doherty28_core"),
+])
+def test_ports_refuse_a_missing_or_swapped_port(cases, case, cell, message):
+    plan = design.load()
+    ports = schematic.core_ports(plan) if cell == "doherty28_core" else schematic.pa_cell_ports(plan.pa_cell)
+    with pytest.raises(bias.BiasError, match=message):
+        bias.check_ports((cases / case).read_text(), cell, ports)
 
 
 # LOOP BREAK
@@ -50,6 +76,21 @@ def test_break_refuses_what_it_cannot_find(cases, cell, net, model, message):
 def test_break_refuses_gates_on_several_pieces(cases):
     with pytest.raises(bias.BiasError, match="several pieces"):
         bias.break_loop((cases / "bias_loop_split.spice").read_text(), "pa_cell", "VBIAS", "sg13_lv_nmos")
+
+
+def test_break_of_a_class_c_loop_moves_the_gate_on_the_offset_node(cases):
+    probed, driven = bias.break_loop((cases / "bias_aux_loop.spice").read_text(), "aux_cell", "FB", "sg13_lv_nmos")
+    assert driven == "FB__2"
+    lines = probed.split("\n")
+    assert "X1 gate VREF tail GND sg13_lv_nmos w=4u l=2u" in lines
+    assert "X2 mirror loop_x tail GND sg13_lv_nmos w=4u l=2u" in lines
+    assert "X4 VDD FB__2 GND rppd w=0.5u l=36u" in lines
+    assert "vloopinj loop_x FB__2 DC 0 AC {loop_va}" in lines
+
+
+def test_break_of_a_class_c_loop_at_vbias_finds_no_gate(cases):
+    with pytest.raises(bias.BiasError, match="has its gate on VBIAS"):
+        bias.break_loop((cases / "bias_aux_loop.spice").read_text(), "aux_cell", "VBIAS", "sg13_lv_nmos")
 
 
 def test_break_refuses_a_cell_without_its_end():
@@ -206,3 +247,45 @@ def test_table_refuses_garbled_files(tmp_path, text, message):
 def test_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(ngspice.SpiceError, match="cannot read"):
         ngspice.table(tmp_path / "none.txt", 2)
+
+
+# CLASS-C TARGET
+
+def cell_at(iq_p, iq_n, vb_p, vb_n):
+    return {"iq_p": iq_p, "iq_n": iq_n, "vb_p": vb_p, "vb_n": vb_n}
+
+
+@pytest.mark.parametrize("main, auxiliary, expected", [
+    (cell_at(8e-3, 7e-3, 0.81, 0.80), cell_at(0.2e-3, 0.1e-3, 0.70, 0.72), (2.0, 110.0, 80.0)),
+    (cell_at(7e-3, 8e-3, 0.80, 0.81), cell_at(0.1e-3, 0.2e-3, 0.72, 0.70), (2.0, 80.0, 110.0)),
+])
+def test_core_target_keeps_the_halves_apart_in_either_order(main, auxiliary, expected):
+    assert bias.core_targets(main, auxiliary) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("main_n, auxiliary_n, message", [
+    (0.0, 0.1e-3, "carries no current"),
+    (-1e-12, 0.1e-3, "flows backwards"),
+    (8e-3, -1e-12, "flows backwards"),
+])
+def test_core_target_just_past_each_current_limit(main_n, auxiliary_n, message):
+    with pytest.raises(bias.BiasError, match=message):
+        bias.core_targets(cell_at(8e-3, main_n, 0.81, 0.81), cell_at(0.1e-3, auxiliary_n, 0.7, 0.7))
+
+
+def test_core_target_just_inside_each_current_limit():
+    ratio, _, _ = bias.core_targets(cell_at(8e-3, 1e-12, 0.81, 0.81), cell_at(0.0, 0.0, 0.7, 0.7))
+    assert ratio == 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda figures: figures.pop("vb_n"), "gives no vb_n"),
+    (lambda figures: figures.update(iq_p=float("nan")), "not finite"),
+    (lambda figures: figures.update(vb_p=float("inf")), "not finite"),
+])
+@pytest.mark.parametrize("which", ["main", "auxiliary"])
+def test_core_target_refuses_a_missing_or_garbled_figure(change, message, which):
+    cells = {"main": cell_at(8e-3, 8e-3, 0.81, 0.81), "auxiliary": cell_at(0.1e-3, 0.1e-3, 0.7, 0.7)}
+    change(cells[which])
+    with pytest.raises(bias.BiasError, match=f"{which} cell.*{message}|{message}.*{which} cell"):
+        bias.core_targets(cells["main"], cells["auxiliary"])

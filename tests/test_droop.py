@@ -1,9 +1,15 @@
+import argparse
+import importlib.util
+import math
+from pathlib import Path
+
 import numpy
 import pytest
 
-from doherty import droop, ngspice
+from doherty import bias, design, droop, ngspice, schematic
 from doherty.droop import DroopError
 
+ROOT = Path(__file__).resolve().parent.parent
 PER_CYCLE = 40
 DRIVES = [0.1, 0.2, 0.3, 0.4, 0.5]
 
@@ -22,7 +28,7 @@ def test_fundamental_of_a_sine_with_offset_and_second_harmonic():
     power = droop.output_power(samples, PER_CYCLE, 40.0)
     assert power == pytest.approx(0.018, rel=1e-9)
     assert droop.dbm(power) == pytest.approx(12.5527, abs=1e-4)
-    assert droop.efficiency(power, 1.5, 0.04) == pytest.approx(0.3)
+    assert droop.efficiency(power, [(1.5, 0.04)]) == pytest.approx(0.3)
 
 
 def test_part_cycle_is_refused():
@@ -101,3 +107,163 @@ def test_next_drive_ignores_a_peak_outside_the_window():
 def test_next_drive_refuses_drives_off_the_ladder():
     with pytest.raises(DroopError, match="rung of the ladder"):
         droop.next_drive(LADDER, [0.2, 0.35], [15.0, 15.0], [0.3, 0.35])
+
+
+# EFFICIENCY AND LINES
+
+def test_efficiency_counts_every_rail():
+    # 20 mW out of 1.8 V x 50 mA and two rails of 0.2 mA
+    supplies = [(1.8, 0.05), (1.45, 0.2e-3), (2.05, 0.2e-3)]
+    assert droop.efficiency(0.02, supplies) == pytest.approx(0.02 / (0.09 + 0.29e-3 + 0.41e-3))
+
+
+@pytest.mark.parametrize("supplies, message", [
+    ([], "no supply"),
+    ([(1.8, math.nan)], "not finite"),
+    ([(1.8, 0.0)], "no power"),
+    ([(1.8, 1e-3), (1.45, -1.3e-3)], "no power"),
+])
+def test_efficiency_without_supply_power_fails(supplies, message):
+    with pytest.raises(DroopError, match=message):
+        droop.efficiency(0.01, supplies)
+
+
+def test_efficiency_just_above_no_power():
+    assert droop.efficiency(1e-6, [(1.8, 1e-3), (1.45, -1.2e-3)]) == pytest.approx(1e-6 / (1.8e-3 - 1.74e-3))
+
+
+@pytest.mark.parametrize("amplitudes, order", [({1: 0.01, 2: 0.08, 3: 0.02}, 2), ({1: 0.08, 2: 0.01, 3: 0.02}, 1),
+                                               ({3: 0.02, 2: 0.01, 1: 0.08}, 1)])
+def test_largest_line_in_either_order(amplitudes, order):
+    assert droop.largest_line(amplitudes) == (order, amplitudes[order])
+
+
+@pytest.mark.parametrize("amplitudes, message", [({}, "no harmonic"), ({1: 0.01, 2: math.nan}, "order 2"),
+                                                 ({1: 0.03, 2: 0.03}, "share")])
+def test_largest_line_refuses(amplitudes, message):
+    with pytest.raises(DroopError, match=message):
+        droop.largest_line(amplitudes)
+
+
+# BENCH SETTINGS
+
+def test_rails_and_nodes_come_from_the_design(design_data):
+    cell = design.parse(design_data).pa_cell
+    rails = droop.rails(cell)
+    assert rails == dict(zip(["VCAS2", "VCAS3"], design_data["pa_cell"]["cascode"]["rails"]))
+    assert droop.bench_nodes(schematic.pa_cell_ports(cell), rails) == [
+        "inp", "inn", "outp", "outn", "vcas2", "vcas3", "vbias", "vdd", "0"]
+
+
+def test_a_changed_rail_reaches_the_bench(variant):
+    cell = design.parse(variant("pa_cell.cascode.rails", [1.5, 2.1])).pa_cell
+    assert droop.rails(cell) == {"VCAS2": 1.5, "VCAS3": 2.1}
+
+
+@pytest.mark.parametrize("ports, message", [
+    (["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VSPARE", "VBIAS", "VDD", "GND"], "port VSPARE has no node"),
+    (["INP", "INN", "OUTP", "OUTN", "VCAS2", "VBIAS", "VDD", "GND"], "no port VCAS3"),
+    (["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VDD", "GND"], "no port VBIAS"),
+])
+def test_ports_that_do_not_fit_the_bench_fail(ports, message):
+    with pytest.raises(DroopError, match=message):
+        droop.bench_nodes(ports, {"VCAS2": 1.45, "VCAS3": 2.05})
+
+
+def test_an_unknown_cell_fails(design_data):
+    with pytest.raises(DroopError, match="no power cell 'nocell'"):
+        droop.cell_of(design.parse(design_data), "nocell")
+
+
+def test_the_loads_are_the_load_pull_targets(design_data, variant):
+    parsed = design.parse(design_data)
+    assert droop.target_load(parsed, parsed.pa_cell, 35.0) == pytest.approx(35.0)
+    assert droop.target_load(parsed, parsed.aux_cell, 35.0) == pytest.approx(35.0)
+    # alpha 2: (1 + 2) 35 / 2 for the main cell, (1 + 2) 35 / 4 for the auxiliary
+    variant("aux_cell.alpha", 2)
+    parsed = design.parse(variant("aux_cell.hbt.columns", "PNNPPNNPRPNNPPNNP"))
+    assert droop.target_load(parsed, parsed.pa_cell, 35.0) == pytest.approx(52.5)
+    assert droop.target_load(parsed, parsed.aux_cell, 35.0) == pytest.approx(26.25)
+
+
+def test_the_loop_is_broken_where_the_writer_puts_the_feedback_gate(design_data):
+    parsed = design.parse(design_data)
+    for cell, net in ((parsed.pa_cell, "VBIAS"), (parsed.aux_cell, "FB")):
+        assert bias.feedback_net(cell) == net
+        line = next(line for line in schematic.pa_cell(parsed, cell).split("\n") if line.startswith("XMFB "))
+        assert line.split()[2] == net
+
+
+def test_winding_of_95_ff_by_hand():
+    # 1 / ((2 pi 28 GHz)^2 95 fF) = 340.1 pH across the winding, 2 (1 + 0.99) halves of 85.45 pH
+    assert droop.winding_henry(95e-15, 0.99, 28e9) == pytest.approx(85.45e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("tuned, coupling, frequency, message", [
+    (0.0, 0.99, 28e9, "tuned capacitance"),
+    (95e-15, 1.0, 28e9, "coupling"),
+    (95e-15, -1e-3, 28e9, "coupling"),
+    (95e-15, 0.99, math.inf, "frequency"),
+])
+def test_a_winding_past_its_range_fails(tuned, coupling, frequency, message):
+    with pytest.raises(DroopError, match=message):
+        droop.winding_henry(tuned, coupling, frequency)
+
+
+# BENCH
+
+def bench():
+    spec = importlib.util.spec_from_file_location("pa_cell_droop", ROOT / "benches" / "pa_cell_droop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name", ["pa_cell", "aux_cell"])
+def test_the_bench_takes_each_cell_from_the_design(design_data, name):
+    module = bench()
+    parsed = design.parse(design_data)
+    setup = module.Setup(parsed, name, schematic.pa_cell(parsed, getattr(parsed, name)))
+    supplies = setup.supplies().split("\n")
+    assert supplies[0].startswith(f".param vcc={design_data['pa_cell']['vcc']:g} load=35 winding=8.5")
+    assert supplies[1:3] == ["VCAS2 vcas2 0 1.45", "VCAS3 vcas3 0 2.05"]
+    assert "base3n" in setup.bias_nodes and ("fb" in setup.bias_nodes) == (name == "aux_cell")
+    assert "i(vcas3)" in setup.saved
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no subcircuit aux_cell"),
+    (".subckt aux_cell INP INN OUTP OUTN VCAS2 VBIAS VDD GND\n.ends aux_cell\n", "has the ports"),
+])
+def test_a_netlist_that_is_not_the_cell_fails(design_data, text, message):
+    with pytest.raises(bias.BiasError, match=message):
+        bench().Setup(design.parse(design_data), "aux_cell", text)
+
+
+def test_the_bench_fails_without_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench().main(argparse.Namespace(cell="pa_cell", reference=False)) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_the_bench_fails_on_a_stack_of_2_netlist(tmp_path, monkeypatch, capsys, cases):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "droop_stack2.spice"))
+    assert bench().main(argparse.Namespace(cell="pa_cell", reference=False)) == 1
+    assert "has the ports INP INN OUTP OUTN VCAS2 VBIAS VDD GND" in capsys.readouterr().err
+
+
+def test_each_cell_has_its_ladder_and_window():
+    module = bench()
+    for name in droop.CELLS:
+        assert set(module.FIRST_DRIVES[name]) <= set(module.LADDERS[name])
+        assert module.SETTLE_CYCLES[name] >= 8
+
+
+def test_the_bench_fails_on_a_missing_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "nothing.spice"))
+    assert bench().main(argparse.Namespace(cell="aux_cell", reference=False)) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from doherty import loadpull, settle
+from doherty import design, loadpull, settle
 from doherty.loadpull import Load, LoadPullError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -310,6 +310,77 @@ def test_the_bench_nodes_of_each_option():
         module.outer_nodes(ports + ["VSPARE"], {"VCAS2": None})
 
 
+def test_the_stack_of_3_takes_a_rail_of_its_own_on_each_port():
+    module = bench()
+    ports = ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VBIAS", "VDD", "GND"]
+    assert module.outer_nodes(ports, {"VCAS2": (0.0, 1.45), "VCAS3": (0.0, 2.05)})[4:6] == ["vcas2", "vcas3"]
+    with pytest.raises(LoadPullError, match="VCAS3 has no node"):
+        module.outer_nodes(ports, {"VCAS2": (0.0, 1.45)})
+
+
+# OPTIONS
+
+def test_the_drawn_cell_takes_the_design_supplies(design_data):
+    module = bench()
+    settings = module.settings_of("as_drawn", design.parse(design_data))
+    cell = design_data["pa_cell"]
+    assert settings["stack"] == cell["stack"] and settings["vcc"] == (cell["vcc"],)
+    assert [module.rail_volts(settings["vcas"][port], cell["vcc"]) for port in ("VCAS2", "VCAS3")] == cell["cascode"]["rails"]
+    assert not settings["schematic"] and settings["cap"] is None
+
+
+def test_a_changed_design_reaches_the_drawn_option(variant):
+    module = bench()
+    variant("pa_cell.vcc", 2.0)
+    settings = module.settings_of("as_drawn", design.parse(variant("pa_cell.cascode.rails", [1.52, 2.19])))
+    assert settings["vcc"] == (2.0,)
+    assert {port: module.rail_volts(rail, 2.0) for port, rail in settings["vcas"].items()} == {"VCAS2": 1.52, "VCAS3": 2.19}
+
+
+def test_the_stack_of_2_runs_from_the_schematic_and_the_stack_of_3_extracted(design_data):
+    module = bench()
+    parsed = design.parse(design_data)
+    for option in module.OPTIONS:
+        settings = module.settings_of(option, parsed)
+        assert settings["schematic"] == (settings["stack"] == 2), option
+        assert settings["stack"] in (2, parsed.pa_cell.stack)
+    assert {"stack2", "cap_8", "cap_16", "rail_015", "as_drawn", "stack3_a", "stack3_b", "stack3_grid"} == set(module.OPTIONS)
+
+
+@pytest.mark.parametrize("option, side", [("stack2", 11.5), ("cap_8", 8.0), ("cap_16", 16.0), ("rail_015", 11.5)])
+def test_the_writer_draws_each_stack_of_2_option(design_data, option, side):
+    module = bench()
+    parsed = design.parse(design_data)
+    text = module.option_schematic(parsed, module.settings_of(option, parsed))
+    assert module.ports_of(text) == ["inp", "inn", "outp", "outn", "vcas2", "vbias", "vdd", "gnd"]
+    assert {device.level for device in loadpull.devices(text, "pa_cell")} == {"lower", "upper", "reference"}
+    caps = [line for line in text.split("\n") if line.startswith("xcb2")]
+    assert len(caps) == 2 and all(f"w={side:g}u l={side:g}u" in line for line in caps)
+
+
+@pytest.mark.parametrize("cap", [None, {3: 6.0}])
+def test_a_schematic_option_without_its_capacitor_fails(design_data, cap):
+    module = bench()
+    parsed = design.parse(design_data)
+    settings = dict(module.settings_of("cap_8", parsed), cap=cap)
+    with pytest.raises(LoadPullError, match="capacitor of level 2"):
+        module.option_schematic(parsed, settings)
+
+
+def test_an_unknown_option_fails(design_data):
+    with pytest.raises(LoadPullError, match="no option nooption"):
+        bench().settings_of("nooption", design.parse(design_data))
+
+
+def test_a_stack_of_2_option_on_the_drawn_stack_of_3_fails(design_data, tmp_path):
+    module = bench()
+    parsed = design.parse(design_data)
+    settings = dict(module.settings_of("stack2", parsed), schematic=False)
+    drawn = module.option_schematic(parsed, module.settings_of("stack3_a", parsed) | {"schematic": True})
+    with pytest.raises(LoadPullError, match="is a stack of 2, and the cell's netlist holds 3 levels"):
+        module.prepare(tmp_path, tmp_path / "header.spice", drawn, "stack2", settings, loadpull.loads([(40, 95)]), "typical")
+
+
 class Arguments:
     study = None
     netlist = None
@@ -343,10 +414,39 @@ def test_a_failed_sweep_leaves_no_ropt(tmp_path, monkeypatch, capsys, error):
     assert "ropt_ohm" not in capsys.readouterr().out
 
 
+def test_the_reduced_form_runs_the_drawn_cell_at_the_design_supplies(tmp_path, monkeypatch, design_data):
+    module = signoff_run(tmp_path, monkeypatch, "typical")
+    asked = {}
+
+    def prepare(folder, header, text, option, settings, loads, corner):
+        asked.update(option=option, settings=settings, loads=loads)
+        return []
+    monkeypatch.setattr(module, "prepare", prepare)
+    monkeypatch.setattr(module, "run_all", lambda jobs, workers: [{"label": "x", "error": "stopped", "levels": []}])
+    assert module.main(Arguments()) == 1
+    cell = design_data["pa_cell"]
+    assert asked["option"] == "as_drawn" and asked["settings"]["vcc"] == (cell["vcc"],)
+    assert [module.rail_volts(rail, cell["vcc"]) for rail in asked["settings"]["vcas"].values()] == cell["cascode"]["rails"]
+    assert asked["loads"] == loadpull.loads(module.CI_LOADS)
+
+
 def test_an_unknown_corner_fails_the_bench(tmp_path, monkeypatch, capsys):
     module = signoff_run(tmp_path, monkeypatch, "nocorner")
     assert module.main(Arguments()) == 1
     assert "no corner 'nocorner'" in capsys.readouterr().err
+
+
+# HAND CHECK
+
+@pytest.mark.parametrize("fundamental, resistor", [(0.9499, 1.0), (1.0011, 1.0), (0.0, 1.0), (1.0, 0.0), (math.nan, 1.0)])
+def test_the_hand_check_fails_just_past_its_limits(fundamental, resistor):
+    with pytest.raises(LoadPullError, match="times the resistor's mean power|positive and finite"):
+        loadpull.hand_ratio(fundamental, resistor)
+
+
+@pytest.mark.parametrize("fundamental", [0.9501, 1.0009])
+def test_the_hand_check_passes_just_inside_its_limits(fundamental):
+    assert loadpull.hand_ratio(fundamental * 1e-3, 1e-3) == pytest.approx(fundamental)
 
 
 # STUDY TABLES

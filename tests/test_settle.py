@@ -8,7 +8,7 @@ import pytest
 from hypothesis import given, settings
 from hypothesis import strategies as st
 
-from doherty import ngspice, settle
+from doherty import bias, ngspice, settle
 from doherty.settle import Modes, SettleError
 
 PERIOD = 1 / 28e9
@@ -380,3 +380,35 @@ def test_bad_table_fails(cases, name, error, message):
 def test_columns_out_of_order_fail(cases):
     with pytest.raises(SettleError, match="not time v"):
         settle.load(cases / "settle_table.txt", NAMES[::-1])
+
+
+# CLASS-C LOOP
+# The auxiliary cell's loop senses FB, one rppd offset above VBIAS, and its pass device still drives
+# VBIAS. The holds stay on the gate, the mirror and VBIAS, and FB follows VBIAS through the offset.
+
+@pytest.fixture
+def classc(cases):
+    return (cases / "held_cell_classc.spice").read_text()
+
+
+def test_the_class_c_loop_is_held_at_the_gate_and_mirror(classc):
+    held = settle.held_netlist(classc, "cell", "VBIAS", ("mirror",))
+    assert held.nets == ("gate", "mirror") and held.ammeters == ("sense1", "sense2")
+    lines = held.text.split("\n")
+    assert "X5 VDD mirror__a_1t1 ammeter1 VDD sg13_lv_pmos w=2u l=2u" in lines
+    assert "X6 ammeter2 vref tail GND sg13_lv_nmos w=2u l=2u" in lines
+    # the feedback device and the offset carry no ammeter
+    assert "X7 mirror fb__a_3t1 tail GND sg13_lv_nmos w=2u l=2u" in lines
+    assert "X10 fb VBIAS__label6xt3 GND rppd w=0.5u l=4u" in lines
+
+
+def test_the_class_c_loop_breaks_at_fb_and_not_at_vbias(classc):
+    probed, driven = bias.break_loop(classc, "cell", "FB", "sg13_lv_nmos")
+    assert driven == "fb__a_3t1" and f"X7 mirror {bias.SENSE} tail GND" in probed
+    with pytest.raises(bias.BiasError, match="has its gate on VBIAS"):
+        bias.break_loop(classc, "cell", "VBIAS", "sg13_lv_nmos")
+
+
+def test_a_class_c_loop_with_no_pass_device_on_vbias_fails(classc):
+    with pytest.raises(SettleError, match="drives VBIAS"):
+        settle.held_netlist(classc.replace("X3 VBIAS__label6xt1 gate", "X3 fb gate"), "cell", "VBIAS", ("mirror",))
