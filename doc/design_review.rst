@@ -13,9 +13,11 @@ wcs, 125 C and the bcs, -40 C corners.
 The design review read the architecture before anything was built. Its cases
 were worked with small ngspice decks of a stand-in half cell (four npn13G2 of
 Nx = 10 in each position, ideal passives). The numbers below belong to that
-stand-in, not to our cells. So far only the power cell ``pa_cell`` exists,
-as a generated schematic and a generated layout that pass DRC, LVS and PEX in
-the sign-off run of CI. Nearly every covering test is therefore not built yet.
+stand-in, not to our cells. So far the main and auxiliary power cells
+``pa_cell`` and ``aux_cell`` and the first ``doherty28_core`` that holds
+both exist, as generated schematics and generated layouts that pass DRC, LVS
+and PEX in the sign-off run of CI. Many covering tests are therefore not
+built yet.
 For each one we name the step of the architecture that adds it and the key of
 its open row in the pending list.
 
@@ -159,8 +161,13 @@ Findings of the design review
      - As O1, with the class-C offset placed inside the auxiliary loop.
      - As O1, and the Doherty-action figures of ``cw28``.
      - The main loop is drawn in ``pa_cell`` and held by the benches
-       ``bias`` and ``droop``, as in O1. The auxiliary cell and its loop come
-       with the output stage (``cell:aux_cell``, ``bench:cw28``,
+       ``bias`` and ``droop``, as in O1. ``aux_cell`` holds its lower bases
+       one rppd offset under a low-density reference inside its own loop,
+       and the benches ``bias_aux`` and ``droop_aux`` hold its phase margin
+       and its source capability against the base current at Psat drive
+       (2.80 mA against 3.38 mA at wcs_ss_hot, ``doc/aux_cell.md``). Its
+       VBIAS still falls 18 mV under drive (``aux_cell:droop``). The
+       Doherty-action figures come with ``cw28`` (``bench:cw28``,
        ``check:doherty_action``).
    * - L3
      - At its class-C rest point the auxiliary cell's output resistance stayed

@@ -2,23 +2,34 @@
 
 ## Array
 
-Both rows of npn13G2 take the column order `pa_cell.hbt.columns` of the design file, with a shorted dummy at each end. The committed order is P N N P R P N N P, so each row reads D P N N P R P N N P D. Each half then has its centroid on the reference column in every row, and a linear gradient along the row moves both half currents as it moves the reference. The reference diode sits in the R column of the lower row, and the upper-base feed resistors sit in the R column of the upper row.
+The cell is the stack of 3 that the closure study chose (`doc/power_cell.md`): three npn13G2 in series in each column, VCC 1.8 V at the output winding's tap, and each upper base held by its own cap_cmim and fed through rppd from its own rail, VCAS2 at 1.45 V and VCAS3 at 2.05 V. Every row of npn13G2 takes the column order `pa_cell.hbt.columns` of the design file, with a shorted dummy at each end. The committed order is P N N P R P N N P, so each row reads D P N N P R P N N P D. Each half then has its centroid on the reference column in every row, and a linear gradient along the row moves both half currents as it moves the reference. The reference diode sits in the R column of the lower row, and the feed resistors of each upper level sit in the R column of that level's row.
 
-Each column is its own cascode. Its lower collector meets the upper emitter of the same column by one Metal3 strap over each emitter stripe, so the inner node is one net per column (MID1P1 to MID1N4 in the schematic). Joining the inner nodes of a half would need a third crossing bus, and the columns carry equal currents, so nothing flows between them.
+Each column is its own stack. A collector meets the emitter of the device above it by one Metal3 strap over each emitter stripe, so each inner node is one net per column (MID1P1 to MID2N4 in the schematic). Joining the inner nodes of a half would need another crossing bus, and the columns carry equal currents, so nothing flows between them.
 
 The halves cross each other along every bus. The P half runs on Metal4 and the N half on Metal5, each in a horizontal band:
 
 | bus | band | P half (Metal4) | N half (Metal5) |
 |---|---|---|---|
 | INP, INN | below the lower row | nearer the row, 2.0 um high | 2.0 um further out, 2.0 um high |
-| BASE2P, BASE2N | between the rows | from 4.2 um below the upper emitter line, 1.2 um high | from 8.2 um below it, 1.2 um high |
-| OUTP, OUTN | above the upper row | nearer the row, 2.5 um high | 2.0 um further out, 2.5 um high |
+| BASE2P, BASE2N and BASE3P, BASE3N | below the middle and the top row | from 4.2 um below the row's emitter line, 1.2 um high | from 8.2 um below it, 1.2 um high |
+| OUTP, OUTN | above the top row | nearer the row, 2.5 um high | 2.0 um further out, 2.5 um high |
 
-Each device reaches its band through narrow risers at every fourth gap between emitter stripes, 0.62 um wide for the bases and 1.0 um for the collectors, because a riser of the N half crosses the P band. The bands of one bus are 2.0 um apart to keep their fringe coupling down. The upper bases rise on their own metal past the feed resistors and then on TopMetal1 over both output bands to the split capacitors, and VCAS2 crosses the output bands on Metal3.
+Each device reaches its band through narrow risers at every fourth gap between emitter stripes, 0.62 um wide for the bases and 1.0 um for the collectors, because a riser of the N half crosses the P band. The bands of one bus are 2.0 um apart to keep their fringe coupling down. The input and output bands of both halves span the whole array, so that the half whose band lies further out does not see less metal to GND. Each upper base rises on its own metal past its feed resistors and then on TopMetal1 over both output bands to its capacitors. The two capacitor pairs sit side by side above the output bands, the top level's innermost, and the rails VCAS2 and VCAS3 come up the centre on Metal3.
+
+The auxiliary cell `aux_cell` is drawn by the same generator from its own table of the design file (its own column order, N P P N R N P P N, reference and loop) and shares the stack, VCC, emitter size and upper bases of the main cell (`doc/aux_cell.md`).
+
+| figure (extracted, `signoff run` at 332a8d3) | pa_cell | aux_cell |
+|---|---|---|
+| devices matched by LVS | 50 | 52 |
+| cell area | 30,817 um2 | 33,095 um2 |
+| outline | 266.8 by 115.5 um | 275.1 by 120.3 um |
+| wiring capacitance | 756.8 fF | 798.0 fF |
+| C from OUTP and OUTN to GND | 20.40 and 20.98 fF | 20.81 and 21.04 fF |
+| C from INP and INN to GND | 32.98 and 34.85 fF | 32.96 and 34.92 fF |
 
 ## Layout rules of our own
 
-Two KLayout rules in `rules/` read the built GDS. Each finds every npn13G2 and traces its base (lower row) or collector (upper row) through the metal stack to the INP, INN, OUTP or OUTN label. A device with collector and base on GND is a dummy, and the one device left over is the reference. Each rule then holds its count of devices in each role against the netlist that signoff extracted, and fails when they differ.
+Two KLayout rules in `rules/` read the built GDS. Each finds every npn13G2 and traces its base, collector and emitter through the metal stack. A device whose base or collector reaches a half's port label (INP, INN, OUTP or OUTN by default) belongs to that half, and a device whose emitter is another device's collector belongs to the same half, so the middle row needs no label of its own. A device with collector and base on GND is a dummy, and the one device left over is the reference. Each rule then holds its count of devices in each role against the netlist that signoff extracted, and fails when they differ. `--cell` picks the devices of one cell inside a larger layout and `--ports` names the half ports there, so the same rules judge each pair inside `doherty28_core` against the rings of the whole core. A ring that also encloses another cell's npn13G2 does not count as that pair's guard, because an outer ring would otherwise hide an open one.
 
 | rule | figure | goal |
 |---|---|---|
@@ -27,9 +38,11 @@ Two KLayout rules in `rules/` read the built GDS. Each finds every npn13G2 and t
 
 signoff runs a bench only for a `[[spec]]` row, so each figure has a row of our own that gates nothing, and a `[[goal]]` holds the bound. The planted fault `tests/faults/ring_gap.patch` opens a 2 um gap in the ring, and `guard_ring.py --check` must then fail.
 
-In the run at commit d313c5e both centroid figures are 0.0000 um and all 21 devices lie inside the ring. The mirrored order of the first layout (`tests/cases/design_mirrored.toml`, D P P P P R N N N N D) gives 52.8 um in x, which is the distance from the reference to the centre of four devices on one side.
+In the run at commit 332a8d3 both centroid figures are 0.0000 um and all 31 devices lie inside the ring, in each cell alone and for each pair inside the core. The mirrored order of the first layout (`tests/cases/design_mirrored.toml`, D P P P P R N N N N D) gives 52.8 um in x, which is the distance from the reference to the centre of four devices on one side.
 
 ## Cost of the interleave
+
+These figures belong to the stack of 2 at the commits named.
 
 The capacitances come from the RC-extracted netlist of `signoff run signoff/doherty28.toml` (`build/signoff/doherty28/netlists/pa_cell.spice`), summed over every piece of each net by `python3 -m doherty netcap NETLIST OUTP:OUTN OUTP:GND OUTN:GND INP:INN INP:GND INN:GND`. The mirrored layout is the one of commit 33da68a, and the interleaved one that of commit d313c5e. The quiescent currents come from `signoff sim signoff/doherty28.toml quiescent --corner typical` with the bench of commit c6675b3 (VCC and VCAS2 at 1.5 V, VBIAS to each lower base through 2 ohm), run on each layout. These are wiring capacitances only, because the device capacitances sit in the npn13G2 model.
 
@@ -69,7 +82,7 @@ VBIAS and VDD are taken out at the pass device. When the VBIAS label sat at the 
 
 ### Bias bench
 
-`benches/pa_cell_bias.py` runs at every corner on the extracted cell, with VCC and VCAS2 at 1.5 V and VBIAS into each lower base through 2 ohm of winding resistance. It prints, for each half, the quiescent collector current and the base voltage. One loop serves both halves, so the loop figures are the cell's.
+`benches/pa_cell_bias.py` runs at every corner on the extracted cell, with the collectors at VCC (1.8 V), VCAS2 and VCAS3 at the design's rails (1.45 and 2.05 V), and VBIAS into each lower base through 2 ohm of winding resistance. `--cell aux_cell` runs it on the auxiliary cell, whose loop is broken at the gate that senses FB (`doc/aux_cell.md`). It prints, for each half, the quiescent collector current and the base voltage. One loop serves both halves, so the loop figures are the cell's.
 
 - The loop is broken at the gates of MFB, which are moved onto a probe in a copy of the extracted netlist. Two AC runs, one with 1 V in series and one with 1 A into the gate side, give the loop gain by Middlebrook's double-injection formula, which holds whatever the loading at the break. The gates are a few fF against the VBIAS node, so the voltage run alone would be close.
 - The phase margin is taken at every unity crossing, and the least is printed, once at rest and once with 3 mA of added DC load (above the base current at Psat drive).
@@ -84,11 +97,12 @@ The goals are a phase margin of at least 45 degrees at every corner, and a sourc
 
 | part | stand-in |
 |---|---|
-| collector feed | two 87 pH halves at k = 0.99 from a 1.5 V tap, tuning 93.3 fF of differential output capacitance at 28 GHz. They are written as their T equivalent (173.1 pH from each end to a node, -86.1 pH from there to the tap) with no K element, because the ngspice library read and wrote freed memory after each pause of a transient that held a K element (`doherty/session.py`) |
-| load | 40 ohm differential, until the closure study finds R_opt |
+| collector feed | two coupled halves at k = 0.99 from the VCC tap (1.8 V), tuning 95 fF of differential output capacitance at 28 GHz, the closure study's tuning at R_opt. They are written as their T equivalent with no K element, because the ngspice library read and wrote freed memory after each pause of a transient that held a K element (`doherty/session.py`) |
+| upper bases | VCAS2 and VCAS3 at the design's rails, each feeding its bases through the cell's rppd |
+| load | R_opt of the closure study, 35 ohm differential, the load-pull target (1 + alpha) R_opt / 2 of the main cell at full drive |
 | input | VBIAS to each lower base through 2 ohm, an ideal sine of opposite phase on each side, 5 ohm of source resistance bypassed at DC by 0.5 nH |
-| drive | 0.25 and 0.35 V amplitude first, then up or down the ladder 0.15, 0.25, 0.35, 0.5, 0.6 V until a run drive lies on each side of the efficiency peak |
-| transient | one run for the whole ladder, steps of at most a fortieth of a cycle, reltol 1e-4 |
+| drive | 0.25 and 0.35 V amplitude first, then up or down the ladder 0.15, 0.25, 0.35, 0.5, 0.65, 0.8 V until a run drive lies on each side of the efficiency peak |
+| transient | one run for the whole ladder, steps of at most a fiftieth of a cycle (at a fortieth the schematic stack of 3 stopped on 'timestep too small'), reltol 1e-4 |
 
 Psat is taken as the specification takes it, at the drive of peak collector efficiency among drives within 3 dB of the largest output. The Psat drive is then run once more and every hold is released, and the bench judges the free run that follows. At the default reltol of 1e-3 the feed current at bcs_ff_cold came out at less than half its value, so the deck tightens it.
 
@@ -98,40 +112,39 @@ The bench also prints the ripple on VBIAS and on the reference node VREF at Psat
 
 ### Figures
 
-The first table comes from the sign-off run of `.ci/run` on a clean clone of commit bd4093d, and the second from the sign-off run of `.ci/run` on a clean clone of commit c26cda0 (the droop bench's log in `build/signoff/doherty28/spec/droop/`), both on the extracted cell. The phase margin is the lesser of the rest and the loaded run, and the source capability counts the rest base current too.
+Both tables come from `signoff run signoff/doherty28.toml` at commit 4860d7a (the bench logs in `build/signoff/doherty28/spec/`), on the extracted stack of 3. The phase margin is the lesser of the rest and the loaded run, and the source capability counts the rest base current too. The loop is the one the stack of 2 had, and its figures moved by 0.1 dB, 0.1 degree and 0.01 mA or less from that cell's (clean-clone CI of bd4093d).
 
 | corner | Iq per half | base voltage | loop gain | unity gain | phase margin | source capability |
 |---|---|---|---|---|---|---|
-| typical | 7.809 mA | 0.8108 V | 42.7 dB | 23.7 MHz | 63.8 deg | 4.83 mA |
-| wcs_ss_cold | 6.093 mA | 0.8713 V | 43.6 dB | 29.4 MHz | 63.3 deg | 3.66 mA |
-| wcs_ss_hot | 8.940 mA | 0.7342 V | 37.7 dB | 14.0 MHz | 66.1 deg | 4.11 mA |
-| wcs_ff_cold | 6.603 mA | 0.8735 V | 43.5 dB | 32.8 MHz | 62.3 deg | 5.21 mA |
-| wcs_ff_hot | 9.582 mA | 0.7372 V | 35.6 dB | 15.7 MHz | 65.6 deg | 4.35 mA |
-| bcs_ss_cold | 6.347 mA | 0.8587 V | 45.5 dB | 29.7 MHz | 62.7 deg | 3.98 mA |
-| bcs_ss_hot | 9.497 mA | 0.7141 V | 41.7 dB | 15.1 MHz | 65.4 deg | 4.14 mA |
-| bcs_ff_cold | 6.933 mA | 0.8609 V | 45.5 dB | 33.3 MHz | 61.6 deg | 5.50 mA |
-| bcs_ff_hot | 10.246 mA | 0.7173 V | 39.5 dB | 17.0 MHz | 64.8 deg | 4.24 mA |
+| typical | 7.766 mA | 0.8107 V | 42.7 dB | 23.7 MHz | 63.8 deg | 4.83 mA |
+| wcs_ss_cold | 6.062 mA | 0.8713 V | 43.5 dB | 29.4 MHz | 63.3 deg | 3.66 mA |
+| wcs_ss_hot | 8.874 mA | 0.7341 V | 37.6 dB | 14.0 MHz | 66.1 deg | 4.11 mA |
+| wcs_ff_cold | 6.569 mA | 0.8735 V | 43.5 dB | 32.8 MHz | 62.3 deg | 5.21 mA |
+| wcs_ff_hot | 9.511 mA | 0.7372 V | 35.6 dB | 15.7 MHz | 65.6 deg | 4.35 mA |
+| bcs_ss_cold | 6.316 mA | 0.8587 V | 45.4 dB | 29.7 MHz | 62.7 deg | 3.98 mA |
+| bcs_ss_hot | 9.446 mA | 0.7141 V | 41.7 dB | 15.1 MHz | 65.4 deg | 4.14 mA |
+| bcs_ff_cold | 6.896 mA | 0.8609 V | 45.5 dB | 33.3 MHz | 61.6 deg | 5.50 mA |
+| bcs_ff_hot | 10.189 mA | 0.7173 V | 39.5 dB | 17.0 MHz | 64.8 deg | 4.23 mA |
 
 | figure at Psat drive | typical | wcs_ss_hot | bcs_ff_cold |
 |---|---|---|---|
-| drive amplitude | 0.35 V | 0.35 V | 0.25 V |
-| output power into 40 ohm | 16.45 dBm | 14.73 dBm | 17.11 dBm |
-| collector efficiency | 34.9 % | 29.0 % | 39.9 % |
-| DC base current, both halves (the loop's feed) | 0.517 mA | 0.805 mA | 0.101 mA |
-| drop of VBIAS | 3.51 mV | 3.63 mV | 1.86 mV |
-| drop of INP, INN | 4.01, 4.01 mV | 4.36, 4.36 mV | 1.96, 1.96 mV |
-| drop of the upper bases, P and N | 11.65, 10.79 mV | 24.90, 23.36 mV | 3.51, 3.21 mV |
-| ripple of VBIAS, peak to peak | 160.5 mV | 130.0 mV | 126.9 mV |
-| its largest line | 82.6 mV at 56 GHz | 63.6 mV at 56 GHz | 65.2 mV at 56 GHz |
-| ripple of VREF, peak to peak | 36.4 mV | 29.2 mV | 28.5 mV |
-| its largest line | 20.1 mV at 56 GHz | 14.4 mV at 56 GHz | 16.3 mV at 56 GHz |
-| cell output capacitance at rest | 93.5 fF | 97.9 fF | 88.5 fF |
+| drive amplitude | 0.35 V | 0.5 V | 0.25 V |
+| output power into 35 ohm | 15.83 dBm | 14.18 dBm | 16.93 dBm |
+| collector efficiency (VCC and rails) | 25.2 % | 18.0 % | 30.8 % |
+| DC base current, both halves (the loop's feed) | 0.568 mA | 2.065 mA | 0.111 mA |
+| drop of VBIAS | 3.63 mV | 7.78 mV | 1.89 mV |
+| drop of INP, INN | 4.17, 4.18 mV | 9.79, 9.77 mV | 2.00, 2.00 mV |
+| drop of the level-2 bases, P and N | 12.24, 11.71 mV | 33.25, 32.10 mV | 3.83, 3.63 mV |
+| drop of the level-3 bases, P and N | 11.47, 10.81 mV | 30.29, 29.06 mV | 3.79, 3.51 mV |
+| ripple of VBIAS, peak to peak | 155.5 mV | 188.4 mV | 124.2 mV |
+| its largest line | 79.4 mV at 56 GHz | 95.6 mV at 56 GHz | 63.6 mV at 56 GHz |
+| ripple of VREF, peak to peak | 35.4 mV | 42.9 mV | 28.2 mV |
+| its largest line | 18.8 mV at 56 GHz | 21.6 mV at 56 GHz | 15.4 mV at 56 GHz |
+| cell output capacitance at rest | 92.8 fF | 99.1 fF | 86.2 fF |
 
-Both goals pass. The least phase margin is 61.6 degrees at bcs_ff_cold, and the least source capability, 3.66 mA at wcs_ss_cold, is 2.85 mA above the 0.80 mA that the bases draw at Psat drive at wcs_ss_hot. The upper bases fall more than 10 mV at typical and wcs_ss_hot, because they are fed from VCAS2 through rppd and not from a loop, and that stands on the pending list. At wcs_ss_hot the efficiency at 0.5 V drive (28.81 %) lies only 0.16 points under the peak at 0.35 V, so the Psat drive there can move between rungs with a small change of the cell.
+Both goals pass. The least phase margin is 61.6 degrees at bcs_ff_cold, and the least source capability, 3.66 mA at wcs_ss_cold, is 1.59 mA above the 2.07 mA that the bases draw at Psat drive at wcs_ss_hot. The stack of 3 is driven harder than the stack of 2 was (0.5 V against 0.35 V at wcs_ss_hot), and its bases draw 2.6 times the current there. The upper bases fall 29 to 33 mV at wcs_ss_hot and 11 to 12 mV at typical, because they are fed from their rails through rppd and not from a loop, and that stands on the pending list. The lower bases fall 9.8 mV at wcs_ss_hot, 0.2 mV inside the 10 mV row.
 
-The earlier bench settled each drive from rest and compared two 1 ns windows. At wcs_ss_hot it gave 2.93 mV for the drop of VBIAS and 3.56 and 3.71 mV for the lower bases, and the settled figures are 0.7 to 0.8 mV larger, about as far as the review found that rule to leave the base nodes from their final values. Elsewhere the drops moved by 0.4 mV or less and the output power by 0.03 dB. The choke changed between the two runs as well, so the comparison is not of the settling alone.
-
-The lower bases fall 2 to 4.4 mV, several times what the static load line of the bias bench gives for the same feed current (about 1 mV at 0.8 mA). VBIAS carries 127 to 161 mV of ripple, almost all of it at twice the drive frequency, and VREF 28 to 36 mV. Both inputs of the loop's pair see that ripple, so it can shift the pair's balance, and that is the likely cause. It stays on the pending list as `pa_cell:vbias_ripple` until a bench separates the two.
+The lower bases fall several times what the static load line of the bias bench gives for the same feed current. VBIAS carries 124 to 188 mV of ripple, almost all of it at twice the drive frequency, and VREF 28 to 43 mV. Both inputs of the loop's pair see that ripple, so it can shift the pair's balance, and that is the likely cause. It stays on the pending list as `pa_cell:vbias_ripple` until a bench separates the two.
 
 ### Checks of the benches
 
@@ -144,6 +157,8 @@ The lower bases fall 2 to 4.4 mV, several times what the static load line of the
 ### Run time
 
 A bias bench run takes about 15 s of CPU per corner (seven ngspice runs), 135 s for the nine corners, which is about 70 s of wall time on two cores. A droop run takes 52 to 76 s of CPU per corner in its own process in the clean-clone `.ci/run` of c26cda0, and two short loop-gain runs besides, against 700 to 840 s before. Each drive point takes 3.1 to 6.8 s of it, and the rest goes to the operating points and the free run at Psat drive. The same run took 232 s of wall time on six cores, 102 s of it in the spec check. Pinned to two cores (`taskset -c 0,1`), the clean-clone run of 798daa9 took 306 s, 156 s of it in the spec check, with the same droop figures, and the clean-clone run of d674f7b, before this change, took 1735 s, 1529 s of it in the spec check.
+
+With the stack of 3, the auxiliary cell and the core, the clean-clone `.ci/run` of 4860d7a pinned to two cores (`taskset -c 0,1`, with four other cores busy with the load-pull grid) took 1029 s, 611 s of it in the spec check. The droop bench took 110 to 217 s of CPU a corner and the auxiliary cell's peak-drive run 209 s, whose 20-cycle windows make a point cost 18.7 s.
 
 ## Settled drive points
 

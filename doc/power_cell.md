@@ -8,7 +8,7 @@ The stress rows and the Psat row pull the power cell in opposite directions at o
 
 | part | in the bench |
 |---|---|
-| cell | the extracted `pa_cell` of the sign-off run, its MOS fingers merged (`doherty/reduce.py`), with the real replica bias loop; for the stack of 3, the schematic writer's cell |
+| cell | the extracted `pa_cell` of the sign-off run, its MOS fingers merged (`doherty/reduce.py`), with the real replica bias loop. In the first study the stack of 3 ran from the schematic writer, because only the stack of 2 was drawn. The stack of 3 is now drawn and runs extracted, and the stack-of-2 options run from the schematic writer |
 | collector feed | the centre-tapped primary of TF1 alone (`tf1_primary`, written by `python3 -m doherty transformers`): the two halves with their coupling, the tap lead, the loss at the run's temperature and the capacitance to the substrate. VCC reaches the tap through 0.2 ohm and 0.2 nH with 5 ohm across the inductance, and two cap_cmim of 50 um square bypass the tap |
 | load | a resistor R across the collectors, and an ideal inductor or capacitor that, with the winding, tunes a stated capacitance C at 28 GHz: the load admittance is 1/R - j w C, and the winding's own loss is the network's |
 | input | VBIAS to each lower base through 2 ohm, an ideal sine of opposite phase on each side behind 5 ohm, bypassed at DC by 0.5 nH (as the droop bench) |
@@ -141,7 +141,27 @@ The Psat margin is under 1 dB at wcs_ff_hot (0.71 dB). These are schematic figur
 
 ## Choice
 
-We choose the stack of 3 at VCC 1.8 V, with VCAS2 at VCC/3 + 0.85 V, VCAS3 at 2 VCC/3 + 0.85 V, upper-base cap_cmim of 11.5 um (level 2) and 6 um (level 3) square, and R_opt of 35 ohm differential tuning 95 fF. It is the only option of the study whose loads pass the stress screen at all eight extreme corners, at R and at 2R, and it keeps the block's Psat over 14 dBm at every corner. Its costs are a collector efficiency of 17.7 % at the hot wcs corners against 27 to 30 % for the stack of 2, a Psat margin of 0.71 dB at wcs_ff_hot, 13 mV of Vce margin at bcs_ff_cold and 2R, and a peak current of 3.05 mA a stripe. The layout generator draws a stack of 2 only, so the design file, the drawn cell and its benches stay the stack of 2 until it draws the third level (`pa_cell:stack3_layout`). The margins are thin, and the extracted stack of 3 must be screened again once it is drawn.
+We choose the stack of 3 at VCC 1.8 V, with VCAS2 at VCC/3 + 0.85 V, VCAS3 at 2 VCC/3 + 0.85 V, upper-base cap_cmim of 11.5 um (level 2) and 6 um (level 3) square, and R_opt of 35 ohm differential tuning 95 fF. It is the only option of the study whose loads pass the stress screen at all eight extreme corners, at R and at 2R, and it keeps the block's Psat over 14 dBm at every corner. Its costs are a collector efficiency of 17.7 % at the hot wcs corners against 27 to 30 % for the stack of 2, a Psat margin of 0.71 dB at wcs_ff_hot, 13 mV of Vce margin at bcs_ff_cold and 2R, and a peak current of 3.05 mA a stripe. The design file, the schematic, the layout and the benches now carry the stack of 3, and the drawn cell was screened again below.
+
+## The drawn stack of 3
+
+The grid of the stack of 3 ran again on the extracted cell once the generator drew it, with the same loads, corners and screen (`signoff sim signoff/doherty28.toml loadpull_grid --corner C` at each corner at commit 4860d7a, `python3 -m doherty loadpull-table build/loadpull_grid`). R_opt stays 35 ohm tuning 95 fF at typical and at wcs_ss_hot, and 25 ohm at 95 fF and 30 ohm at 75 and 95 fF pass too. The three loads that fail do so only because a sweep at wcs_ff_cold gave no figure (a VBIAS hold still stepping 0.05 to 0.17 mV after 12 windows), which counts against its load. 30 ohm at 115 fF no longer fails on stress: its middle device stays at 1.236 V.
+
+| corner | Psat dBm | efficiency % | stage gain dB | Psat drive V | block Psat dBm | to 14 dBm | peak Vce at 35 ohm | at 70 ohm |
+|---|---|---|---|---|---|---|---|---|
+| typical | 16.40 | 24.3 | 18.54 | 0.50 | 16.91 | +2.91 | lower 1.181, middle2 1.154, upper 0.898 | lower 1.142, middle2 1.162, upper 1.121 |
+| wcs_ss_cold | 15.05 | 20.8 | 16.10 | 0.50 | 15.56 | +1.56 | lower 1.053, middle2 1.091, upper 0.930 | lower 1.016, middle2 1.098, upper 1.155 |
+| wcs_ss_hot | 14.53 | 17.4 | 11.86 | 0.65 | 15.04 | +1.04 | lower 1.313, middle2 1.157, upper 0.753 | lower 1.291, middle2 1.193, upper 0.861 |
+| wcs_ff_cold | 15.07 | 20.8 | 17.01 | 0.50 | 15.58 | +1.58 | lower 1.056, middle2 1.095, upper 0.932 | lower 1.020, middle2 1.102, upper 1.159 |
+| wcs_ff_hot | 14.06 | 17.3 | 12.53 | 0.50 | 14.57 | +0.57 | lower 1.229, middle2 1.088, upper 0.730 | lower 1.294, middle2 1.197, upper 0.864 |
+| bcs_ss_cold | 17.40 | 29.5 | 27.71 | 0.35 | 17.91 | +3.91 | lower 1.061, middle2 1.108, upper 1.071 | lower 1.080, middle2 1.115, upper 1.327 |
+| bcs_ss_hot | 17.19 | 25.7 | 19.74 | 0.50 | 17.70 | +3.70 | lower 1.373, middle2 1.229, upper 0.818 | lower 1.319, middle2 1.217, upper 0.982 |
+| bcs_ff_cold | 17.43 | 29.5 | 32.52 | 0.35 | 17.94 | +3.94 | lower 1.063, middle2 1.113, upper 1.072 | lower 1.085, middle2 1.121, upper 1.328 |
+| bcs_ff_hot | 17.22 | 25.6 | 20.87 | 0.50 | 17.73 | +3.73 | lower 1.375, middle2 1.235, upper 0.821 | lower 1.324, middle2 1.225, upper 0.985 |
+
+Against the schematic figures above, the extracted cell gives 0.19 to 0.44 dB more Psat at typical and at the cold corners, and 0.14 to 0.17 dB less at the hot corners. The limiting device moved: the largest Vce is now 1.375 V on the lower device at bcs_ff_hot into 35 ohm (25 mV under the row), where the schematic's was 1.387 V on the middle and upper devices at bcs_ff_cold into 70 ohm. The least block Psat is 14.57 dBm at wcs_ff_hot, a margin of 0.57 dB. The peak current is 2.98 mA a stripe at 35 ohm, just inside the model's 3 mA, and 3.16 mA at 25 ohm. The least stage gain is 11.86 dB at wcs_ss_hot. The gains of 27 to 33 dB at the cold bcs corners come from a conjugate match to an input resistance near zero, as below.
+
+The run took 126 sweeps and 4,538 CPU s, on 4 cores pinned beside a 2-core CI run.
 
 ## The drawn cell's input
 
