@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -59,18 +58,9 @@ def main(argv=None):
     parser.add_argument("--design", default=str(design.DEFAULT_PATH))
     options = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        text = netlist.read_text()
-    except KeyError as error:
-        sys.stderr.write(f"core bias: {error.args[0]} is not set; signoff runs this bench\n")
-        return 1
-    except OSError as error:
-        sys.stderr.write(f"core bias: cannot read the netlist ({error.strerror})\n")
-        return 1
-    except UnicodeDecodeError:
-        sys.stderr.write("core bias: the netlist is not UTF-8 text\n")
+        folder, header, netlist, text = ngspice.signoff_inputs()
+    except ngspice.SpiceError as error:
+        sys.stderr.write(f"core bias: {error}\n")
         return 1
 
     try:

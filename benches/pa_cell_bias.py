@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -129,17 +128,9 @@ def arguments(argv):
 def main(argv=None):
     options = arguments(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as error:
-        sys.stderr.write(f"bias: {error.args[0]} is not set; signoff runs this bench\n")
-        return 1
-    except OSError as error:
-        sys.stderr.write(f"bias: cannot read the netlist ({error.strerror})\n")
-        return 1
-    except UnicodeDecodeError:
-        sys.stderr.write("bias: the netlist is not UTF-8 text\n")
+        folder, header, _, netlist = ngspice.signoff_inputs()
+    except ngspice.SpiceError as error:
+        sys.stderr.write(f"bias: {error}\n")
         return 1
 
     try:

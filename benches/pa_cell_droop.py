@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import shutil
 import sys
@@ -181,14 +180,9 @@ def reference(setup, sweep, best, centres, means, modes):
 
 def main(arguments):
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as error:
-        sys.stderr.write(f"droop: {error.args[0]} is not set; signoff runs this bench\n")
-        return 1
-    except OSError as error:
-        sys.stderr.write(f"droop: cannot read the netlist ({error.strerror})\n")
+        folder, header, _, netlist = ngspice.signoff_inputs()
+    except ngspice.SpiceError as error:
+        sys.stderr.write(f"droop: {error}\n")
         return 1
 
     try:

@@ -15,6 +15,22 @@ class SpiceError(RuntimeError):
     """An ngspice run that stopped, printed an error, or wrote no usable result."""
 
 
+def signoff_inputs():
+    """The run folder, header and cell netlist (path and text) that signoff hands a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        text = netlist.read_text()
+    except KeyError as error:
+        raise SpiceError(f"{error.args[0]} is not set; signoff runs this bench") from None
+    except OSError as error:
+        raise SpiceError(f"cannot read the netlist ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise SpiceError("the netlist is not UTF-8 text") from None
+    return folder, header, netlist, text
+
+
 def run(deck, folder, name, timeout=1800):
     """Run one deck in batch mode in its own folder and return what ngspice printed.
 
