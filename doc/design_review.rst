@@ -109,10 +109,11 @@ Findings of the design review
        the tap lead.
      - The load-pull stress screen with the modelled primary. The vce_stress
        row on the full block. The transformer model's halves and tap leads in
-       ``tests/test_transformer.py``: the halves sum to each winding and their
-       couplings agree with a filament sum of the drawn octagons
-       (``test_halves_matrix_is_positive_and_sums_to_the_windings``,
-       ``test_coupling_constants_hold_over_their_widths``), and the written
+       ``tests/test_transformer.py``: the halves come from the converged
+       filament sum of the drawn paths (``test_filament_sum_converges``,
+       ``test_coupling_of_the_drawn_paths``), the primary alone as a T
+       matches the same halves with a K element
+       (``test_k_free_primary_matches_the_coupled_halves``), and the written
        subcircuit of the interstage, tapped on both windings, matches
        scikit-rf's solution of the same network
        (``test_ngspice_two_port_matches_scikit_rf``).
@@ -130,15 +131,16 @@ Findings of the design review
      - The model computes resistance from rho(T). A robustness run repeats
        the limiting rows at maximum sheet resistance and with each k 0.05
        lower.
-     - The transformer model against its closed form at 27 and 125 C
-       (``test_tf1_primary_against_hand_calculation``,
-       ``test_loss_rises_about_17_percent_at_125_c``), the written
-       resistance against the closed form at the simulator's temperature
-       (``test_strip_network_follows_closed_form_with_temperature``) and the
-       two knobs (``test_sheet_factor_and_coupling_offset``), all in
+     - The transformer model's loss against a second cross-section of our
+       own at 27 and 125 C (``test_loss_against_a_straight_cross_section``,
+       ``test_loss_rises_with_temperature``), the written resistance against
+       the cross-section at the simulator's temperature, 80 C included
+       (``test_written_loss_follows_the_cross_section_with_temperature``) and
+       the two knobs (``test_sheet_factor_and_coupling_offset``), all in
        ``tests/test_transformer.py``. The robustness run.
-     - Model in place: resistance from rho(T) with skin effect, a sheet
-       factor and a k offset (``doc/transformer.md``). The robustness run
+     - Model in place: resistance from rho(T) by a cross-section solution of
+       both faces and edges, a sheet factor and a k offset
+       (``doc/transformer.md``). The robustness run
        (``check:robustness``) needs the limiting rows and cannot run before
        the whole core is laid out.
    * - L1
@@ -423,6 +425,66 @@ commit d674f7b, with the droop bench's own deck and decks derived from it.
        the device dissipates in the window before, heat still going into cth
        included.
 
+Findings on the transformer model
+=================================
+
+These came from the review's own calculations on TF1 as drawn then
+(stacked, 245.78 um, 10.5 um): a converged filament sum, a solution of the
+current in the strip cross-section at 28 GHz and ngspice runs of the written
+model. The model was repaired and every coil resized to its target; the
+figures below are from ``doherty/transformer.py`` and ``doc/transformer.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - Finding
+     - Failing case
+     - Covered by
+     - Status
+   * - T1
+     - The closed loop is about 575 pH; the current-sheet form gave 623 pH,
+       and the model's own sum agreed only through an 8-point rule that
+       overstated close parallel filaments.
+     - ``test_closed_loop_of_tf1_is_575_ph_by_form_and_filament_sum``,
+       ``test_form_agrees_with_filament_sum_on_every_coil``,
+       ``test_filament_sum_converges``,
+       ``test_inductance_falls_with_frequency``
+     - Built. The loop form for one turn gives 572.3 pH and the converged
+       sum 575.5 pH; L is given at 28 GHz, 4.6 % under DC for TF1 as
+       drawn then. Every coil resized; TF1 and TF2 are now 263.92 um at
+       8.5 um.
+   * - T2
+     - The one-face skin form gave 4.55 ohm for TF1's primary at 28 GHz
+       against about 2.5 ohm alone and 2.9 ohm in transformer operation.
+     - ``test_loss_against_a_straight_cross_section``,
+       ``test_loss_of_tf1_primary_against_the_review``
+     - Built. A cross-section solution on coaxial rings gives 2.52 and
+       2.79 ohm; a straight cross-section of the test agrees within 10 %.
+   * - T3
+     - The drawn paths couple at k = 0.776, not the stated 0.75.
+     - ``test_coupling_of_the_drawn_paths``
+     - Built. k comes from the sum of each drawn geometry: 0.776 at DC and
+       0.790 at 28 GHz for TF1 as drawn then, 0.781 for TF1 now
+       (``sizing:tf2_coupling``).
+   * - T4
+     - The capacitance between the windings, lumped at four points, made
+       TF1's primary read 635 + j714 ohm at 28 GHz with the secondary open.
+     - ``test_two_port_converges_in_the_section_count``,
+       ``test_lumping_at_few_points_is_far_from_the_ladder``
+     - Built. A ladder of 8 coupled sections a winding; 16 move the
+       two-port by under 0.5 %. With the secondary open the coil still
+       resonates near 23 and 34 GHz, a quarter-wave mode of the drawn
+       secondary that the output stage must size around
+       (``sizing:combiner_parasitics``).
+   * - T5
+     - The primary's substrate capacitance (27.7 fF) was counted through the
+       secondary that shields it.
+     - ``test_substrate_capacitance_only_where_nothing_lies_below``
+     - Built. Only unshielded length, with the fringe of Sakurai and
+       Tamaru: 3.8 fF for TF1's primary as drawn then. The secondary's
+       rises from 49.8 to 121.4 fF with its fringe.
+
 Checks of the sizing tool
 =========================
 
@@ -464,6 +526,14 @@ are the comparisons built so far.
      - The bench ``loadpull`` of the sign-off run, and
        ``test_the_fundamental_of_a_record_against_its_mean_power`` in
        ``tests/test_loadpull.py``
+   * - Transformer inductance, coupling and loss
+     - The one-turn loop form against a hand calculation and against the
+       converged filament sum on every coil (3 %); the model's loss per
+       length from its ring cross-section against a straight cross-section
+       in the test (10 %, at 27 and 125 C), which puts the old one-face form
+       over 1.4 times higher; the written ladder against scikit-rf (1e-4)
+       and against itself at twice the sections (1 %).
+     - ``tests/test_transformer.py`` (``doc/transformer.md``, Checks)
    * - The transformer's primary alone, with no K element
      - Its T form against the same halves with their K element, in
        differential and common mode at 28 and 56 GHz, within 1e-6.

@@ -69,7 +69,7 @@ def _combiner_check(arguments):
 def _transformers(arguments):
     entries = transformer.load(arguments.design)
     transformer.write(entries, arguments.out, arguments.frequency, arguments.sheet_factor, arguments.coupling_offset,
-                      source=str(arguments.design))
+                      arguments.sections, source=str(arguments.design))
     print(f"wrote {arguments.out}")
     print(transformer.table(entries, arguments.frequency, arguments.sheet_factor, arguments.coupling_offset))
 
@@ -131,7 +131,9 @@ def main(argv=None):
                                                       "their L, R and Q")
     models.add_argument("--design", default=design_file.DEFAULT_PATH, help="design file (default: %(default)s)")
     models.add_argument("--out", default="build/models/transformers.spice", help="SPICE file to write")
-    models.add_argument("--frequency", type=_number, default=28e9, help="where the skin effect is fitted, in Hz")
+    models.add_argument("--frequency", type=_number, default=28e9,
+                        help="design frequency in Hz, where L is given and the loss fitted (with twice it)")
+    models.add_argument("--sections", type=int, default=8, help="coupled sections a winding (default: %(default)s)")
     models.add_argument("--sheet-factor", type=_number, default=1.0, help="scales the top-metal sheet resistance")
     models.add_argument("--coupling-offset", type=_number, default=0.0, help="added to every k")
     models.set_defaults(run=_transformers)
@@ -141,7 +143,7 @@ def main(argv=None):
     finder.add_argument("--lp", type=_number, required=True, help="primary inductance in pH")
     finder.add_argument("--ls", type=_number, required=True, help="secondary inductance in pH")
     finder.add_argument("--k", type=_number, required=True, help="coupling")
-    finder.add_argument("--frequency", type=_number, default=28e9, help="where Q is given, in Hz")
+    finder.add_argument("--frequency", type=_number, default=28e9, help="where L and Q are given, in Hz")
     finder.add_argument("--primary-tap", action="store_true", help="the primary has a centre tap")
     finder.add_argument("--secondary-tap", action="store_true", help="the secondary has a centre tap")
     finder.set_defaults(run=_transformer_size)

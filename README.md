@@ -79,11 +79,11 @@ A value out of range, a missing argument or a non-number gives an error and a no
 
 ## Transformers
 
-The five transformers (TF1, TF2, the interstage, the splitter and the input balun) are one-turn octagonal windings on TopMetal2 and TopMetal1. `doherty/transformer.py` models each as four coupled half-windings with series resistance from the top-metal sheet resistance, skin effect and temperature, substrate capacitance and the capacitance between the windings. `doc/transformer.md` gives the model, its sources and the figures.
+The five transformers (TF1, TF2, the interstage, the splitter and the input balun) are one-turn octagonal windings on TopMetal2 and TopMetal1. `doherty/transformer.py` models each from its drawn geometry: a one-turn loop form and a converged filament sum for the inductance and coupling, a cross-section solution for the loss with both faces and edges and the other winding, and the substrate capacitance and the capacitance between the windings spread over a ladder of coupled sections. `doc/transformer.md` gives the model, its sources and the figures.
 
 | command | does |
 |---|---|
-| `python3 -m doherty transformers` | writes every model to `build/models/transformers.spice` and prints L, R and Q at 27 and 125 C; `--sheet-factor` and `--coupling-offset` set the robustness knobs |
+| `python3 -m doherty transformers` | writes every model to `build/models/transformers.spice` and prints L, R and Q at 27 and 125 C; `--sheet-factor` and `--coupling-offset` set the robustness knobs, `--sections` the ladder |
 | `python3 -m doherty transformer-size --lp 300 --ls 300 --k 0.75` | chooses a geometry for a wanted Lp, Ls (pH) and k and prints what it reaches |
 
 ## pa_cell

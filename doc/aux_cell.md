@@ -72,7 +72,7 @@ The goal `aux_source_margin_ma` holds the least source capability over the nine 
 
 `doherty28_core` holds `pa_cell` (the main cell, ports prefixed M) and `aux_cell` (ports prefixed A) side by side, with VDD and GND shared. Each cell keeps its own ptap ring. The schematic is written by `python3 -m doherty schematic --cell doherty28_core`, and the layout by `layout/doherty28_core.py` from the two cells' GDS.
 
-The cells sit where the combiner's coils will need them. Each cell's outputs feed the primary of its own coil (TF1 at the main cell, TF2 at the auxiliary cell), so the cell centres are at least one coil footprint plus a 20 um gap apart. The footprint of TF1 and TF2 from the design file is 270.78 um wide (245.78 um diameter, 10 um lead and 15 um tap lead) by 245.78 um high, so the pitch is 290.78 um. The cells alone would need 275.9 um. At a 20 um gap the two primaries couple by about -0.025, by a filament sum of the transformer model's geometry (-0.032 at 5 um and -0.009 at 100 um), and the combiner model leaves this coupling out.
+The cells sit where the combiner's coils will need them. Each cell's outputs feed the primary of its own coil (TF1 at the main cell, TF2 at the auxiliary cell), so the cell centres are at least one coil footprint plus a 20 um gap apart. The footprint of TF1 and TF2 from the design file is 288.92 um wide (263.92 um diameter, 10 um lead and 15 um tap lead) by 263.92 um high, so the pitch is 308.92 um (245.78 um and 290.78 um before the transformer model's repair resized the coils). The cells alone would need 275.9 um. At a 20 um gap the two primaries couple by about -0.024 (-0.020 with the second coil mirrored), by the transformer model's filament sum on 6 by 2 filaments (-0.032 at 5 um and -0.009 at 100 um), and the combiner model leaves this coupling out.
 
 | port | use |
 |---|---|
@@ -84,12 +84,12 @@ The cells sit where the combiner's coils will need them. Each cell's outputs fee
 
 The auxiliary cell is placed mirrored in x, so that both loop rows end at the gap between the cells, and VDD is labelled on a plate of Metal4 and Metal5 in that gap, which the coils will leave free. Each cell's VDD reaches the plate on its own Metal4 track with a 4.6 um Metal5 strap over it. With VDD labelled at the main cell and the auxiliary cell unmirrored, the auxiliary reference and offset resistors sat 12.2 mV under the VDD port and the auxiliary rest current came out 8.5 % higher than in the cell alone. With the plate the drop is 1.2 mV, as in the cell alone, and the two currents agree. The GND rings are joined by a 5 um Metal1 bar across the gap.
 
-| figure (extracted, `signoff run` at 4860d7a) | value |
+| figure (extracted, `signoff run` at 4860d7a; area, wiring and pitch at 0RUN, after the coils were resized) | value |
 |---|---|
 | devices matched by LVS | 102 |
-| area | 67,584 um2 |
-| wiring capacitance | 1591.8 fF |
-| cell centres | 290.78 um apart, set by the coils |
+| area | 69,767 um2 (67,584 um2 at 4860d7a) |
+| wiring capacitance | 1596.9 fF (1591.8 fF at 4860d7a) |
+| cell centres | 308.92 um apart, set by the coils |
 | centroid offsets of each pair in the core | 0.0000 um in x and y |
 | npn13G2 of each pair outside its own closed ring | 0 of 31 |
 
