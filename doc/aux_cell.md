@@ -84,7 +84,7 @@ The cells sit where the combiner's coils will need them. Each cell's outputs fee
 
 The auxiliary cell is placed mirrored in x, so that both loop rows end at the gap between the cells, and VDD is labelled on a plate of Metal4 and Metal5 in that gap, which the coils will leave free. Each cell's VDD reaches the plate on its own Metal4 track with a 4.6 um Metal5 strap over it. With VDD labelled at the main cell and the auxiliary cell unmirrored, the auxiliary reference and offset resistors sat 12.2 mV under the VDD port and the auxiliary rest current came out 8.5 % higher than in the cell alone. With the plate the drop is 1.2 mV, as in the cell alone, and the two currents agree. The GND rings are joined by a 5 um Metal1 bar across the gap.
 
-| figure (extracted, `signoff run` at 4860d7a; area, wiring and pitch at 0RUN, after the coils were resized) | value |
+| figure (extracted, `signoff run` at 4860d7a; area, wiring and pitch at 2e5cdd1, after the coils were resized) | value |
 |---|---|
 | devices matched by LVS | 102 |
 | area | 69,767 um2 (67,584 um2 at 4860d7a) |

@@ -39,7 +39,7 @@ Two knobs serve the robustness run: a sheet-resistance factor (14.5/11 = 1.318 r
 
 ## Figures
 
-`python3 -m doherty transformers` writes `build/models/transformers.spice` (the sign-off configuration includes it) and prints the table below. Figures are at 28 GHz, from that command at commit 0RUN. R is in transformer operation, and "alone" with the other winding open. Both capacitances are to the substrate.
+`python3 -m doherty transformers` writes `build/models/transformers.spice` (the sign-off configuration includes it) and prints the table below. Figures are at 28 GHz, from that command at commit 2e5cdd1. R is in transformer operation, and "alone" with the other winding open. Both capacitances are to the substrate.
 
 | transformer | use | arrangement, diameter, width | winding | L pH (target) | R 27 C | R 125 C | R alone 27 C | Q 27 C | Q 125 C | k (target) | C sub fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ TF1 and TF2 keep the combiner's values at R_opt 41.3 ohm, R_L 50 ohm, n1 = n2 = 
 
 ### Old and new
 
-The model before the repair (figures at commit 396f610) and the repaired model, on the geometry drawn before and on the geometry resized to the same targets. The repaired figures come from `transformer.Model` at commit 0RUN; L is at 28 GHz, R in transformer operation at 27 C.
+The model before the repair (figures at commit 396f610) and the repaired model, on the geometry drawn before and on the geometry resized to the same targets. The repaired figures come from `transformer.Model` at commit 2e5cdd1; L is at 28 GHz, R in transformer operation at 27 C.
 
 | coil, winding | before: geometry, L pH, R, Q, k | repaired model, geometry before: L pH, R, Q, k | repaired model, resized: geometry, L pH, R, Q, k |
 |---|---|---|---|
