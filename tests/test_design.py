@@ -32,7 +32,8 @@ def test_garbled_toml(cases):
 
 def test_file_not_utf8(tmp_path):
     path = tmp_path / "latin1.toml"
-    path.write_bytes(design.DEFAULT_PATH.read_bytes().replace(b"start values", b"start values \xb5"))
+    # a Latin-1 micro sign in a comment of its own, so that the case does not hang on the file's wording
+    path.write_bytes(design.DEFAULT_PATH.read_bytes() + b"# 10 \xb5m\n")
     with pytest.raises(DesignError, match=re.escape(str(path))):
         design.load(path)
 
