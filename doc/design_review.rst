@@ -460,7 +460,7 @@ figures below are from ``doherty/transformer.py`` and ``doc/transformer.md``.
      - ``test_loss_against_a_straight_cross_section``,
        ``test_loss_of_tf1_primary_against_the_review``
      - Built. A cross-section solution on coaxial rings gives 2.52 and
-       2.79 ohm; a straight cross-section of the test agrees within 10 %.
+       2.79 ohm; a straight cross-section of the test agrees within 1 %.
    * - T3
      - The drawn paths couple at k = 0.776, not the stated 0.75.
      - ``test_coupling_of_the_drawn_paths``
@@ -530,7 +530,7 @@ are the comparisons built so far.
      - The one-turn loop form against a hand calculation and against the
        converged filament sum on every coil (3 %); the model's loss per
        length from its ring cross-section against a straight cross-section
-       in the test (10 %, at 27 and 125 C), which puts the old one-face form
+       in the test (3 %, at 27 and 125 C), which puts the old one-face form
        over 1.4 times higher; the written ladder against scikit-rf (1e-4)
        and against itself at twice the sections (1 %).
      - ``tests/test_transformer.py`` (``doc/transformer.md``, Checks)

@@ -129,8 +129,8 @@ def test_loss_against_a_straight_cross_section(drawn, temperature):
     operation = straight_loss([(top, width, 0.0), (bottom, width, 0.0)], FREQUENCY, [1.0, -1.0])
     model_alone = drawn.loss_per_length("primary", FREQUENCY, temperature, alone=True)
     model_operation = drawn.loss_per_length("primary", FREQUENCY, temperature)
-    assert model_alone == pytest.approx(alone, rel=0.1)
-    assert model_operation == pytest.approx(operation, rel=0.1)
+    assert model_alone == pytest.approx(alone, rel=0.03)
+    assert model_operation == pytest.approx(operation, rel=0.03)
     assert model_operation > model_alone
     # the one-face skin form that the model used before lies 1.6 to 1.8 times higher, far outside
     rho = transformer.resistivity(top, temperature)

@@ -163,6 +163,24 @@ Against the schematic figures above, the extracted cell gives 0.19 to 0.44 dB mo
 
 The run took 126 sweeps and 4,538 CPU s, on 4 cores pinned beside a 2-core CI run.
 
+### Again with the repaired transformer model
+
+The load-pull feeds the collectors through TF1's primary alone, so the transformer model's repair (`doc/transformer.md`) and TF1's resize to 263.92 um at 8.5 um changed the network around the cell: the same L at 28 GHz, less loss, and 3.3 fF to the substrate instead of 27.7 fF. The grid ran again on the extracted cell (`signoff sim signoff/doherty28.toml loadpull_grid --corner C` at each corner at commit 616b3a0, in a copy of the tree, pinned to 6 cores beside a 2-core CI run; 6.8 to 12.0 CPU s a point by corner). Into 35 ohm tuning 95 fF:
+
+| corner | Psat dBm | efficiency % | stage gain dB | Psat drive V | block Psat dBm | to 14 dBm | peak Vce at 35 ohm | at 70 ohm |
+|---|---|---|---|---|---|---|---|---|
+| typical | 16.40 | 24.3 | 18.57 | 0.50 | 16.91 | +2.91 | lower 1.181, middle2 1.155, upper 0.889 | lower 1.143, middle2 1.162, upper 1.117 |
+| wcs_ss_cold | 15.07 | 20.9 | 16.12 | 0.50 | 15.58 | +1.58 | lower 1.055, middle2 1.091, upper 0.928 | lower 1.018, middle2 1.098, upper 1.155 |
+| wcs_ss_hot | 14.53 | 17.4 | 11.89 | 0.65 | 15.04 | +1.04 | lower 1.314, middle2 1.158, upper 0.740 | lower 1.293, middle2 1.196, upper 0.854 |
+| wcs_ff_cold | 15.09 | 20.9 | 17.04 | 0.50 | 15.60 | +1.60 | lower 1.057, middle2 1.095, upper 0.930 | lower 1.022, middle2 1.104, upper 1.158 |
+| wcs_ff_hot | 14.07 | 17.4 | 12.55 | 0.50 | 14.58 | +0.58 | lower 1.230, middle2 1.088, upper 0.720 | lower 1.296, middle2 1.200, upper 0.858 |
+| bcs_ss_cold | 17.39 | 29.5 | 27.77 | 0.35 | 17.90 | +3.90 | lower 1.064, middle2 1.109, upper 1.064 | lower 1.082, middle2 1.121, upper 1.326 |
+| bcs_ss_hot | 17.17 | 25.6 | 19.78 | 0.50 | 17.68 | +3.68 | lower 1.375, middle2 1.233, upper 0.804 | lower 1.320, middle2 1.221, upper 0.973 |
+| bcs_ff_cold | 17.43 | 29.5 | 32.64 | 0.35 | 17.94 | +3.94 | lower 1.066, middle2 1.114, upper 1.065 | lower 1.087, middle2 1.126, upper 1.326 |
+| bcs_ff_hot | 17.19 | 25.5 | 20.91 | 0.50 | 17.70 | +3.70 | lower 1.378, middle2 1.238, upper 0.808 | lower 1.326, middle2 1.228, upper 0.976 |
+
+R_opt stays 35 ohm tuning 95 fF at typical and at wcs_ss_hot. The least block Psat is 14.58 dBm at wcs_ff_hot, a margin of 0.58 dB (0.57 dB before). The largest Vce is 1.378 V on the lower device at bcs_ff_hot into 35 ohm, 22 mV under the row (1.375 V before). The peak current is 2.97 mA a stripe at 35 ohm and 3.26 mA at 25 ohm tuning 95 fF. The least stage gain is 11.89 dB at wcs_ss_hot. Eight of the 126 sweeps gave no figure (three before), each a drive of 0.65 V at a cold corner whose VBIAS hold still stepped after 12 windows: 25 ohm at 115 fF at bcs_ff_cold and bcs_ss_cold, 30 ohm at 95 fF and 50 ohm at 95 and 115 fF at wcs_ff_cold, and 30 ohm at 115 fF and 60 ohm at 95 and 115 fF at wcs_ss_cold. Each counts against its load, so 25 ohm at 95 and 115 fF and 30 ohm at 95 and 115 fF fail the screen on a missing figure; 25 ohm at 115 fF fails on stress too (1.424 V at bcs_ff_hot into 50 ohm). 25 ohm at 75 fF, 30 ohm at 75 fF and 35 ohm at 95 fF pass.
+
 ## The drawn cell's input
 
 At the cold bcs corners the small-signal sweeps found the inputs drawing no power at 28 GHz. An .ac run of each sweep's deck at rest, which the reduced form prints (`zin_*`), gives the drawn cell's input impedance into 40 ohm as 0.91 - j11.06 ohm at typical and -0.26 - j12.32 ohm at bcs_ff_cold, and -0.56 - j11.73 ohm into 50 ohm at bcs_ff_cold. The small-signal gain is therefore not given where the inputs draw no power (70 of the 564 sweeps, 62 of them at the bcs corners), and the gains above about 25 dB at the cold corners come from a conjugate match to an input resistance near zero. This stands in the pending list (`pa_cell:input_resistance`) for the stability step.

@@ -88,7 +88,7 @@ With p2, s2 and the substrate grounded and s1 open, the earlier model of TF1 rea
 `tests/test_transformer.py` holds the model to these comparisons. Each failing case of the review (TF1 as drawn before) is a test.
 
 - T1. The loop form against a hand calculation (572.3 pH). TF1's closed loop by the form and by the filament sum, each within 3 % of the review's 575 pH, while the current-sheet form's 623 pH lies outside. The form against the filament sum within 3 % for every winding of the design file. The sum's convergence, as above. L at 28 GHz 2 to 7 % under L at DC.
-- T2. The loss per length of TF1's primary, alone and in transformer operation, against a second cross-section of our own in the test: straight strips with the logarithmic kernel of parallel lines. They agree within 10 % at 27 and 125 C, and the one-face skin form lies over 1.4 times above. The primary's resistance against the review's 2.49 and 2.89 ohm within 15 %. DC against rho l/(w t). The rise at 125 C lies between the square root of rho's rise and rho's rise.
+- T2. The loss per length of TF1's primary, alone and in transformer operation, against a second cross-section of our own in the test: straight strips with the logarithmic kernel of parallel lines. They agree within 3 % at 27 and 125 C (under 1 % found), and the one-face skin form lies over 1.4 times above. The primary's resistance against the review's 2.49 and 2.89 ohm within 15 %. DC against rho l/(w t). The rise at 125 C lies between the square root of rho's rise and rho's rise.
 - T3. M and k of the drawn paths at DC against the review's 444 pH and 0.776. k at 28 GHz between 0.78 and 0.81, and more than 0.025 over the old constant. The coupling offset moves k and leaves L.
 - T4. The two-port with 8 and 16 sections within 1 % at 28 and 56 GHz, for TF1 before and now and for the balun. Two sections a winding lie more than 5 % from 16, and the review's 635 + j714 ohm lies far from the ladder.
 - T5. The primary's substrate capacitance against a hand calculation (3.80 fF), under a fifth of the old 27.7 fF. The secondary's capacitance against the line form over its whole length. The capacitance between the windings at the plate value.
