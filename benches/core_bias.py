@@ -74,6 +74,9 @@ def main(argv=None):
         return 1
 
     print("* both cells of the core at rest, each port held as in the cell's own bias bench")
+    for name, _, cell in cells(plan):
+        print(f"* {name}: VCC {cell.vcc:g} V, VCAS {cell.rail_source.supply:g} V, upper bases held at "
+              + ", ".join(f"{rail:g}" for rail in cell.rails) + " V by the cell's own source")
     for label, values in (("main", main_cell), ("aux", auxiliary)):
         print(f"iq_{label}_p_ma = {values['iq_p'] * 1e3:.4f}")
         print(f"iq_{label}_n_ma = {values['iq_n'] * 1e3:.4f}")

@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -13,9 +12,9 @@ LOADED_MA = 3.0             # added DC load of the second loop-gain run, above t
 SINK_STEP_MA = 0.1          # source capability sweep
 SINK_END_MA = 40.0
 
-# The cell's ports as in use: collectors at VCC, each upper-base rail at its own voltage, VBIAS into the
-# lower bases through the winding resistance. VPORT reads the current out of the VBIAS port, ISINK adds
-# DC load there.
+# The cell's ports as in use: collectors at VCC, VCAS at the bias supply of the cell's own upper-base
+# source, VBIAS into the lower bases through the winding resistance. VPORT reads the current out of the
+# VBIAS port, ISINK adds DC load there.
 BENCH = """* {cell} bias bench: {title}
 .include "{header}"
 .include "{netlist}"
@@ -47,8 +46,8 @@ def port_lines(cell, prefix=""):
         here = node(port, prefix)
         if port in ("OUTP", "OUTN"):
             lines.append(f"V{prefix}CC{port[-1]} {here} 0 {cell.vcc:g}")
-        elif level := re.fullmatch(r"VCAS(\d+)", port):
-            lines.append(f"V{prefix}CAS{level[1]} {here} 0 {cell.rail(int(level[1])):g}")
+        elif port == "VCAS":
+            lines.append(f"V{prefix}CAS {here} 0 {cell.rail_source.supply:g}")
         elif port == "VBIAS":
             lines.append(f"V{prefix}PORT {here} {prefix}tap 0")
         elif port in ("INP", "INN"):
@@ -148,7 +147,8 @@ def main(argv=None):
         sys.stderr.write(f"bias: {error}\n")
         return 1
 
-    print(f"* {cell.name} at VCC {cell.vcc:g} V, rails " + ", ".join(f"{rail:g}" for rail in cell.rails) + " V")
+    print(f"* {cell.name} at VCC {cell.vcc:g} V, VCAS {cell.rail_source.supply:g} V, upper bases held at "
+          + ", ".join(f"{rail:g}" for rail in cell.rails) + " V by the cell's own source")
     print(f"* loop broken at the feedback gates on {driven}, loaded run at {LOADED_MA:g} mA added")
     print(f"* least phase margin in the {least_at} run")
     print(f"iq_p_ma = {rest['iq_p'] * 1e3:.4f}")

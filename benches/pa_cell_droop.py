@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import pa_cell_bias  # noqa: E402
-from doherty import bias, droop, ngspice, reduce, relations, schematic, settle  # noqa: E402
+from doherty import bias, droop, ngspice, rails, reduce, relations, schematic, settle  # noqa: E402
 from doherty import design as design_file  # noqa: E402
 from doherty.session import Session  # noqa: E402
 
@@ -95,26 +95,32 @@ class Setup:
         feedback = bias.feedback_net(self.cell).lower()
         if feedback != "vbias":
             self.bias_nodes[feedback] = f"v(xdut.{feedback})"
+        # the upper-base rails, driven inside the cell by its own source and brought out with its holds
+        self.upper_rails = {level: f"v(vcas{level})" for level in range(2, self.cell.stack + 1)}
         self.saved = ["v(outp)", "v(outn)", "i(vcc)", "i(vfeed)", "i(vbasep)", "i(vbasen)", "v(xdut.vref)",
-                      *[f"i({port.lower()})" for port in self.rails], *self.bias_nodes.values()]
+                      "i(vvdd)", "v(vdd)", *[f"i({port.lower()})" for port in self.rails],
+                      *self.upper_rails.values(), *self.bias_nodes.values()]
 
     def supplies(self):
         lines = [f".param vcc={self.vcc:g} load={self.load_ohm:g} winding={self.winding:.6e}"]
         lines += [f"{port} {port.lower()} 0 {volts:g}" for port, volts in self.rails.items()]
         return "\n".join(lines) + "\n"
 
-    def supplied(self, window):
-        """Volts and mean amperes of VCC and of each rail. The rails feed the upper bases, and their power
-        counts in the efficiency as in the load-pull."""
-        return [(self.vcc, -window.mean("i(vcc)"))] + [(volts, -window.mean(f"i({port.lower()})"))
-                                                        for port, volts in self.rails.items()]
-
     def figures(self, window):
         differential = window.harmonic("v(outp)") - window.harmonic("v(outn)")
         power = abs(differential) ** 2 / (2 * self.load_ohm)
         supply = -window.mean("i(vcc)")
-        return {"pout_dbm": droop.dbm(power), "efficiency_pct": 100 * droop.efficiency(power, self.supplied(window)),
+        # Collector efficiency takes VCC power alone. The VCAS and VDD supplies feed bias, not the
+        # collectors, so their power is reported apart.
+        return {"pout_dbm": droop.dbm(power), "efficiency_pct": 100 * droop.efficiency(power, [(self.vcc, supply)]),
                 "icc_db": 20 * math.log10(supply) if supply > 0 else -math.inf}
+
+    def drawn(self, current, vdd):
+        """Current in A and power in W drawn from VCC, from each port of rails and from VDD, given current(),
+        the current of a saved source by its vector, and VDD in V."""
+        volts = {"vcc": self.vcc, **{port.lower(): value for port, value in self.rails.items()}, "vdd": vdd}
+        vectors = {"vcc": "i(vcc)", **{port.lower(): f"i({port.lower()})" for port in self.rails}, "vdd": "i(vvdd)"}
+        return {name: (-current(vectors[name]), -current(vectors[name]) * volts[name]) for name in volts}
 
 
 def largest_line(window, name):
@@ -131,6 +137,15 @@ def loop_modes(setup, folder, header, netlist):
     bench = pa_cell_bias.Bench(folder, header, str(folder / "probed.spice"), cell=setup.cell)
     _, unity, margin = bench.loop("rest", driven, 0.0)
     return settle.loop_pair(unity, margin), unity, margin
+
+
+def rail_errors(setup, netlist, rail_nets):
+    """For each held rail, its level's two bases, REF and the sense divider's ratio, REF over the level's target."""
+    nets = rails.pieces(netlist, setup.name)
+    reference = f"v(xdut.{nets['REF'].lower()})"
+    return {net: (tuple(f"v(xdut.{nets[f'BASE{net[4:]}{half}'].lower()})" for half in schematic.HALVES), reference,
+                  setup.cell.rail(2) / setup.cell.rail(int(net[4:])))
+            for net in rail_nets}
 
 
 def output_capacitance(setup, session):
@@ -187,8 +202,13 @@ def main(arguments):
 
     try:
         setup = Setup(design_file.load(), arguments.cell, netlist)
-        held = settle.held_netlist(reduce.reduce(netlist), setup.name, "VBIAS", LOOP_NETS)
+        reduced = reduce.reduce(netlist)
+        rail_nets = settle.rail_holds(reduced, setup.name)
+        gates = tuple(f"gate{net[4:]}" for net in rail_nets)
+        stiff = (*LOOP_NETS, *rail_nets)
+        held = settle.held_netlist(reduced, setup.name, "VBIAS", (*stiff, *gates))
         pair, unity, margin = loop_modes(setup, folder / "loop", header, netlist)
+
 
         run = folder / "sweep"
         run.mkdir(parents=True, exist_ok=True)
@@ -196,17 +216,19 @@ def main(arguments):
         (run / "held.spice").write_text(held.text)
         (run / "supplies.spice").write_text(setup.supplies())
         # ngspice keeps vector names in lower case, and the schematic's nets are in capitals
-        nodes = [*(net.lower() for net in held.nets), "vbias"]
+        nodes = [*(net.lower() for net in held.nets if net.lower() not in gates), "vbias"]
         instance = " ".join(["XDUT", *setup.nodes, *held.nets, *held.ammeters, *held.thermals, setup.name])
-        (run / "holds.spice").write_text("\n".join(settle.hold_lines(nodes, held.thermals, stiff=LOOP_NETS) + [instance]) + "\n")
+        (run / "holds.spice").write_text("\n".join(settle.hold_lines(nodes, held.thermals, stiff=stiff)
+                                                   + settle.clamp_lines(gates) + [instance]) + "\n")
         session = Session(run, "droop")
         session.load(DECK.read_text())
 
         period = 1 / FREQUENCY
-        sweep = settle.Sweep(session, held, nodes, period, PER_CYCLE, setup.saved, stiff=LOOP_NETS,
-                             settle_cycles=SETTLE_CYCLES[setup.name])
+        sweep = settle.Sweep(session, held, nodes, period, PER_CYCLE, setup.saved, stiff=stiff,
+                             settle_cycles=SETTLE_CYCLES[setup.name], rails=rail_errors(setup, netlist, rail_nets),
+                             clamps=gates)
         rest, rest_holds, rest_rises = sweep.rest()
-        icc_rest = -float(session.vector("i(vcc)")[0])
+        rest_supplies = setup.drawn(lambda vector: float(session.vector(vector)[0]), rest["v(vdd)"])
         cout, tuned = output_capacitance(setup, session)
         sweep.begin(rest_holds, rest_rises)
 
@@ -246,8 +268,10 @@ def main(arguments):
     window = best.window
     means = {name: window.mean(vector) for name, vector in setup.bias_nodes.items()}
     rails = ", ".join(f"{port} {volts:g} V" for port, volts in setup.rails.items())
-    print(f"* {setup.name} at VCC {setup.vcc:g} V, {rails}, into {setup.load_ohm:g} ohm differential "
-          f"(R_opt {R_OPT_OHM:g} ohm, alpha {setup.cell.alpha:g}), winding tuning {PARAMETERS['tuned'] * 1e15:g} fF")
+    targets = ", ".join(f"{rail:g}" for rail in setup.cell.rails)
+    print(f"* {setup.name} at VCC {setup.vcc:g} V, {rails} (upper bases held at {targets} V), "
+          f"into {setup.load_ohm:g} ohm differential (R_opt {R_OPT_OHM:g} ohm, alpha {setup.cell.alpha:g}), "
+          f"winding tuning {PARAMETERS['tuned'] * 1e15:g} fF")
     print(f"* cell output {cout * 1e15:.1f} fF differential at rest; the winding tunes {tuned * 1e15:.1f} fF")
     print(f"* loop broken at {bias.feedback_net(setup.cell)}, its pair from the loop gain: unity {unity / 1e6:.2f} MHz, "
           f"margin {margin:.2f} deg, sigma {pair.pairs[0][0]:.4g} 1/s, omega {pair.pairs[0][1]:.4g} rad/s" if pair.pairs else
@@ -274,15 +298,35 @@ def main(arguments):
     print(f"efficiency_pct = {best.figures['efficiency_pct']:.3f}")
     print(f"load_ohm = {setup.load_ohm:.1f}")
     print(f"cout_ff = {cout * 1e15:.2f}")
-    print(f"icc_rest_ma = {icc_rest * 1e3:.4f}")
+    print(f"icc_rest_ma = {rest_supplies['vcc'][0] * 1e3:.4f}")
     print(f"icc_ma = {-window.mean('i(vcc)') * 1e3:.4f}")
     ib_p, ib_n = window.mean("i(vbasep)"), window.mean("i(vbasen)")
     print(f"ib_p_ma = {ib_p * 1e3:.4f}")
     print(f"ib_n_ma = {ib_n * 1e3:.4f}")
     print(f"ib_ma = {(ib_p + ib_n) * 1e3:.4f}")
     print(f"feed_ma = {window.mean('i(vfeed)') * 1e3:.4f}")
-    for port in setup.rails:
-        print(f"{port.lower()}_ma = {-window.mean(f'i({port.lower()})') * 1e3:.4f}")
+
+    # SUPPLIES AND RAILS
+    supplies = setup.drawn(window.mean, window.mean("v(vdd)"))
+    # The rails are held at the quasi-static point, so the current that their holds give is what the
+    # pass devices carry from VCAS when free.
+    held = sweep.rail_supply(window)
+    current = supplies["vcas"][0] + held
+    supplies["vcas"] = (current, current * setup.rails["VCAS"])
+    print(f"* VCAS at Psat drive counts {held * 1e3:.4f} mA that the rails' holds give in place of the pass devices")
+    print(f"vcc_rest_mw = {rest_supplies['vcc'][1] * 1e3:.4f}")
+    print(f"vcc_mw = {supplies['vcc'][1] * 1e3:.4f}")
+    for name in [port.lower() for port in setup.rails] + ["vdd"]:
+        print(f"{name}_rest_ma = {rest_supplies[name][0] * 1e3:.4f}")
+        print(f"{name}_rest_mw = {rest_supplies[name][1] * 1e3:.4f}")
+        print(f"{name}_ma = {supplies[name][0] * 1e3:.4f}")
+        print(f"{name}_mw = {supplies[name][1] * 1e3:.4f}")
+    print(f"vcas_rise_ma = {(supplies['vcas'][0] - rest_supplies['vcas'][0]) * 1e3:.4f}")
+    for level, vector in setup.upper_rails.items():
+        print(f"rail{level}_rest_v = {rest[vector]:.5f}")
+        print(f"rail{level}_v = {window.mean(vector):.5f}")
+        print(f"rail{level}_rise_mv = {-droop.drop_mv(rest[vector], window.mean(vector)):.3f}")
+
     for name, vector in setup.bias_nodes.items():
         print(f"drop_{name}_mv = {droop.drop_mv(rest[vector], means[name]):.3f}")
         print(f"settle_{name}_mv = {fits[name].bound * 1e3:.4f}")

@@ -4,8 +4,9 @@
 .param frequency=28e9 source=5 tap=2 choke=0.5n coupling=0.99 tuned=95f
 
 * SUPPLIES
-* The bench writes supplies.spice from the design file: the parameters vcc, load and winding, and a
-* source for each VCAS rail, which feeds its upper bases through rppd.
+* The bench writes supplies.spice from the design file: the parameters vcc, load and winding, and the
+* source VCAS at the bias supply of the cell's own upper-base source, which drives the rails inside
+* the cell.
 .include "supplies.spice"
 VVDD vdd 0 {vdd}
 VCC vcc 0 {vcc}
@@ -44,5 +45,5 @@ LDCN sn inn {choke}
 
 * The base and feed currents are DC means of RF currents a hundred times larger, and the loop
 * integrates every Newton error, so reltol is tightened from its default.
-.option klu reltol=1e-4
+.option klu reltol=1e-4 rshunt=1e12
 .end

@@ -1,9 +1,9 @@
 """Load-pull of the extracted pa_cell at 28 GHz: a drive sweep into each load of a fixed list, past Psat.
 
 Run by signoff as a command bench, it runs the reduced form that CI holds: the loads of CI_LOADS at
-the design's VCC and rails, at the corner signoff names. With --study it runs the closure study's grid
-at that corner. Each load and VCC is one sweep in a process of its own (the ngspice library keeps one
-circuit a process), in its own folder, with one ngspice thread; the sweeps share the cores.
+the design's VCC and bias supply, at the corner signoff names. With --study it runs the closure study's
+grid at that corner. Each load and VCC is one sweep in a process of its own (the ngspice library keeps
+one circuit a process), in its own folder, with one ngspice thread; the sweeps share the cores.
 
     python3 benches/pa_cell_loadpull.py                       the reduced form (signoff bench)
     python3 benches/pa_cell_loadpull.py --study OPTION        the study grid of one option
@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from doherty import droop, loadpull, ngspice, reduce, schematic, settle  # noqa: E402
+from doherty import rails as rail_source  # noqa: E402
 from doherty import design as design_file  # noqa: E402
 
 import numpy  # noqa: E402
@@ -72,8 +73,8 @@ SOURCE_OHM = 5.0
 TAP_OHM = 2.0
 CHOKE_HENRY = 0.5e-9
 
-# REDUCED FORM (CI): the drawn cell at the design's VCC and rails, into three loads at the tuning of
-# R_opt in the closure study
+# REDUCED FORM (CI): the drawn cell at the design's VCC, VCAS at the design's supply, into three loads
+# at the tuning of R_opt in the closure study
 CI_LOADS = ((30.0, 95.0), (40.0, 95.0), (50.0, 95.0))
 HAND_LOAD = (40.0, 95.0)     # the load of the hand comparison of output power and efficiency
 
@@ -84,28 +85,45 @@ STUDY_LOADS = ((30.0, 95.0), (40.0, 95.0), (50.0, 95.0))
 OPTION_LOADS = ((30.0, 95.0), (40.0, 95.0))
 TUNING_LOADS = ((40.0, 75.0), (40.0, 115.0))
 TUNING_CORNERS = ("typical", "wcs_ss_hot")
+# the finer grid around R_opt of the stack of 3, for R_opt and the output capacitance
+GRID_LOADS = ((25.0, 75.0), (25.0, 95.0), (25.0, 115.0), (30.0, 75.0), (30.0, 95.0), (30.0, 115.0), (35.0, 95.0))
 
-# Each option is a change to the cell or its rails. 'vcas' gives each VCAS port's voltage as
-# (fraction of VCC, volts added), or None where the port is tied to VCC; 'cap' the side in um of the
-# square upper-base capacitors of each stacked level (None: as drawn). In the stack of 3 each upper base
-# sits one Vbe (0.85 V) above a third and two thirds of VCC, so that each device holds about a third of
-# VCC at rest, and the top base's capacitor is the smaller, so that it follows more of the output swing.
+# OPTIONS
+# Each option is a change to the cell or its upper-base supplies. 'vcas' gives each upper-base port's
+# voltage as (fraction of VCC, volts added), or None where the port is tied to VCC; 'cap' the side in um
+# of the square upper-base capacitors of each stacked level (None: as drawn). In the stack of 3 each upper
+# base sits one Vbe (0.85 V) above a third and two thirds of VCC, so that each device holds about a third
+# of VCC at rest, and the top base's capacitor is the smaller, so that it follows more of the output swing.
 #
-# The drawn cell is the stack of 3, so as_drawn and the stack3 options run on the extracted cell of the
-# sign-off run, as_drawn at the design's VCC and rails. The stack of 2 is no longer drawn: stack2 (the
-# cell that was drawn, upper-base cap_cmim of 11.5 um) and its variants cap_8, cap_16 and rail_015 run
-# the schematic writer's cell at stack 2 ('schematic'), so their figures are schematic figures.
+# The drawn cell holds its own upper-base source, whose one port VCAS is the bias supply. as_drawn,
+# source_a and source_grid run the extracted cell of the sign-off run at the design's VCC with VCAS at
+# the design's supply.
+#
+# The other options set the rails VCAS2 and VCAS3 by hand, and the drawn cell has no such ports. They
+# run the schematic writer's cell in its ports form ('schematic'): the cell without its upper-base
+# source, VCAS2 and VCAS3 brought out as ports (option_schematic). Their figures are schematic figures.
+# The tables of stack3_a, stack3_b and stack3_grid in doc/power_cell.md came from the commits named
+# there, the later ones on the extracted cell when it still had these ports, and division_a and
+# division_b were written for that extracted cell too. A rerun now gives schematic figures, which need
+# not match those tables. stack2 (the cell that was drawn, upper-base cap_cmim of 11.5 um) and its
+# variants cap_8, cap_16 and rail_015 are the stack of 2, which is no longer drawn.
 OPTIONS = {
     "as_drawn": {"design": True, "cap": None, "schematic": False, "loads": STUDY_LOADS, "tunings": True},
+    "source_a": {"design": True, "cap": None, "schematic": False, "loads": ((35.0, 95.0),)},
+    "source_grid": {"design": True, "cap": None, "schematic": False, "loads": GRID_LOADS},
     "stack3_a": {"stack": 3, "vcc": (1.8, 2.0), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
-                 "cap": {2: 11.5, 3: 6.0}, "schematic": False},
+                 "cap": {2: 11.5, 3: 6.0}, "schematic": True},
     "stack3_b": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
-                 "cap": {2: 9.5, 3: 6.0}, "schematic": False},
-    # the stack of 3 that passed the first screen, on a finer grid of loads for R_opt and the output capacitance
+                 "cap": {2: 9.5, 3: 6.0}, "schematic": True},
+    # the stack of 3 that passed the first screen, on the finer grid
     "stack3_grid": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)},
-                    "cap": {2: 11.5, 3: 6.0}, "schematic": False,
-                    "loads": ((25.0, 75.0), (25.0, 95.0), (25.0, 115.0), (30.0, 75.0), (30.0, 95.0), (30.0, 115.0),
-                              (35.0, 95.0))},
+                    "cap": {2: 11.5, 3: 6.0}, "schematic": True, "loads": GRID_LOADS},
+    # the rail-source study: the DC division of the stack from VCC alone, its level-3 bases on VCC and its
+    # level-2 bases at an even share of the rest (division_a) or where the stack of 3 puts them (division_b)
+    "division_a": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (0.5, 0.425), "VCAS3": (1.0, 0.0)},
+                   "cap": {2: 11.5, 3: 6.0}, "schematic": True, "loads": ((35.0, 95.0),)},
+    "division_b": {"stack": 3, "vcc": (1.8,), "vcas": {"VCAS2": (1 / 3, 0.85), "VCAS3": (1.0, 0.0)},
+                   "cap": {2: 11.5, 3: 6.0}, "schematic": True, "loads": ((35.0, 95.0),)},
     "stack2": {"stack": 2, "vcc": (1.3, 1.4, 1.5), "vcas": {"VCAS2": None}, "cap": {2: 11.5}, "schematic": True,
                "loads": STUDY_LOADS},
     "cap_8": {"stack": 2, "vcc": (1.3, 1.4), "vcas": {"VCAS2": None}, "cap": {2: 8.0}, "schematic": True},
@@ -128,6 +146,7 @@ DECK = """* pa_cell load-pull sweep: {label}
 
 * SUPPLIES; each H source reads its source's current as a voltage
 VVDD vdd 0 {{vdd}}
+HIDD idd 0 VVDD 1
 VCC vcc 0 {{vcc}}
 HICC icc 0 VCC 1
 {rails}
@@ -305,14 +324,24 @@ def prepare(folder, header, netlist_text, option, settings, loads, corner):
     if len(levels) != settings["stack"]:
         raise loadpull.LoadPullError(f"option {option} is a stack of {settings['stack']}, and the cell's netlist "
                                      f"holds {len(levels)} levels ({', '.join(sorted(levels))})")
-    held = settle.held_netlist(reduce.reduce(text), CELL, "VBIAS", LOOP_NETS)
-    held_text, senses = instrumented(held.text, stack_devices)
     outer = outer_nodes(ports, settings["vcas"])
+    reduced = reduce.reduce(text)
+    rail_nets = settle.rail_holds(reduced, CELL)
+    gates = tuple(f"gate{net[4:]}" for net in rail_nets)
+    stiff = (*LOOP_NETS, *rail_nets)
+    held = settle.held_netlist(reduced, CELL, "VBIAS", (*stiff, *gates))
+    held_text, senses = instrumented(held.text, stack_devices)
     # ngspice keeps vector names in lower case, and the committed schematic's nets are in capitals
-    nodes = [*(net.lower() for net in held.nets), "vbias"]
+    nodes = [*(net.lower() for net in held.nets if net.lower() not in gates), "vbias"]
     instance = " ".join(["XDUT", *outer, *held.nets, *held.ammeters, *held.thermals, CELL])
     (folder / "held.spice").write_text(held_text)
-    (folder / "holds.spice").write_text("\n".join(settle.hold_lines(nodes, held.thermals, stiff=LOOP_NETS) + [instance]) + "\n")
+    (folder / "holds.spice").write_text("\n".join(settle.hold_lines(nodes, held.thermals, stiff=stiff)
+                                                 + settle.clamp_lines(gates) + [instance]) + "\n")
+    pieces = rail_source.pieces(reduced, CELL) if rail_nets else {}
+    cell = design_file.load().pa_cell
+    rail_errors = {net: [[f"v(xdut.{pieces[f'BASE{net[4:]}{half}'].lower()})" for half in "PN"],
+                         f"v(xdut.{pieces['REF'].lower()})", cell.rail(2) / cell.rail(int(net[4:]))]
+                   for net in rail_nets}
     fixed_header(header, folder)
     winding = winding_admittance(folder / "winding", folder / "header.spice", settings["vcc"][0])
 
@@ -343,7 +372,8 @@ def prepare(folder, header, netlist_text, option, settings, loads, corner):
                    "vcc": vcc, "rails": rails, "load": [load.r_ohm, load.c_ff], "element": [part.r_ohm, part.kind, part.value],
                    "winding_siemens": [winding.real, winding.imag], "nodes": nodes, "held": {
                        "nets": list(held.nets), "thermals": held.thermals, "ammeters": list(held.ammeters)},
-                   "terminals": terminals, "bias_nodes": bias_nodes,
+                   "terminals": terminals, "bias_nodes": bias_nodes, "stiff": list(stiff),
+                   "rail_errors": rail_errors, "clamps": list(gates),
                    "senses": {level: [vector, device.name, nx[device.name]] for level, (vector, device) in senses.items()},
                    "common": str(folder)}
             jobs.append(job)
@@ -356,32 +386,54 @@ def rail_volts(rail, vcc):
 
 
 def settings_of(option, design):
-    """An option's settings; as_drawn takes the drawn cell's stack, VCC and rails from the design."""
+    """An option's settings; the drawn cell's options take its stack, VCC and bias supply from the design."""
     if option not in OPTIONS:
         raise loadpull.LoadPullError(f"no option {option} (options: {', '.join(OPTIONS)})")
     settings = dict(OPTIONS[option])
     if settings.pop("design", False):
         cell = design.pa_cell
-        settings.update(stack=cell.stack, vcc=(cell.vcc,),
-                        vcas={f"VCAS{level}": (0.0, cell.rail(level)) for level in range(2, cell.stack + 1)})
+        settings.update(stack=cell.stack, vcc=(cell.vcc,), vcas={"VCAS": (0.0, cell.rail_source.supply)})
     return settings
 
 
+SOURCE_BLOCK = "* UPPER-BASE SOURCE"
+
+
+def ports_form(lines, stack):
+    """A cell's lines from the schematic writer without its upper-base source: the block under
+    SOURCE_BLOCK, up to the next blank line, goes, and the rails VCAS2 ... take the place of the
+    supply port VCAS."""
+    heads = [index for index, line in enumerate(lines) if line.strip() == SOURCE_BLOCK]
+    if len(heads) != 1:
+        raise loadpull.LoadPullError(f"the cell holds {len(heads)} '{SOURCE_BLOCK}' blocks, 1 expected")
+    end = next((index for index in range(heads[0], len(lines)) if not lines[index].strip()), len(lines))
+    kept = lines[:heads[0]] + lines[end + 1:]
+
+    ports = kept[0].split()
+    if ports[:1] != [".subckt"] or "VCAS" not in ports[2:]:
+        raise loadpull.LoadPullError(f"the cell's first line is not a .subckt with the port VCAS: {kept[0]!r}")
+    at = ports.index("VCAS")
+    kept[0] = " ".join(ports[:at] + [f"VCAS{level}" for level in range(2, stack + 1)] + ports[at + 1:])
+
+    # the supply port must have gone with the block, or it would float
+    if left := [line for line in kept[1:] if "VCAS" in line.split()]:
+        raise loadpull.LoadPullError(f"the cell still uses VCAS outside its source: {left[0]}")
+    return kept
+
+
 def option_schematic(design, settings):
-    """The schematic writer's pa_cell at the option's stack height and upper-base capacitors, in lower case
-    as ngspice names its vectors. Its rails are the option's at its first VCC."""
+    """The schematic writer's pa_cell in its ports form, at the option's stack height and upper-base
+    capacitors, in lower case as ngspice names its vectors."""
     levels = range(2, settings["stack"] + 1)
     sides = settings["cap"] or {}
     if missing := [level for level in levels if level not in sides]:
         raise loadpull.LoadPullError(f"a schematic option needs the upper-base capacitor of level "
                                      f"{', '.join(map(str, missing))}")
-    vcc = settings["vcc"][0]
-    rails = [rail_volts(settings["vcas"][f"VCAS{level}"], vcc) for level in levels]
-    cell = dataclasses.replace(
-        design.pa_cell, stack=settings["stack"],
-        cascode_caps=tuple(design_file.Plate(sides[level], sides[level]) for level in levels),
-        rails=tuple(vcc if rail is None else rail for rail in rails))
-    return schematic.pa_cell(design, cell).lower()
+    cell = dataclasses.replace(design.pa_cell, stack=settings["stack"],
+                               cascode_caps=tuple(design_file.Plate(sides[level], sides[level]) for level in levels))
+    lines = ports_form(schematic.cell_lines(design, cell), settings["stack"])
+    title = f"* pa_cell at stack {settings['stack']} without its upper-base source, the rails as ports"
+    return "\n".join([title, *lines, ""]).lower()
 
 
 # ONE SWEEP
@@ -400,9 +452,37 @@ def deck(job):
     tune = {"l": f"LTUNE outp outn {value:.6e}", "c": f"CTUNE outp outn {value:.6e}", "": "* no tuning element"}[kind]
     rails = "\n".join(f"V{port} {port.lower()} 0 {voltage:.6g}\nHI{port} i{port.lower()} 0 V{port} 1"
                       for port, voltage in job["rails"].items() if voltage is not None)
-    return DECK.format(label=job["label"], vcc=job["vcc"], frequency=FREQUENCY, rails=rails or "* VCAS tied to VCC",
-                       winding=WINDING, feed=FEED,
-                       r_ohm=r_ohm, tune=tune, tap_ohm=TAP_OHM, source_ohm=SOURCE_OHM, choke_henry=CHOKE_HENRY)
+    return DECK.format(label=job["label"], vcc=job["vcc"], frequency=FREQUENCY,
+                       rails=rails or "* upper-base ports tied to VCC", winding=WINDING, feed=FEED, r_ohm=r_ohm,
+                       tune=tune, tap_ohm=TAP_OHM, source_ohm=SOURCE_OHM, choke_henry=CHOKE_HENRY)
+
+
+# DC POWER
+# Collector efficiency takes VCC power alone. The upper-base supplies (VCAS, or VCAS2 and VCAS3 in the
+# ports form) and VDD feed bias, not the collectors, so their power is recorded beside it.
+
+def supply_power(window, vcc, rails, held=0.0):
+    """Mean power in W over a window: VCC's (pdc_w), that of the upper-base sources of rails, by port and
+    volts (vcas_w), and VDD's (vdd_w). A port tied to VCC draws through VCC and has no source of its own.
+    held is the current that the holds of the cell's own rails give, which its pass devices carry from
+    VCAS when free."""
+    vcas = sum(volts * -window.mean(f"v(i{port.lower()})") for port, volts in rails.items())
+    if held:
+        vcas += held * rails["VCAS"]
+    return {"pdc_w": vcc * -window.mean("v(icc)"), "vcas_w": vcas,
+            "vdd_w": window.mean("v(vdd)") * -window.mean("v(idd)")}
+
+
+def sweep_figures(window, r_ohm, vcc, bias_nodes):
+    """Output power, collector efficiency, collector current in dB and the mean of each bias node over a window."""
+    differential = window.harmonic("v(outp)") - window.harmonic("v(outn)")
+    pout = loadpull.power_from_fundamental(differential, r_ohm)
+    supply = -window.mean("v(icc)")
+    shown = {"pout_dbm": droop.dbm(pout), "efficiency_pct": 100 * droop.efficiency(pout, [(vcc, supply)]),
+             "icc_db": 20 * math.log10(supply) if supply > 0 else -math.inf}
+    for name, vector in bias_nodes.items():
+        shown[f"{name}_v"] = window.mean(vector)
+    return shown
 
 
 def run_job(path):
@@ -419,32 +499,22 @@ def run_job(path):
     stress_vectors = sorted({vector for terminal in terminals for vector in (terminal["c"], terminal["b"], terminal["e"])
                              if vector is not None})
     senses = job["senses"]
-    saved = ["v(outp)", "v(outn)", "v(icc)", "v(ir)", "v(ifeed)", "v(ibp)", "v(ibn)",
+    saved = ["v(outp)", "v(outn)", "v(icc)", "v(idd)", "v(vdd)", "v(ir)", "v(ifeed)", "v(ibp)", "v(ibn)",
              *[f"v(i{port.lower()})" for port in rails], *bias_nodes.values(), *stress_vectors,
              *[vector for vector, _, _ in senses.values()]]
     saved = list(dict.fromkeys(saved))
     period = 1 / FREQUENCY
 
-    def dc_power(window):
-        power = job["vcc"] * -window.mean("v(icc)")
-        for port, voltage in rails.items():
-            power += voltage * -window.mean(f"v(i{port.lower()})")
-        return power
-
     def figures(window):
-        differential = window.harmonic("v(outp)") - window.harmonic("v(outn)")
-        pout = loadpull.power_from_fundamental(differential, r_ohm)
-        supply = -window.mean("v(icc)")
-        shown = {"pout_dbm": droop.dbm(pout), "efficiency_pct": 100 * pout / dc_power(window),
-                 "icc_db": 20 * math.log10(supply) if supply > 0 else -math.inf}
-        for name, vector in bias_nodes.items():
-            shown[f"{name}_v"] = window.mean(vector)
-        return shown
+        return sweep_figures(window, r_ohm, job["vcc"], bias_nodes)
 
     bounds = dict(FIGURE_BOUNDS, **{f"{name}_v": BIAS_BOUND_V for name in bias_nodes})
     session = Session(folder, "loadpull")
     session.load(deck(job))
-    sweep = settle.Sweep(session, Held(job["held"]), job["nodes"], period, job.get("per_cycle", PER_CYCLE), saved, stiff=LOOP_NETS,
+    sweep = settle.Sweep(session, Held(job["held"]), job["nodes"], period, job.get("per_cycle", PER_CYCLE), saved,
+                         stiff=job["stiff"], rails={net: (tuple(bases), reference, ratio)
+                                                    for net, (bases, reference, ratio) in job["rail_errors"].items()},
+                         clamps=job["clamps"],
                          settle_cycles=SETTLE_CYCLES, measure_cycles=MEASURE_CYCLES)
     levels = []
     try:
@@ -517,7 +587,7 @@ def run_job(path):
                   "efficiency_pct": best.figures["efficiency_pct"], "drive_v": best.drive,
                   "gain_db": levels[0]["gain_db"], "small_signal_dbm": small.figures["pout_dbm"],
                   "peaks": {level_name: list(values) for level_name, values in peaks.items()}, "stripes": stripes,
-                  "resistor_w": resistor_w, "pdc_w": dc_power(window),
+                  "resistor_w": resistor_w, **supply_power(window, job["vcc"], rails, sweep.rail_supply(window)),
                   "fundamental_w": 10 ** (best.figures["pout_dbm"] / 10) * 1e-3,
                   "levels": levels, "oscillating": False, "error": None, "cpu_s": settle.cpu_seconds()}
     except (loadpull.LoadPullError, settle.SettleError, droop.DroopError, ngspice.SpiceError, OSError) as error:
@@ -597,8 +667,8 @@ def workers():
 # REPORT
 
 def report(results, prefix=""):
-    print("* option corner VCC load: Psat dBm, efficiency %, drive V, small-signal gain dB, peak Vce and Vcb by level, "
-          "largest non-harmonic line")
+    print("* option corner VCC load: Psat dBm, efficiency % on VCC power, drive V, small-signal gain dB, peak Vce and "
+          "Vcb by level, largest non-harmonic line, and the power of VCC, the upper-base sources and VDD at Psat drive")
     for result in results:
         load = result.get("load")
         head = f"* {result['label']}"
@@ -611,7 +681,8 @@ def report(results, prefix=""):
         retried = f" (retried at {RETRY_PER_CYCLE} steps a cycle)" if result.get("retried") else ""
         print(f"{head}{retried}: {result['psat_dbm']:.2f} dBm {result['efficiency_pct']:.1f} % at {result['drive_v']:.2f} V, "
               f"{gain}, {stress}, line {spur['spur_dbc']:.1f} dBc at {spur['spur_ghz']:.1f} GHz "
-              f"({spur['spur_mode']}); {len(result['levels'])} levels, {result['cpu_s']:.0f} CPU s")
+              f"({spur['spur_mode']}); VCC {result['pdc_w'] * 1e3:.2f} mW, VCAS {result['vcas_w'] * 1e3:.3f} mW, "
+              f"VDD {result['vdd_w'] * 1e3:.3f} mW; {len(result['levels'])} levels, {result['cpu_s']:.0f} CPU s")
 
 
 def main(arguments):
@@ -689,11 +760,11 @@ def main(arguments):
     print(f"gain_db = {gain:.3f}")
 
     # HAND CHECK at HAND_LOAD: the fundamental's V^2/(2R) against the resistor's mean power, and the
-    # efficiency against that power over the DC power
+    # efficiency against that power over VCC's DC power
     hand = next(result for result in results if result["load"] == list(HAND_LOAD))
     efficiency = 100 * hand["resistor_w"] / hand["pdc_w"]
     print(f"* hand check at {HAND_LOAD[0]:g} ohm: V^2/(2R) {hand['fundamental_w'] * 1e3:.3f} mW, mean power in the "
-          f"resistor {hand['resistor_w'] * 1e3:.3f} mW, DC power {hand['pdc_w'] * 1e3:.3f} mW; efficiency "
+          f"resistor {hand['resistor_w'] * 1e3:.3f} mW, VCC power {hand['pdc_w'] * 1e3:.3f} mW; efficiency "
           f"{hand['efficiency_pct']:.2f} % against {efficiency:.2f} % from the resistor's power")
     print(f"hand_efficiency_points = {hand['efficiency_pct'] - efficiency:.3f}")
     try:

@@ -546,3 +546,38 @@ are the comparisons built so far.
        break point and peak (1.215 against 1.00 at i_main = 0.583), as the
        combiner notes show in their section on the relations.
      - ``tests/test_relations.py``
+
+
+Findings on the upper-base rails
+================================
+
+This came from the third review of the plan, finding F5, and the rail-source
+study of ``doc/power_cell.md`` (Upper-base source).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Status
+   * - F5
+     - The level-3 bases sit at 2.05 V, above every port of the block, and
+       every bench held VCAS2 and VCAS3 with ideal sources. Fed through their
+       rppd, the upper bases fell 29 to 33 mV at wcs_ss_hot from rest to Psat
+       drive, three times the droop rows.
+     - A VCAS port at 2.5 V and, in each cell, a loop for each upper level
+       that senses the mean of its bases and drives its rail through a
+       sg13_lv_pmos pass device. A DC division from VCC alone was screened
+       and fails both the stress and the Psat screen. Holding the bases
+       raised the lower device's peak Vce to 1.435 V at the hot corners, so
+       the targets went to 1.38 and 2.03 V.
+     - ``benches/rail_source.py`` (``rail``, ``rail_aux``) holds the phase
+       margin to 45 degrees at every corner, with a step-response reading at
+       typical within 8 degrees, and every lv MOS and npn13G2 to its limits
+       at rest. The droop rows run on the cell's own source and stay under
+       0.5 mV. ``tests/test_rails.py``, ``tests/test_sweep.py`` (held rails)
+       and ``tests/test_design.py`` (supply bounds) cover the pieces.
+       Open: ``sizing:rail_targets``, ``miss:rail_free_run``.
+

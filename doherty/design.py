@@ -53,6 +53,36 @@ class Offset:
 
 
 @dataclass(frozen=True)
+class RailSource:
+    """The source of the upper-base rails from the VCAS port: a shared reference divider, and a loop for each
+    upper level that holds the mean of its two bases at the level's target."""
+    supply: float               # the VCAS port, in V
+    reference_top: Plate        # rppd from VCAS to REF
+    reference_bottom: Plate     # rppd from REF to GND
+    reference_cap: Plate        # cap_cmim from REF to GND
+    sense: Plate                # rppd from each base of a level to the level's sense node
+    sense_ground: tuple         # one Plate or None a level, level 2 first: rppd from the sense node to GND
+    pair_nx: int                # npn13G2 pair that compares the sense node with REF
+    mirror: Mos                 # sg13_lv_pmos load of the pair, on VCAS
+    passes: tuple               # one Mos a level, level 2 first: sg13_lv_pmos from VCAS to the rail
+    tail: Plate                 # rppd tail of the pair
+    bleeds: tuple               # one Plate a level, level 2 first: rppd from the rail to GND
+    compensation: Plate         # cap_cmim from the pass device's gate to the rail
+    bypass: Plate               # cap_cmim from the rail to GND
+    sense_cap: Plate            # cap_cmim from the sense node to GND
+    supply_bypass: Plate        # cap_cmim from VCAS to GND
+
+    def ground(self, level):
+        return self.sense_ground[level - 2]
+
+    def bleed(self, level):
+        return self.bleeds[level - 2]
+
+    def pass_device(self, level):
+        return self.passes[level - 2]
+
+
+@dataclass(frozen=True)
 class PaCell:
     name: str
     stack: int
@@ -67,7 +97,7 @@ class PaCell:
     reference_resistor: Plate
     cascode_caps: tuple         # one Plate a level, level 2 first
     cascode_feed: Plate
-    rails: tuple                # VCAS2, VCAS3, ... at VCC, in V
+    rails: tuple                # the upper bases' targets at rest, level 2 first, in V at VCC
     pass_device: Mos
     pair: Mos
     mirror: Mos
@@ -76,6 +106,7 @@ class PaCell:
     bypass: Plate
     supply_bypass: Plate
     compensation: Plate
+    rail_source: RailSource
     offset: Offset | None = None
 
     def rail(self, level):
@@ -199,6 +230,46 @@ def _rail(entries, key, where):
     return _number(entries, key, where, 0.1, VCC_V[1] + 1.0)
 
 
+def _optional_plate(entries, key, where):
+    """An rppd, or None for an empty table."""
+    if entries[key] == {}:
+        return None
+    return _plate(entries, key, where, RPPD_UM)
+
+
+SOURCE_HEADROOM_V = 0.3     # least drop across the pass device, from VCAS to the top rail
+
+
+def _rail_source(source, where, rails):
+    supply = _number(source, "supply", where, 0.1, VCC_V[1] + 1.5)
+    reference = _table(source, "reference", where)
+    found = RailSource(
+        supply=supply,
+        reference_top=_plate(reference, "top", f"{where}.reference", RPPD_UM),
+        reference_bottom=_plate(reference, "bottom", f"{where}.reference", RPPD_UM),
+        reference_cap=_capacitor(source, "reference_cap", where),
+        sense=_plate(source, "sense", where, RPPD_UM),
+        sense_ground=_levels(source, "sense_ground", where, len(rails) + 1, _optional_plate),
+        pair_nx=_number(source, "pair_nx", where, *NPN_NX, integer=True),
+        mirror=_mos(source, "mirror", where),
+        passes=_levels(source, "passes", where, len(rails) + 1, _mos),
+        tail=_plate(source, "tail", where, RPPD_UM),
+        bleeds=_levels(source, "bleeds", where, len(rails) + 1, lambda entries, key, here: _plate(entries, key, here, RPPD_UM)),
+        compensation=_capacitor(source, "compensation", where),
+        bypass=_capacitor(source, "bypass", where),
+        sense_cap=_capacitor(source, "sense_cap", where),
+        supply_bypass=_capacitor(source, "supply_bypass", where),
+    )
+    # every lv MOS of the source sits between VCAS and a rail, the pass device across the widest gap
+    if supply - min(rails) > LV_MOS_MAX_V:
+        raise DesignError(f"{where}.supply = {supply} V lies {supply - min(rails):.3f} V over the lowest rail "
+                          f"({min(rails)} V), more than the {LV_MOS_MAX_V} V an lv MOS device may hold")
+    if supply - max(rails) < SOURCE_HEADROOM_V:
+        raise DesignError(f"{where}.supply = {supply} V lies {supply - max(rails):.3f} V over the highest rail "
+                          f"({max(rails)} V), less than the {SOURCE_HEADROOM_V} V its pass device needs")
+    return found
+
+
 def parse(data, path=Path("<memory>")):
     """Check a design already read into a dict and return its sizes."""
     if not isinstance(data, dict):
@@ -230,7 +301,8 @@ def parse(data, path=Path("<memory>")):
         reference_resistor=_plate(reference, "resistor", f"{where}.reference", RPPD_UM),
         cascode_caps=_levels(cascode, "caps", f"{where}.cascode", stack, _capacitor),
         cascode_feed=_plate(cascode, "feed", f"{where}.cascode", RPPD_UM),
-        rails=_levels(cascode, "rails", f"{where}.cascode", stack, _rail),
+        rails=(rails := _levels(cascode, "rails", f"{where}.cascode", stack, _rail)),
+        rail_source=_rail_source(_table(cell, "rail_source", where), f"{where}.rail_source", rails),
         **_loop(loop, f"{where}.loop"),
     )
     return Design(path=Path(path), study_run=study["run"], pa_cell=main, aux_cell=_aux(data, path, main))

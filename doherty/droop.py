@@ -130,12 +130,13 @@ def cell_of(design, name):
 
 
 def rails(cell):
-    """Each VCAS port of a cell and its rail in V, from the design."""
-    return {f"VCAS{level}": cell.rail(level) for level in range(2, cell.stack + 1)}
+    """The supply port of the cell's own upper-base source and its voltage in V, from the design. The
+    rails VCAS2, VCAS3 ... are nets inside the cell, driven by that source."""
+    return {"VCAS": cell.rail_source.supply}
 
 
 def bench_nodes(ports, rail_volts):
-    """The bench's node for each port of the cell, in order; each VCAS port on a rail of its own."""
+    """The bench's node for each port of the cell, in order; each supply port of rail_volts on a node of its own."""
     upper = [port.upper() for port in ports]
     nodes = []
     for port in upper:

@@ -171,8 +171,9 @@ class Device:
 
 def devices(text, cell, hbt="npn13g2"):
     """The HBTs of a cell's netlist that carry signal, each with its level in the stack. A device with
-    collector, base and emitter on one net is a dummy and is left out; a device with collector and base
-    joined is the reference diode."""
+    collector, base and emitter on one net is a dummy and is left out, as is the pair of each loop of the
+    upper-base source (its bases on REF and SENSEk), which carries no signal; a device with collector and
+    base joined is the reference diode."""
     from doherty import ngspice, reduce
     lines, start, end = ngspice.subcircuit(text, cell, LoadPullError)
     found = []
@@ -188,6 +189,8 @@ def devices(text, cell, hbt="npn13g2"):
         if collector.lower() == base.lower() == emitter.lower():
             continue
         net = reduce.net_name(base.lower())
+        if re.fullmatch(r"ref|sense\d+", net):
+            continue
         if collector.lower() == base.lower():
             level = "reference"
         elif re.fullmatch(r"in[pn]", net):

@@ -4,8 +4,7 @@ HALVES = ("P", "N")
 
 
 def pa_cell_ports(cell):
-    cascode_bases = [f"VCAS{level}" for level in range(2, cell.stack + 1)]
-    return ["INP", "INN", "OUTP", "OUTN", *cascode_bases, "VBIAS", "VDD", "GND"]
+    return ["INP", "INN", "OUTP", "OUTN", "VCAS", "VBIAS", "VDD", "GND"]
 
 
 def _um(value):
@@ -70,6 +69,8 @@ def cell_lines(design, cell):
             lines.append(_cmim(f"CB{level}{half}", base, f"VCAS{level}", cell.cascode_cap(level)))
             lines.append(_rppd(f"RB{level}{half}", base, f"VCAS{level}", cell.cascode_feed))
 
+    lines += ["", *rail_source_lines(cell)]
+
     # the class-C loop compares the reference with a node one offset above VBIAS
     feedback = "FB" if cell.offset else "VBIAS"
     lines += [
@@ -105,6 +106,41 @@ def cell_lines(design, cell):
         for side in ("L", "R"):
             lines.append(_npn(f"QD{level}{side}", "GND", "GND", "GND", cell.dummy_nx))
     lines += ["", f".ends {cell.name}"]
+    return lines
+
+
+def rail_source_lines(cell):
+    """The upper-base source: the reference divider on VCAS, then one loop a level.
+
+    Each loop's npn13G2 pair compares SENSEk, the mean of the level's two bases (divided down to REF
+    where the level's target lies above it), with REF. The pair's device on SENSEk feeds the diode side of
+    the PMOS mirror, so a falling base lowers GATEk and the pass device raises the rail VCASk.
+    """
+    source = cell.rail_source
+    lines = [
+        "* UPPER-BASE SOURCE",
+        _rppd("RREFT", "VCAS", "REF", source.reference_top),
+        _rppd("RREFB", "REF", "GND", source.reference_bottom),
+        _cmim("CREF", "REF", "GND", source.reference_cap),
+        _cmim("CVCAS", "VCAS", "GND", source.supply_bypass),
+    ]
+    for level in range(2, cell.stack + 1):
+        rail, sense, gate, mirror, tail = (f"{net}{level}" for net in ("VCAS", "SENSE", "GATE", "MIRROR", "TAIL"))
+        lines += [_rppd(f"RS{level}{half}", f"BASE{level}{half}", sense, source.sense) for half in HALVES]
+        if source.ground(level) is not None:
+            lines.append(_rppd(f"RG{level}", sense, "GND", source.ground(level)))
+        lines += [
+            _cmim(f"CS{level}", sense, "GND", source.sense_cap),
+            _npn(f"QS{level}", mirror, sense, tail, source.pair_nx),
+            _npn(f"QR{level}", gate, "REF", tail, source.pair_nx),
+            _rppd(f"RT{level}", tail, "GND", source.tail),
+            _mos(f"MD{level}", "pmos", mirror, mirror, "VCAS", "VCAS", source.mirror),
+            _mos(f"MO{level}", "pmos", gate, mirror, "VCAS", "VCAS", source.mirror),
+            _mos(f"MP{level}", "pmos", rail, gate, "VCAS", "VCAS", source.pass_device(level)),
+            _rppd(f"RL{level}", rail, "GND", source.bleed(level)),
+            _cmim(f"CC{level}", gate, rail, source.compensation),
+            _cmim(f"CR{level}", rail, "GND", source.bypass),
+        ]
     return lines
 
 

@@ -374,14 +374,25 @@ def held_netlist(text, cell, bias_port, nets=(), hbt="npn13g2", pass_model="sg13
                 number = len(ammeters) + 1
                 lines[index] = " ".join(fields[:terminal] + [f"ammeter{number}"] + fields[terminal + 1:])
                 lines[index] += (f"\nva{number} ammeter{number} {fields[terminal]} 0"
-                                 f"\nha{number} sense{number} 0 va{number} {SENSE_OHM:g}")
-                ammeters.append(f"sense{number}")
+                                 f"\nha{number} {AMMETER_PORT}{number} 0 va{number} {SENSE_OHM:g}")
+                ammeters.append(f"{AMMETER_PORT}{number}")
                 break
     if not ammeters:
         raise SettleError(f"no device of {cell} feeds the gate {gate} of the pass devices")
     brought = (gate, *nets)
     lines[start] = " ".join([lines[start], *brought, *ammeters, *thermals])
     return Held("\n".join(lines), brought, thermals, tuple(ammeters))
+
+
+def rail_holds(text, cell):
+    """The rails of the upper-base loops that the netlist holds (VCAS2, VCAS3, ...), lowest level first, in
+    the lower case of ngspice's vectors. A rail counts where its loop's gate (GATE2, ...) is there too."""
+    lines, start, end = ngspice.subcircuit(text, cell, SettleError)
+    nets = {field.lower().split("__")[0] for line in lines[start + 1:end] for field in line.split()[1:] if "=" not in field}
+    levels = sorted(int(found[1]) for net in nets if (found := re.fullmatch(r"gate(\d+)", net)))
+    if missing := [f"vcas{level}" for level in levels if f"vcas{level}" not in nets]:
+        raise SettleError(f"the subcircuit {cell} has no rail {', '.join(missing)} for its loop's gate")
+    return tuple(f"vcas{level}" for level in levels)
 
 
 # HOLDS
@@ -394,9 +405,20 @@ HOLD_SECTIONS = 2
 HOLD_SECTION_OHM = 1e3
 HOLD_SECTION_FARAD = 10e-15
 STIFF_HOLD_OHM = 10.0
+RAIL_HOLD_OHM = 1.0        # a held rail must not move with the current of its free-running pass device
 THERMAL_HOLD_OHM = 20.0     # K/W, so that the power shows as a rise that ngspice resolves
 SENSE_OHM = 1e6             # volts a current-controlled source gives for each ampere it reads
+AMMETER_PORT = "held_sense"     # a name of the cell's own nets (SENSE2) must not be taken
 RELEASED_OHM = 1e12
+
+
+def clamp_lines(nodes):
+    """Deck lines of a clamp on each node, released: a stiff hold that only the operating points of
+    Sweep.begin engage."""
+    lines = []
+    for index, node in enumerate(nodes, start=1):
+        lines += [f"RCLAMP{index} {node} clamp{index}set {RELEASED_OHM:g}", f"VCLAMP{index} clamp{index}set 0 DC 0"]
+    return lines
 
 
 def hold_lines(nodes, thermals, stiff=()):
@@ -490,17 +512,30 @@ class Sweep:
     """
 
     def __init__(self, session, held, nodes, period, per_cycle, saved, stiff=(), settle_cycles=8, measure_cycles=3,
-                 most_windows=12):
+                 most_windows=12, rails=None, clamps=()):
         self.session = session
         self.held = held
         self.nodes = list(nodes)                # the loop holds, in the order of hold_lines
         self.stiff = set(stiff)
+        # The rails of slower loops (the upper-base source), each held stiff while its gate runs free. Its
+        # residual is its loop's input error, the mean of its bases times the sense divider's ratio less
+        # REF, against that error at rest, and that ratio is its Jacobian column. The bases are read, not
+        # the sense node, because the sense divider's own time constant (near 0.7 ns) made the holds hunt.
+        self.rails = {self.nodes.index(node): entry for node, entry in (rails or {}).items()}
+        if not {self.nodes[index] for index in self.rails} <= self.stiff:
+            raise SettleError("a held rail must be stiff")
+        self.offsets = {}
+        self.clamps = list(clamps)              # the free gates of the held rails, in the order of clamp_lines
+        self.clamped = False
         self.period = period
         self.per_cycle = per_cycle
         self.ammeters = [f"v({port})" for port in held.ammeters]
         self.branches = {node: f"v(hold{index}sense)" for index, node in enumerate(self.nodes, start=1) if node in self.stiff}
+        errors = [vector for bases, reference, _ in self.rails.values() for vector in (*bases, reference)]
+        errors += [f"v({node})" for node in self.clamps]
         self.saved = list(dict.fromkeys(saved + [f"v({node})" for node in self.nodes] + self.ammeters
-                                        + list(self.branches.values()) + [f"v({port})" for port in held.thermals]))
+                                        + list(self.branches.values()) + [f"v({port})" for port in held.thermals]
+                                        + errors))
         self.settle_cycles = settle_cycles
         self.measure_cycles = measure_cycles
         self.most_windows = most_windows
@@ -517,6 +552,7 @@ class Sweep:
         rest = {name: float(self.session.vector(name)[0]) for name in self.saved if name.startswith("v(")}
         holds = numpy.array([rest[f"v({node})"] for node in self.nodes])
         temperatures = {port: rest[f"v({port})"] for port in self.held.thermals}
+        self.clamp_values = {node: rest[f"v({node})"] for node in self.clamps}
         return rest, holds, temperatures
 
     def set_holds(self, holds, temperatures):
@@ -525,10 +561,19 @@ class Sweep:
         for index, port in enumerate(self.held.thermals, start=1):
             self.session.command(f"alter vt{index} dc={temperatures[port]:.6f}")
 
-    def engage(self, on):
+    def rail_supply(self, window):
+        """Mean current that the holds of the held rails give into their rails, in A, all rails together:
+        what the pass devices would carry from VCAS in their place."""
+        return -sum(window.mean(self.branches[self.nodes[index]]) for index in self.rails) / SENSE_OHM
+
+    def engage(self, on, rails_held=None):
+        """Every hold engaged or released; the held rails follow `on` unless rails_held says otherwise."""
         gain = HOLD_SIEMENS if on else 0.0
+        rails_held = on if rails_held is None else rails_held
         for index, node in enumerate(self.nodes, start=1):
-            if node in self.stiff:
+            if index - 1 in self.rails:
+                self.session.command(f"alter rhold{index} r={RAIL_HOLD_OHM if rails_held else RELEASED_OHM:g}")
+            elif node in self.stiff:
                 self.session.command(f"alter rhold{index} r={STIFF_HOLD_OHM if on else RELEASED_OHM:g}")
             else:
                 self.session.command(f"alter ghold{index} gain={gain:g}")
@@ -567,7 +612,11 @@ class Sweep:
         measured power. The gate's is the amplifier's output current, read directly."""
         currents = []
         for index, node in enumerate(self.nodes):
-            if index == 0:
+            if index in self.rails:
+                bases, reference, ratio = self.rails[index]
+                error = ratio * sum(window.mean(base) for base in bases) / len(bases) - window.mean(reference)
+                currents.append(error - self.offsets[index])
+            elif index == 0:
                 currents.append(sum(window.mean(name) for name in self.ammeters) / SENSE_OHM)
             elif node in self.branches:
                 currents.append(window.mean(self.branches[node]) / SENSE_OHM)
@@ -587,7 +636,12 @@ class Sweep:
         """The loop-hold currents of residuals, at an operating point."""
         currents = []
         for index, node in enumerate(self.nodes):
-            if index == 0:
+            if index in self.rails:
+                bases, reference, ratio = self.rails[index]
+                error = (ratio * sum(self.session.vector(base)[0] for base in bases) / len(bases)
+                         - self.session.vector(reference)[0])
+                currents.append(error - self.offsets.setdefault(index, error))
+            elif index == 0:
                 currents.append(sum(self.session.vector(name)[0] for name in self.ammeters) / SENSE_OHM)
             elif node in self.branches:
                 currents.append(self.session.vector(self.branches[node])[0] / SENSE_OHM)
@@ -602,16 +656,31 @@ class Sweep:
         transient starts, because a DC solution needs no settling.
         """
         self.session.command("alter vamp dc=0")
-        self.engage(True)
+        # The probed points run with the held rails released and their loops closed: with a rail held, an
+        # operating point probed off balance swings the loop's gate to a supply or fails to converge.
+        self.engage(True, rails_held=False)
         columns = []
-        for column in [None, *range(len(self.nodes))]:
+        probed = [index for index in range(len(self.nodes)) if index not in self.rails]
+        for column in [None, *probed]:
             moved = holds.copy()
             if column is not None:
                 moved[column] += PROBE_V
             self.set_holds(moved, temperatures)
             self.session.command("op")
             columns.append(self.operating_currents(moved))
-        self.jacobian = numpy.column_stack([(column - columns[0]) / PROBE_V for column in columns[1:]])
+        self.jacobian = numpy.zeros((len(self.nodes), len(self.nodes)))
+        for index, column in zip(probed, columns[1:]):
+            self.jacobian[:, index] = (column - columns[0]) / PROBE_V
+        for index, (_, _, ratio) in self.rails.items():
+            self.jacobian[index, index] = ratio
+
+        # The rails are then held, and each gate clamped at rest until the first window has run, because the
+        # transient starts from an operating point of its own.
+        self.engage(True)
+        for index, node in enumerate(self.clamps, start=1):
+            self.session.command(f"alter vclamp{index} dc={self.clamp_values[node]:.9f}")
+            self.session.command(f"alter rclamp{index} r={STIFF_HOLD_OHM:g}")
+        self.clamped = bool(self.clamps)
         if not numpy.all(numpy.isfinite(self.jacobian)) or abs(numpy.linalg.det(self.jacobian)) == 0:
             raise SettleError("the loop holds give a singular Jacobian; the loop does not act on its holds")
         self.set_holds(holds, temperatures)
@@ -631,14 +700,16 @@ class Sweep:
                         for port in near.temperatures}
         return holds, temperatures
 
-    def point(self, drive, label, figures, bounds, hold_bound_v=50e-6, gate_bound_a=5e-9, rise_bound_k=0.02):
+    def point(self, drive, label, figures, bounds, hold_bound_v=50e-6, gate_bound_a=5e-9, rise_bound_k=0.02,
+              rail_bound_v=0.2e-3):
         """One drive step, iterated until the holds are self-consistent and the figures stopped moving.
 
         figures(window) gives the bench's figures; bounds gives, by name, how far each may move between
         the last two windows. The point counts once the next Newton step on the last loop hold (the bias
         node, whose value the cell sees) is under hold_bound_v, the loop amplifier's output current is
-        under gate_bound_a (5 nA needs about 17 uV at the pair's input), every rise moves under
-        rise_bound_k and every figure under its bound.
+        under gate_bound_a (5 nA needs about 17 uV at the pair's input), the next step on every held rail is
+        under rail_bound_v, every rise moves under rise_bound_k and every figure under its bound. A rail's
+        step moves its bases by as much, against the 10 mV of the droop rows.
         """
         begun, start = cpu_seconds(), self.time
         holds, temperatures = self.predict(drive)
@@ -647,6 +718,10 @@ class Sweep:
         before, last = None, None
         for count in range(1, self.most_windows + 1):
             window = self.window(self.settle_cycles, self.measure_cycles)
+            if self.clamped:
+                for index in range(1, len(self.clamps) + 1):
+                    self.session.command(f"alter rclamp{index} r={RELEASED_OHM:g}")
+                self.clamped = False
             currents, rises = self.residuals(window, holds, temperatures)
             if last is not None:
                 moved, change = holds - last[0], currents - last[1]
@@ -662,7 +737,9 @@ class Sweep:
                               + " " + " ".join(f"{value * 1e3:+.4f}" for value in step)
                               + f" {rise_move:.4f} " + " ".join(f"{value:.5f}" for value in shown.values()))
             moving = {name: abs(shown[name] - before[name]) for name in bounds} if before else None
-            if (moving is not None and abs(step[-1]) < hold_bound_v and abs(currents[0]) < gate_bound_a
+            balanced = (abs(currents[0]) < gate_bound_a and abs(step[-1]) < hold_bound_v
+                        and all(abs(step[index]) < rail_bound_v for index in self.rails))
+            if (moving is not None and balanced
                     and rise_move < rise_bound_k and all(moving[name] <= bounds[name] for name in bounds)):
                 point = Point(drive, shown, window, holds.copy(), dict(temperatures), count, (self.time - start) * 1e9,
                               cpu_seconds() - begun)
@@ -696,9 +773,13 @@ class Sweep:
         return {port: max(temperatures[port] + (rise - temperatures[port]) / (1 - gain), 0.0) for port, rise in rises.items()}
 
     def release(self, nodes, cycles):
-        """Every hold released at the present state and the circuit run free: the cycle means of each node
-        over that run, at the cycle centres, for a fit of the loop and thermal modes."""
-        self.engage(False)
+        """Every hold released at the present state, but the held rails, and the circuit run free: the cycle
+        means of each node over that run, at the cycle centres, for a fit of the loop and thermal modes.
+
+        The rails stay held because their gates have run free beside them: released, each pass device would
+        start from a gate off balance, and a secant search of the gates on the rails' hold currents did not
+        converge at level 2, whose hold current drifted about 30 uA a window."""
+        self.engage(False, rails_held=True)
         return self.free(nodes, cycles)
 
     def free(self, nodes, cycles):

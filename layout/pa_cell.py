@@ -34,6 +34,9 @@ CAP_RISE = 3.0              # output bands to the capacitor row
 PAIR_GAP = 1.0              # between the bottom plates of neighbouring capacitor pairs
 HALVES = ("P", "N")
 GRID = 0.005
+NPN_PIN = 0.4               # width of each pin of a loop npn13G2
+NPN_PIN_GAP = 0.3
+RAIL_GAP = 3.0              # capacitor row to the rail source's channel
 BUS_METAL = {"P": "Metal4", "N": "Metal5"}
 
 
@@ -122,12 +125,13 @@ def ground_dummy(canvas, dummy):
 # LOOP DEVICES
 
 class Pin:
-    def __init__(self, net, x0, x1, y, bottom="Metal2"):
+    def __init__(self, net, x0, x1, y, bottom="Metal2", height=0.3):
         self.net = net
         self.x0 = x0
         self.x1 = x1
         self.y = y                  # where the access line starts
         self.bottom = bottom        # metal under the start
+        self.height = height        # of its first via
 
 
 class Mos:
@@ -186,10 +190,57 @@ class Mos:
                           Pin(drain, drains[-1] - half, drains[-1] + half, self.drain_bar[1])]
 
 
+class Tap:
+    """A net that rises from the capacitor row to its track above, on one metal."""
+
+    def __init__(self, net, metal, x0, x1, y):
+        self.net = net
+        self.metal = metal
+        self.x0 = x0
+        self.x1 = x1
+        self.y = y
+
+
+class LoopNpn:
+    """An npn13G2 whose collector, emitter and base are each brought to Metal3 over their own part of the
+    device's width, in that order from the left."""
+
+    def __init__(self, canvas, nx, x, y, collector, base, emitter):
+        self.device = Npn(canvas, nx, x, y)
+        device = self.device
+        width = device.collector.right - device.collector.left
+        if width < 3 * NPN_PIN + 2 * NPN_PIN_GAP - 1e-6:
+            raise LayoutError(f"npn13G2 Nx = {nx} is too narrow for three pins")
+        left, middle, right = device.collector.left, device.x, device.collector.right
+        pins = {"C": (left, left + NPN_PIN), "E": (middle - NPN_PIN / 2, middle + NPN_PIN / 2),
+                "B": (right - NPN_PIN, right)}
+
+        # collector pad up from its bar, base pad down from its bar
+        x0, x1 = pins["C"]
+        bar = device.collector
+        via_stack(canvas, "Metal1", "Metal2", x0, bar.bottom, x1, bar.top, thin=True)
+        canvas.box("Metal2", x0, bar.bottom, x1, bar.top + 0.5)
+        collector_y = bar.top + 0.3
+        x0, x1 = pins["B"]
+        bar = device.base
+        via_stack(canvas, "Metal1", "Metal2", x0, bar.bottom, x1, bar.top, thin=True)
+        canvas.box("Metal2", x0, bar.bottom - 0.5, x1, bar.top)
+        base_y = bar.bottom - 0.4
+        emitter_y = device.emitter.center().y - 0.15
+
+        outline = device.outline
+        self.left = outline.left
+        self.right = outline.right
+        self.bottom = outline.bottom
+        self.top = outline.top
+        self.pins = [Pin(collector, *pins["C"], collector_y - 0.3), Pin(emitter, *pins["E"], emitter_y),
+                     Pin(base, *pins["B"], base_y)]
+
+
 class Rppd:
     """A straight rppd with its upper end reached from above and its lower end through a jog to the right."""
 
-    def __init__(self, canvas, size, x, y, upper, lower):
+    def __init__(self, canvas, size, x, y, upper, lower, wide_lower=False):
         self.cell = canvas.pcell("rppd", {"w": f"{size.w:g}u", "l": f"{size.l:g}u", "b": 0})
         canvas.place(self.cell, x, y)
         pins = sorted(canvas.shapes_of(self.cell, "Metal1"), key=lambda box: box.center().y)
@@ -197,15 +248,41 @@ class Rppd:
         via_stack(canvas, "Metal1", "Metal2", high.left, high.bottom, high.right, high.top)
         canvas.box("Metal2", high.left, high.bottom, high.right, high.top + 0.3)
         via_stack(canvas, "Metal1", "Metal2", low.left, low.bottom, low.right, low.top)
-        jog_right = high.right + 0.9
+        jog_right = high.right + (1.5 if wide_lower else 0.9)
         canvas.box("Metal2", low.left, low.bottom, jog_right, low.top)
         self.left = x + self.cell.dbbox().left
         self.right = jog_right
         self.bottom = y + self.cell.dbbox().bottom
-        self.pins = [
-            Pin(upper, high.left, min(high.right, high.left + 0.6), high.bottom),
-            Pin(lower, jog_right - 0.45, jog_right - 0.05, low.bottom),
-        ]
+        self.pins = [Pin(upper, high.left, min(high.right, high.left + 0.6), high.bottom)]
+        if wide_lower:
+            # Four cuts a level under the head, for a pin whose wiring must add little resistance: Magic
+            # counts 9 ohm a cut, and may hang every HBT of the net on this pin.
+            pad = (jog_right - 1.0, low.bottom - 1.3, jog_right, low.bottom - 0.3)
+            canvas.box("Metal1", low.left, pad[1], jog_right, low.top)
+            via_stack(canvas, "Metal1", "Metal3", *pad)
+            self.pins.append(Pin(lower, pad[0], pad[2], pad[1], bottom=None, height=1.0))
+        else:
+            self.pins.append(Pin(lower, jog_right - 0.45, jog_right - 0.05, low.bottom))
+
+
+class CmimDown:
+    """A cap_cmim whose bottom plate reaches down on Metal5 on the left and top plate on the right."""
+
+    def __init__(self, canvas, size, x, y, top_net, bottom_net, tracks):
+        self.cell = canvas.pcell("cmim", {"w": f"{size.w:g}u", "l": f"{size.l:g}u"})
+        canvas.place(self.cell, x, y)
+        w = size.w
+        plate = canvas.shapes_of(self.cell, "TopMetal1")[0].moved(x, y)
+        landing = (plate.right - 2.0, y - 3.0, plate.right, y - 1.2)
+        riser = min(x + 3.0, landing[0] - 0.6)
+        canvas.box("Metal5", x - 0.6, y, riser, tracks[bottom_net] - TRACK_WIDTH)
+        canvas.box("TopMetal1", landing[0], landing[1], landing[2], plate.bottom + 1.0)
+        canvas.box("Metal5", landing[0], tracks[top_net] - TRACK_WIDTH, landing[2], landing[3])
+        via_stack(canvas, "Metal5", "TopMetal1", *landing)
+        self.left = x - 0.6
+        self.right = x + w + 0.6
+        self.top = y + self.cell.dbbox().top
+        self.plates = [(bottom_net, x - 0.6, riser), (top_net, landing[0], landing[2])]
 
 
 class Cmim:
@@ -270,6 +347,13 @@ def generate(design, name, output):
 
     canvas = Canvas(name)
     levels = range(1, cell.stack + 1)
+
+    # Magic extracts no wire resistance into an npn13G2 and hangs every HBT of a net on the terminal of
+    # the net's resistor or capacitor whose cell came last. The feed resistors stand beside the devices,
+    # so the sense resistors' cell is made first: made after them, it hung the bases 55 ohm of tap
+    # wiring away from their capacitors.
+    sense = cell.rail_source.sense
+    canvas.pcell("rppd", {"w": f"{sense.w:g}u", "l": f"{sense.l:g}u", "b": 0})
     upper_levels = range(2, cell.stack + 1)
 
     # ARRAY PLACEMENT
@@ -362,7 +446,11 @@ def generate(design, name, output):
                           x + STRAP_HALF, high.emitter.top - 0.1)
 
     # CASCODE BASES
-    cap_top = cascode_bases(canvas, cell, rows, centre, bands, verticals)
+    cap_top, taps = cascode_bases(canvas, cell, rows, centre, bands, verticals)
+
+    # UPPER-BASE SOURCE
+    rail_top, rail_right, rail_tracks, rail_spans, vcas_pin = rail_source(
+        canvas, cell, taps, cap_top, lower["dummy_left"].outline.left)
 
     # REFERENCE DIODE
     ref_x = (reference.x - PAD_HALF, reference.x + PAD_HALF)
@@ -444,31 +532,23 @@ def generate(design, name, output):
     # ACCESS LINES
     # Each pin rises on Metal3 to its net's Metal4 track.
     spans = {}
-    for pin in pins:
-        track = tracks[pin.net]
-        if pin.bottom == "Metal2":
-            via_stack(canvas, "Metal2", "Metal3", pin.x0, pin.y, pin.x1, pin.y + 0.3, thin=True)
-        canvas.box("Metal3", pin.x0, pin.y, pin.x1, track)
-        via_stack(canvas, "Metal3", "Metal4", pin.x0, track - TRACK_WIDTH, pin.x1, track, thin=True)
-        low, high = spans.get(pin.net, (pin.x0, pin.x1))
-        spans[pin.net] = (min(low, pin.x0), max(high, pin.x1))
-    for capacitor in caps:
-        for net, x0, x1 in capacitor.plates:
-            via_stack(canvas, "Metal4", "Metal5", x0, tracks[net] - TRACK_WIDTH, x1, tracks[net])
-            low, high = spans.get(net, (x0, x1))
-            spans[net] = (min(low, x0), max(high, x1))
+    access_lines(canvas, pins, caps, tracks, spans)
 
     # RING AND GROUND
     left = min(lower["dummy_left"].outline.left, min(c.left for c in caps)) - RING_MARGIN
-    right = max(lower["dummy_right"].outline.right, x) + RING_MARGIN
+    right = max(lower["dummy_right"].outline.right, x, rail_right) + RING_MARGIN
     bottom = loop_bottom - RING_MARGIN
-    top = cap_top + RING_MARGIN
+    top = rail_top + RING_MARGIN
     ring = ring_around(canvas, left, bottom, right, top)
     spans["GND"] = (left - RING_WIDTH, right + RING_WIDTH)
     for net, (x0, x1) in spans.items():
         canvas.box("Metal4", x0, tracks[net] - TRACK_WIDTH, x1, tracks[net])
+    rail_spans["GND"] = spans["GND"]
+    for net, (x0, x1) in rail_spans.items():
+        canvas.box("Metal4", x0, rail_tracks[net] - TRACK_WIDTH, x1, rail_tracks[net])
     for side in (ring["left"], ring["right"]):
         via_stack(canvas, "Metal1", "Metal4", side[0], tracks["GND"] - TRACK_WIDTH, side[2], tracks["GND"])
+        via_stack(canvas, "Metal1", "Metal4", side[0], rail_tracks["GND"] - TRACK_WIDTH, side[2], rail_tracks["GND"])
         via_stack(canvas, "Metal1", "Metal2", side[0], ground_strip[1], side[2], ground_strip[3])
     canvas.box("Metal2", left - RING_WIDTH, ground_strip[1], ground_strip[0] + 0.1, ground_strip[3])
     canvas.box("Metal2", ground_strip[2] - 0.1, ground_strip[1], right + RING_WIDTH, ground_strip[3])
@@ -483,14 +563,160 @@ def generate(design, name, output):
     for pin in pass_device.pins:
         if pin.net in ("VBIAS", "VDD"):
             canvas.label("Metal4", pin.net, (pin.x0 + pin.x1) / 2, tracks[pin.net] - TRACK_WIDTH / 2)
+    canvas.label("Metal4", "VCAS", (vcas_pin.x0 + vcas_pin.x1) / 2, rail_tracks["VCAS"] - TRACK_WIDTH / 2)
     canvas.label("Metal1", "GND", left - RING_WIDTH / 2, (bottom + top) / 2)
+
 
     canvas.write(output)
     return canvas
 
 
+def rail_source(canvas, cell, taps, bottom, x_start):
+    """The upper-base source above the capacitor row: a channel of Metal4 tracks just above the row, the
+    devices above the channel with their pins dropping to it on Metal3, and the capacitors above the
+    devices with their plates dropping to it on Metal5. Returns the top, the right end, the tracks and
+    the VCAS pin of the first pass device."""
+    source = cell.rail_source
+    levels = range(2, cell.stack + 1)
+    # The bases' tracks lie lowest, so that no capacitor's plate on Metal5 comes down past their pads.
+    nets = [tap.net for tap in taps if tap.metal == "TopMetal1"] + [tap.net for tap in taps if tap.metal == "Metal5"]
+    nets += ["VCAS", "REF"]
+    for level in levels:
+        nets += [f"{net}{level}" for net in ("SENSE", "GATE", "MIRROR", "TAIL")]
+    nets = list(dict.fromkeys(nets + ["GND"]))
+    tracks = {net: bottom + RAIL_GAP + TRACK_WIDTH + index * TRACK_PITCH for index, net in enumerate(nets)}
+    channel_top = max(tracks.values())
+    row = channel_top + 3.0
+    pins = []
+
+    # bases and rails up from the capacitor row
+    spans = {}
+    for tap in taps:
+        track = tracks[tap.net]
+        if tap.metal == "TopMetal1":
+            # TopVia1 needs the whole TopMetal1 width, so the landing reaches past the track on Metal4
+            landing = (tap.x0, track - TRACK_WIDTH - 0.32, tap.x1, track + 0.32)
+            canvas.box(tap.metal, tap.x0, tap.y, tap.x1, landing[3])
+            canvas.box("Metal4", *landing)
+            via_stack(canvas, "Metal4", "TopMetal1", *landing)
+        else:
+            canvas.box(tap.metal, tap.x0, tap.y, tap.x1, track)
+            via_stack(canvas, "Metal4", tap.metal, tap.x0, track - TRACK_WIDTH, tap.x1, track)
+        spans[tap.net] = (min(spans.get(tap.net, (tap.x0, tap.x1))[0], tap.x0), max(spans.get(tap.net, (tap.x0, tap.x1))[1], tap.x1))
+
+    # DEVICES
+    # Each base's sense resistor stands over the base's own tap, or as near it as the one before allows,
+    # so that no base carries a long track.
+    devices = []
+    top = row
+    sensed = []
+    for tap in sorted((tap for tap in taps if tap.net.startswith("BASE")), key=lambda tap: tap.x0):
+        level = int(tap.net[4])
+        x = max(tap.x0, sensed[-1][1] + 2.5) if sensed else tap.x0
+        resistor = Rppd(canvas, source.sense, x, row + 1.81, f"SENSE{level}", tap.net, wide_lower=True)
+        devices.append(resistor)
+        sensed.append((resistor.left, resistor.right))
+        top = max(top, row + 1.81 + source.sense.l + 0.61)
+
+    x = x_start
+    resistors = [(source.reference_top, "VCAS", "REF"), (source.reference_bottom, "REF", "GND")]
+    for level in levels:
+        if source.ground(level) is not None:
+            resistors.append((source.ground(level), f"SENSE{level}", "GND"))
+        resistors += [(source.tail, f"TAIL{level}", "GND"), (source.bleed(level), f"VCAS{level}", "GND")]
+    for size, upper_net, lower_net in resistors:
+        resistor = Rppd(canvas, size, x + 0.5, row + 0.61, upper_net, lower_net)
+        devices.append(resistor)
+        top = max(top, row + 0.61 + size.l + 0.61)
+        x = resistor.right + 2.5
+
+    # npn13G2 pairs, on a ptap
+    for level in levels:
+        for collector, base in ((f"MIRROR{level}", f"SENSE{level}"), (f"GATE{level}", "REF")):
+            left = Npn.left(canvas, source.pair_nx)
+            device = LoopNpn(canvas, source.pair_nx, x + left, row + 3.4, collector, base, f"TAIL{level}")
+            devices.append(device)
+            top = max(top, device.top)
+            x = device.right + 1.0
+    tap = well_tap(canvas, (x, row, x + 1.0, row + 4.0), substrate=True)
+    pins.append(Pin("GND", tap[0] + 0.2, tap[2] - 0.2, tap[1]))
+    x = tap[2] + 3.0
+    if x > sensed[0][0] - 2.5:
+        raise LayoutError("the rail source's resistors and pairs reach the sense resistors over the taps")
+    x = sensed[-1][1] + 3.0
+
+    # PMOS in one NWell on VCAS, an ntap before and after each device
+    well_left = x
+    mos_y = row + 1.6
+
+    def ntap_at(x):
+        ntap = well_tap(canvas, (x + 0.6, mos_y, x + 1.6, mos_y + 4.0), substrate=False)
+        pins.append(Pin("VCAS", ntap[0] + 0.2, ntap[2] - 0.2, ntap[1]))
+        return ntap
+
+    x = ntap_at(x)[2] + 1.5
+    passes = []
+    mos_top = mos_y + 4.0
+    for level in levels:
+        for size, drain, gate in ((source.mirror, f"MIRROR{level}", f"MIRROR{level}"),
+                                  (source.mirror, f"GATE{level}", f"MIRROR{level}"),
+                                  (source.pass_device(level), f"VCAS{level}", f"GATE{level}")):
+            device = Mos(canvas, "pmos", size, x + 1.2, mos_y + 1.0, "VCAS", drain, gate)
+            devices.append(device)
+            if drain == f"VCAS{level}":
+                passes.append(device)
+            mos_top = max(mos_top, mos_y + 1.0 + size.finger_w + 1.0)
+            x = ntap_at(device.right + 1.0)[2] + 1.5
+    top = max(top, mos_top)
+    canvas.box("NWell", well_left, mos_y - 1.2, x - 0.5, mos_top + 0.4)
+    x += 2.0
+    for device in devices:
+        pins += device.pins
+
+    # CAPACITORS
+    caps = []
+    cap_y = top + 4.0
+    capacitors = [(source.supply_bypass, "VCAS", "GND"), (source.reference_cap, "REF", "GND")]
+    for level in levels:
+        capacitors += [(source.compensation, f"GATE{level}", f"VCAS{level}"), (source.bypass, f"VCAS{level}", "GND"),
+                       (source.sense_cap, f"SENSE{level}", "GND")]
+    cap_x = x_start
+    for size, top_net, bottom_net in capacitors:
+        capacitor = CmimDown(canvas, size, cap_x + 0.6, cap_y, top_net, bottom_net, tracks)
+        caps.append(capacitor)
+        top = max(top, capacitor.top)
+        cap_x = capacitor.right + 2.5
+    right = max(x, cap_x)
+
+    # ACCESS LINES
+    # Each pin drops on Metal3 to its net's Metal4 track.
+    access_lines(canvas, pins, caps, tracks, spans)
+    vcas_pin = next(pin for pin in passes[0].pins if pin.net == "VCAS")
+    return top, right, tracks, spans, vcas_pin
+
+
+def access_lines(canvas, pins, caps, tracks, spans):
+    """Each pin on Metal3 to its net's Metal4 track, above or below it, and each capacitor plate on Metal5;
+    spans gathers the extent of every net's track."""
+    for pin in pins:
+        track = tracks[pin.net]
+        if pin.bottom == "Metal2":
+            via_stack(canvas, "Metal2", "Metal3", pin.x0, pin.y, pin.x1, pin.y + pin.height, thin=True)
+        end = track if track > pin.y else track - TRACK_WIDTH
+        canvas.box("Metal3", pin.x0, min(pin.y, end), pin.x1, max(pin.y + pin.height, end))
+        via_stack(canvas, "Metal3", "Metal4", pin.x0, track - TRACK_WIDTH, pin.x1, track, thin=True)
+        low, high = spans.get(pin.net, (pin.x0, pin.x1))
+        spans[pin.net] = (min(low, pin.x0), max(high, pin.x1))
+    for capacitor in caps:
+        for net, x0, x1 in capacitor.plates:
+            via_stack(canvas, "Metal4", "Metal5", x0, tracks[net] - TRACK_WIDTH, x1, tracks[net])
+            low, high = spans.get(net, (x0, x1))
+            spans[net] = (min(low, x0), max(high, x1))
+
+
 def cascode_bases(canvas, cell, rows, centre, bands, verticals):
-    """Feed resistors, split capacitors and VCAS label of every upper level; returns the top of the capacitor row.
+    """Feed resistors and split capacitors of every upper level; returns the top of the capacitor row and the
+    taps of the bases and rails for the rail source above it.
 
     Each base rises on its own metal to a pad in the centre of its row, then on TopMetal1 over the
     rows and bands above to its capacitor.
@@ -524,6 +750,7 @@ def cascode_bases(canvas, cell, rows, centre, bands, verticals):
         inner += outline.right + PAIR_GAP - outline.left
 
     cap_top = cap_bottom
+    taps = []
     for level in upper_levels:
         row = rows[level - 1]
         y = row["y"]
@@ -544,9 +771,15 @@ def cascode_bases(canvas, cell, rows, centre, bands, verticals):
             canvas.box("TopMetal1", min(pad[0], riser_x - PAD / 2), pad[1], max(pad[2], riser_x + PAD / 2), pad[3])
             canvas.box("TopMetal1", riser_x - PAD / 2, pad[1], riser_x + PAD / 2, cap_bottom + plate.bottom + 1.0)
 
-            # capacitor, its plate over the riser
+            # capacitor, its plate over the riser, and the base's tap to the rail source above
             cap_x = centre - inner - size.w if sign < 0 else centre + inner
             canvas.place(capacitor, cap_x, cap_bottom)
+            middle = cap_x + (plate.left + plate.right) / 2
+            taps.append(Tap(f"BASE{level}{half}", "TopMetal1", middle - PAD / 2, middle + PAD / 2, cap_bottom + plate.top - 0.5))
+            if level != cell.stack and sign < 0:
+                outline = capacitor.dbbox()
+                taps.append(Tap(f"VCAS{level}", "Metal5", cap_x + outline.left + 0.6, cap_x + outline.left + 1.6,
+                                cap_bottom + outline.top - 0.5))
             edge = centre + sign * (inner - 0.6)
             tabs.append((min(edge, edge + sign * 2.0), max(edge, edge + sign * 2.0)))
 
@@ -581,7 +814,7 @@ def cascode_bases(canvas, cell, rows, centre, bands, verticals):
             canvas.box("Metal3", line - LINE_HALF, crossbar_y[0], line + LINE_HALF, cap_bottom + 0.4)
             canvas.box("Metal5", centre - joint, cap_bottom - 0.6, centre + joint, cap_bottom + size.l + 0.6)
             via_stack(canvas, "Metal3", "Metal5", line - LINE_HALF, cap_bottom - 0.6, line + LINE_HALF, cap_bottom + 0.4)
-            canvas.label("Metal5", f"VCAS{level}", centre, cap_bottom + size.l / 2)
+            taps.append(Tap(f"VCAS{level}", "Metal5", centre - 0.5, centre + 0.5, cap_bottom + size.l))
         else:
             canvas.box("Metal3", line - LINE_HALF, crossbar_y[0], line + LINE_HALF, bar[1])
             canvas.box("Metal4", tabs[0][0], bar[0], tabs[1][1], bar[1])
@@ -589,9 +822,8 @@ def cascode_bases(canvas, cell, rows, centre, bands, verticals):
             for x0, x1 in tabs:
                 canvas.box("Metal5", x0, bar[0], x1, cap_bottom - 0.6)
                 via_stack(canvas, "Metal4", "Metal5", x0, bar[0], x1, bar[1])
-            canvas.label("Metal5", f"VCAS{level}", (tabs[1][0] + tabs[1][1]) / 2, (bar[0] + bar[1]) / 2)
         cap_top = max(cap_top, cap_bottom + capacitor.dbbox().top)
-    return cap_top
+    return cap_top, taps
 
 
 def well_tap(canvas, box, substrate):

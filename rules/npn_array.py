@@ -32,7 +32,7 @@ class Device:
     collector: object = None    # net keys: cluster id in the GDS, net name in a netlist
     base: object = None
     emitter: object = None
-    role: str = ""          # "P", "N", "reference" or "dummy"
+    role: str = ""          # "P", "N", "reference", "loop" or "dummy"
     points: tuple = ()      # centres of the collector, base and emitter bars
 
     @property
@@ -199,7 +199,8 @@ def assign(found, ports, labels):
     A device whose base or collector carries a port label of a half belongs to that half. A dummy has
     collector and base on GND. A device stacked on a half's device, emitter to collector, belongs to
     the same half, so the middle levels need no label of their own. The stacks are never followed
-    through GND. Whatever is left is taken for the reference.
+    through GND. Of what is left, two devices on a tail of their own are a bias loop's pair, and the rest
+    is taken for the reference.
     """
     def halves(net):
         return {ports[name] for name in labels.get(net, ()) if name in ports}
@@ -235,7 +236,18 @@ def assign(found, ports, labels):
             elif other.role in HALVES and other.role != device.role:
                 raise RuleError(f"{other.where()} is stacked with devices of both halves")
 
-    for device in found:
+    # The bias loops' own devices come in pairs on a tail of their own, with different bases. Anything
+    # else left over counts as a reference, so that a stray device (a level cut off its stack) fails.
+    left = [device for device in found if device.role == ""]
+    tails = defaultdict(list)
+    for device in left:
+        if not on_ground(device.emitter, labels):
+            tails[device.emitter].append(device)
+    for pair in tails.values():
+        if len(pair) == 2 and pair[0].base != pair[1].base and all(d.collector != d.base for d in pair):
+            for device in pair:
+                device.role = "loop"
+    for device in left:
         if device.role == "":
             device.role = "reference"
     return found

@@ -32,32 +32,37 @@ def load_bench(name="pa_cell_bias"):
 
 # PORTS AND INPUTS
 
-def test_ports_take_the_supply_and_rails_of_the_design():
+def test_ports_take_the_supplies_of_the_design():
     module = load_bench()
     cell = design.load().pa_cell
     lines = module.port_lines(cell)
     assert f"VCCP outp 0 {cell.vcc:g}" in lines and f"VCCN outn 0 {cell.vcc:g}" in lines
-    assert [line for line in lines if line.startswith("VCAS")] == [
-        f"VCAS{level} vcas{level} 0 {cell.rail(level):g}" for level in range(2, cell.stack + 1)]
+    assert [line for line in lines if "cas" in line.lower()] == [f"VCAS vcas 0 {cell.rail_source.supply:g}"]
+    assert cell.rail_source.supply == 2.5
     assert "VPORT vbias tap 0" in lines and "RTAPP tap inp 2" in lines and "RTAPN tap inn 2" in lines
     deck = module.Bench(Path("."), "header.spice", "cell.spice", cell).deck("rest", "op")
-    assert "XDUT inp inn outp outn vcas2 vcas3 vbias vdd 0 pa_cell" in deck
+    assert "XDUT inp inn outp outn vcas vbias vdd 0 pa_cell" in deck
 
 
-def test_ports_follow_a_changed_design(variant):
+def test_ports_follow_a_changed_supply_and_not_the_targets(variant):
     module = load_bench()
     variant("pa_cell.vcc", 1.6)
-    cell = design.parse(variant("pa_cell.cascode.rails", [1.3, 1.9])).aux_cell
+    variant("pa_cell.cascode.rails", [1.3, 1.9])
+    cell = design.parse(variant("pa_cell.rail_source.supply", 2.4)).aux_cell
     lines = module.port_lines(cell, "a")
-    assert "VaCCP aoutp 0 1.6" in lines
-    assert "VaCAS2 avcas2 0 1.3" in lines and "VaCAS3 avcas3 0 1.9" in lines
+    assert "VaCCP aoutp 0 1.6" in lines and "VaCAS avcas 0 2.4" in lines
+    assert not any(target in line.split() for line in lines for target in ("1.3", "1.9"))
     assert "RaTAPN atap ainn 2" in lines
 
 
-def test_ports_refuse_one_the_bench_cannot_hold(monkeypatch):
+@pytest.mark.parametrize("ports, port", [
+    (["INP", "TRIM", "GND"], "TRIM"),
+    (["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VBIAS", "VDD", "GND"], "VCAS2"),
+])
+def test_ports_refuse_one_the_bench_cannot_hold(monkeypatch, ports, port):
     module = load_bench()
-    monkeypatch.setattr(module.schematic, "pa_cell_ports", lambda cell: ["INP", "TRIM", "GND"])
-    with pytest.raises(bias.BiasError, match="no source for the port TRIM of pa_cell"):
+    monkeypatch.setattr(module.schematic, "pa_cell_ports", lambda cell: ports)
+    with pytest.raises(bias.BiasError, match=f"no source for the port {port} of pa_cell"):
         module.port_lines(design.load().pa_cell)
 
 
@@ -67,7 +72,9 @@ def test_core_deck_holds_both_cells_on_the_core_ports():
     deck = module.deck(plan, "header.spice", "core.spice")
     nodes = ["0" if port == "GND" else port.lower() for port in schematic.core_ports(plan)]
     assert f"XDUT {' '.join(nodes)} doherty28_core" in deck
-    assert f"VmCAS3 mvcas3 0 {plan.pa_cell.rail(3):g}" in deck and f"VaCAS3 avcas3 0 {plan.aux_cell.rail(3):g}" in deck
+    assert f"VmCAS mvcas 0 {plan.pa_cell.rail_source.supply:g}" in deck
+    assert f"VaCAS avcas 0 {plan.aux_cell.rail_source.supply:g}" in deck
+    assert "vcas2" not in deck.lower() and "vcas3" not in deck.lower()
     assert "let a_iq_n = -i(vaccn)" in deck and "let m_vb_p = v(minp)" in deck
 
 
@@ -91,6 +98,8 @@ def environment(monkeypatch, tmp_path, netlist):
     ("pa_cell_bias", [], "none.spice", "cannot read the netlist"),
     ("pa_cell_bias", ["--design", "tests/cases/design_garbled.toml"], "bias_loop.spice", "design_garbled.toml"),
     ("core_bias", [], "core_ports_swapped.spice", "AVBIAS AVCAS3 VDD GND, the bench expects"),
+    ("core_bias", [], "core_vcas_swapped.spice", "AVBIAS AVCAS VDD GND, the bench expects"),
+    ("pa_cell_bias", [], "pa_cell_rail_ports.spice", "VCAS2 VCAS3 VBIAS VDD GND, the bench expects INP INN OUTP OUTN VCAS VBIAS"),
     ("pa_cell_bias", [], "pa_cell_garbled.spice", "not UTF-8 text"),
     ("core_bias", [], "pa_cell_garbled.spice", "not UTF-8 text"),
     ("core_bias", [], "bias_aux_loop.spice", "no subcircuit doherty28_core"),
@@ -289,6 +298,32 @@ def test_source_capability_holds_the_port_10_mv_down_in_a_second_run(runs, monke
     loaded = bench.rest("check", sink=figures["source_ma"] - figures["rest_feed_ma"])
     assert (rest - loaded["vbias"]) * 1e3 == pytest.approx(10.0, abs=0.5)
     assert loaded["feed"] * 1e3 == pytest.approx(figures["source_ma"], rel=0.01)
+
+
+SOURCE_NETS = ("ref", "vcas2", "vcas3", "tail2", "tail3", "base2p", "base2n", "base3p", "base3n")
+
+
+def test_the_vcas_port_feeds_the_cell_own_source_that_holds_the_upper_bases(runs, monkeypatch, tmp_path):
+    header = setup(runs, "pa_cell", monkeypatch)
+    cell = design.load().pa_cell
+    source = cell.rail_source
+    bench = load_bench().Bench(tmp_path, str(header), str(ROOT / "schematic" / "pa_cell.spice"), cell)
+    lets = "\n".join(f"let n_{net} = v(xdut.{net})" for net in SOURCE_NETS)
+    bench.run("source", f"op\nlet supply = -i(vcas)\n{lets}\nprint supply {' '.join(f'n_{net}' for net in SOURCE_NETS)}")
+    point = ngspice.values(bench.last)
+
+    for level in (2, 3):
+        bases = (point[f"n_base{level}p"] + point[f"n_base{level}n"]) / 2
+        assert abs(bases - cell.rail(level)) < 10e-3
+
+    # the reference divider, then each level's bleed, tail and feed into its two bases; the pair's base
+    # currents are left out
+    hand = (source.supply - point["n_ref"]) / rppd_ohm(source.reference_top)
+    for level in (2, 3):
+        rail = point[f"n_vcas{level}"]
+        hand += rail / rppd_ohm(source.bleed(level)) + point[f"n_tail{level}"] / rppd_ohm(source.tail)
+        hand += sum(rail - point[f"n_base{level}{half}"] for half in "pn") / rppd_ohm(cell.cascode_feed)
+    assert point["supply"] == pytest.approx(hand, rel=0.05)
 
 
 def test_core_holds_each_cell_as_its_own_bench_does(runs):

@@ -73,11 +73,18 @@ LIMITS = [
 
 
 def with_stack(data, stack):
-    """The design at another stack height, with one capacitor and rail a level above the first."""
+    """The design at another stack height, with one capacitor, rail, sense divider and bleed a level above
+    the first, and a supply that suits the rails."""
     cascode = data["pa_cell"]["cascode"]
+    source = data["pa_cell"]["rail_source"]
+    upper = max(stack - 1, 0)
     data["pa_cell"]["stack"] = stack
-    cascode["caps"] = [{"w": 8.0, "l": 8.0}] * max(stack - 1, 0)
-    cascode["rails"] = [1.0 + 0.5 * level for level in range(max(stack - 1, 0))]
+    cascode["caps"] = [{"w": 8.0, "l": 8.0}] * upper
+    cascode["rails"] = [1.0 + 0.5 * level for level in range(upper)]
+    source["sense_ground"] = [{}] + [{"w": 0.5, "l": 48.0}] * (upper - 1)
+    source["bleeds"] = [{"w": 0.5, "l": 9.0}] * upper
+    source["passes"] = [{"w": 32.0, "l": 0.5, "ng": 8}] * upper
+    source["supply"] = 2.0      # 1.0 V over the lowest rail, 0.5 V over the highest at stack 3
     return data
 
 
@@ -148,6 +155,15 @@ def test_auxiliary_takes_the_main_stack_and_supplies():
     assert [cell.name for cell in loaded.cells] == ["pa_cell", "aux_cell"]
 
 
+def test_auxiliary_takes_the_main_rail_source(variant):
+    loaded = design.load()
+    assert loaded.aux_cell.rail_source == loaded.pa_cell.rail_source
+
+    changed = design.parse(variant("pa_cell.rail_source.supply", 2.4))
+    assert changed.aux_cell.rail_source.supply == 2.4
+    assert changed.aux_cell.rail_source == changed.pa_cell.rail_source
+
+
 def test_alpha_that_leaves_part_of_a_device(variant):
     rejects(variant("aux_cell.alpha", 1.1), "aux_cell.alpha = 1.1: alpha times the main cell's 4 devices")
 
@@ -211,3 +227,72 @@ def test_any_order_of_the_halves(variant, columns):
 def test_mos_finger_off_grid(variant):
     # 4.01 um over 2 fingers puts each finger at 2.005 um
     rejects(variant("pa_cell.loop.pair", {"w": 4.01, "l": 1.0, "ng": 2}), "pa_cell.loop.pair: finger width")
+
+
+# RAIL SOURCE
+
+def test_rail_source_of_committed_design():
+    source = design.load().pa_cell.rail_source
+    assert source.supply == 2.5
+    assert source.reference_top == design.Plate(0.5, 32.6)
+    assert source.reference_bottom == design.Plate(0.5, 40.2)
+    assert source.pair_nx == 1
+    assert source.pass_device(2) == design.Mos(32.0, 0.5, 8)
+    assert source.pass_device(3) == design.Mos(64.0, 0.5, 16)
+    assert source.mirror == design.Mos(2.0, 2.0, 1)
+    assert source.ground(2) is None
+    assert source.ground(3) == design.Plate(0.5, 21.3)
+    assert [source.bleed(level) for level in (2, 3)] == [design.Plate(0.5, 9.0), design.Plate(0.5, 10.5)]
+    assert source.supply_bypass == design.Plate(20.0, 20.0)
+
+
+def supply_bound(data, bound, margin):
+    """A supply `margin` V past (positive) or inside (negative) one bound set by the rails."""
+    rails = data["pa_cell"]["cascode"]["rails"]
+    if bound == "lowest":
+        return round(min(rails) + design.LV_MOS_MAX_V + margin, 6)
+    return round(max(rails) + design.SOURCE_HEADROOM_V - margin, 6)
+
+
+@pytest.mark.parametrize("bound", ["lowest", "highest"])
+def test_supply_past_bound(design_data, variant, bound):
+    supply = supply_bound(design_data, bound, 0.01)
+    message = rf"pa_cell\.rail_source\.supply = {re.escape(str(supply))} V lies .* over the {bound} rail"
+    with pytest.raises(DesignError, match=message):
+        design.parse(variant("pa_cell.rail_source.supply", supply))
+
+
+@pytest.mark.parametrize("bound", ["lowest", "highest"])
+def test_supply_inside_bound(design_data, variant, bound):
+    supply = supply_bound(design_data, bound, -0.01)
+    assert design.parse(variant("pa_cell.rail_source.supply", supply)).pa_cell.rail_source.supply == supply
+
+
+def test_missing_rail_source(design_data):
+    del design_data["pa_cell"]["rail_source"]
+    rejects(design_data, "pa_cell: missing table [rail_source]")
+
+
+@pytest.mark.parametrize("entry", ["sense_ground", "bleeds", "passes"])
+@pytest.mark.parametrize("change", ["short", "long"])
+def test_rail_source_entry_a_level(design_data, entry, change):
+    entries = design_data["pa_cell"]["rail_source"][entry]
+    if change == "short":
+        entries.pop()
+    else:
+        entries.append({"w": 0.5, "l": 9.0})
+    rejects(design_data, f"pa_cell.rail_source.{entry}: give one entry for each of the 2 upper levels")
+
+
+@pytest.mark.parametrize("entry, value, message", [
+    ("pa_cell.rail_source.supply", "2.5", "pa_cell.rail_source.supply: '2.5' is not a number"),
+    ("pa_cell.rail_source.pair_nx", "1", "pa_cell.rail_source.pair_nx: '1' is not a number"),
+    ("pa_cell.rail_source.tail", {"w": 0.5, "l": "66"}, "pa_cell.rail_source.tail.l: '66' is not a number"),
+    ("pa_cell.rail_source.bleeds", [{"w": 0.5, "l": 9.0}, {"w": "0.5", "l": 25.0}],
+     "pa_cell.rail_source.bleeds[1].w: '0.5' is not a number"),
+    ("pa_cell.rail_source.sense_ground", [{}, "none"], "pa_cell.rail_source: [sense_ground[1]] must be a table"),
+    ("pa_cell.rail_source.reference", {"top": {"w": 0.5, "l": 29.0}},
+     "pa_cell.rail_source.reference: missing table [bottom]"),
+])
+def test_garbled_rail_source_entry(variant, entry, value, message):
+    rejects(variant(entry, value), message)

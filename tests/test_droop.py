@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from doherty import bias, design, droop, ngspice, schematic
+from doherty import bias, design, droop, ngspice, schematic, settle
 from doherty.droop import DroopError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,8 +111,8 @@ def test_next_drive_refuses_drives_off_the_ladder():
 
 # EFFICIENCY AND LINES
 
-def test_efficiency_counts_every_rail():
-    # 20 mW out of 1.8 V x 50 mA and two rails of 0.2 mA
+def test_efficiency_sums_the_supplies_it_is_given():
+    # 20 mW out of 1.8 V x 50 mA and two supplies of 0.2 mA
     supplies = [(1.8, 0.05), (1.45, 0.2e-3), (2.05, 0.2e-3)]
     assert droop.efficiency(0.02, supplies) == pytest.approx(0.02 / (0.09 + 0.29e-3 + 0.41e-3))
 
@@ -147,27 +147,29 @@ def test_largest_line_refuses(amplitudes, message):
 
 # BENCH SETTINGS
 
-def test_rails_and_nodes_come_from_the_design(design_data):
+def test_the_supply_and_nodes_come_from_the_design(design_data):
     cell = design.parse(design_data).pa_cell
     rails = droop.rails(cell)
-    assert rails == dict(zip(["VCAS2", "VCAS3"], design_data["pa_cell"]["cascode"]["rails"]))
+    assert rails == {"VCAS": design_data["pa_cell"]["rail_source"]["supply"]} == {"VCAS": 2.5}
     assert droop.bench_nodes(schematic.pa_cell_ports(cell), rails) == [
-        "inp", "inn", "outp", "outn", "vcas2", "vcas3", "vbias", "vdd", "0"]
+        "inp", "inn", "outp", "outn", "vcas", "vbias", "vdd", "0"]
 
 
-def test_a_changed_rail_reaches_the_bench(variant):
-    cell = design.parse(variant("pa_cell.cascode.rails", [1.5, 2.1])).pa_cell
-    assert droop.rails(cell) == {"VCAS2": 1.5, "VCAS3": 2.1}
+def test_a_changed_supply_reaches_the_bench_and_the_targets_do_not(variant):
+    variant("pa_cell.cascode.rails", [1.5, 2.1])
+    cell = design.parse(variant("pa_cell.rail_source.supply", 2.6)).pa_cell
+    assert droop.rails(cell) == {"VCAS": 2.6}
 
 
 @pytest.mark.parametrize("ports, message", [
-    (["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VSPARE", "VBIAS", "VDD", "GND"], "port VSPARE has no node"),
-    (["INP", "INN", "OUTP", "OUTN", "VCAS2", "VBIAS", "VDD", "GND"], "no port VCAS3"),
-    (["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VDD", "GND"], "no port VBIAS"),
+    (["INP", "INN", "OUTP", "OUTN", "VCAS", "VSPARE", "VBIAS", "VDD", "GND"], "port VSPARE has no node"),
+    (["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VBIAS", "VDD", "GND"], "port VCAS2 has no node"),
+    (["INP", "INN", "OUTP", "OUTN", "VBIAS", "VDD", "GND"], "no port VCAS"),
+    (["INP", "INN", "OUTP", "OUTN", "VCAS", "VDD", "GND"], "no port VBIAS"),
 ])
 def test_ports_that_do_not_fit_the_bench_fail(ports, message):
     with pytest.raises(DroopError, match=message):
-        droop.bench_nodes(ports, {"VCAS2": 1.45, "VCAS3": 2.05})
+        droop.bench_nodes(ports, {"VCAS": 2.5})
 
 
 def test_an_unknown_cell_fails(design_data):
@@ -226,14 +228,70 @@ def test_the_bench_takes_each_cell_from_the_design(design_data, name):
     setup = module.Setup(parsed, name, schematic.pa_cell(parsed, getattr(parsed, name)))
     supplies = setup.supplies().split("\n")
     assert supplies[0].startswith(f".param vcc={design_data['pa_cell']['vcc']:g} load=35 winding=8.5")
-    assert supplies[1:3] == ["VCAS2 vcas2 0 1.45", "VCAS3 vcas3 0 2.05"]
+    assert supplies[1:] == ["VCAS vcas 0 2.5", ""]
     assert "base3n" in setup.bias_nodes and ("fb" in setup.bias_nodes) == (name == "aux_cell")
-    assert "i(vcas3)" in setup.saved
+    # the rails are held, so they come out of the cell beside the holds
+    assert {"i(vcas)", "i(vvdd)", "v(vdd)", "v(vcas2)", "v(vcas3)"} <= set(setup.saved)
+    assert setup.upper_rails == {2: "v(vcas2)", 3: "v(vcas3)"}
+
+
+def test_every_node_the_bench_reads_inside_the_cell_is_a_net_of_the_committed_schematic():
+    module = bench()
+    parsed = design.load()
+    for name in droop.CELLS:
+        text = (ROOT / "schematic" / f"{name}.spice").read_text()
+        setup = module.Setup(parsed, name, text)
+        nets = {field.lower() for line in text.split("\n") if line.startswith("X") for field in line.split()[1:]}
+        inside = [vector[len("v(xdut."):-1] for vector in setup.saved if vector.startswith("v(xdut.")]
+        brought = [vector[2:-1] for vector in setup.upper_rails.values()]
+        assert "base2p" in inside and brought == ["vcas2", "vcas3"]
+        assert [net for net in inside + brought if net not in nets] == []
+
+
+def window(levels, swing=1.0, count=3, per_cycle=400):
+    """A window of whole cycles at 28 GHz: each vector of levels held at its value, and the outputs swinging
+    `swing` V peak in opposite phase about VCC."""
+    period = 1 / 28e9
+    times = numpy.linspace(0, count * period, count * per_cycle + 1)
+    sine = swing * numpy.sin(2 * numpy.pi * times / period)
+    vectors = {name: numpy.full(times.size, value) for name, value in levels.items()}
+    vectors.update({"v(outp)": 1.8 + sine, "v(outn)": 1.8 - sine})
+    return settle.Window(times, vectors, period, 0.0, count)
+
+
+# 1 V peak on each side into 35 ohm is 2^2 / 70 = 57.14 mW; VCC 1.8 V x 50 mA is 90 mW, VCAS 2.5 V x
+# 2 mA is 5 mW, VDD 1.2 V x 3 mA is 3.6 mW
+PSAT_LEVELS = {"i(vcc)": -0.05, "i(vcas)": -2e-3, "i(vvdd)": -3e-3, "v(vdd)": 1.2}
+
+
+def test_efficiency_takes_vcc_power_alone(design_data):
+    setup = bench().Setup(design.parse(design_data), "pa_cell", schematic.pa_cell(design.parse(design_data)))
+    figures = setup.figures(window(PSAT_LEVELS))
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(57.142857), abs=1e-6)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 57.142857 / 90.0, rel=1e-6)       # 63.49 %
+    assert figures["efficiency_pct"] != pytest.approx(100 * 57.142857 / 95.0, rel=1e-3)       # 60.15 % with VCAS
+
+
+def test_the_supplies_drawn_by_hand(design_data):
+    setup = bench().Setup(design.parse(design_data), "pa_cell", schematic.pa_cell(design.parse(design_data)))
+    psat = window(PSAT_LEVELS)
+    drawn = setup.drawn(psat.mean, psat.mean("v(vdd)"))
+    assert drawn == {"vcc": pytest.approx((0.05, 0.09)), "vcas": pytest.approx((2e-3, 5e-3)),
+                     "vdd": pytest.approx((3e-3, 3.6e-3))}
+
+
+def test_a_supply_current_the_run_did_not_save_fails(design_data):
+    setup = bench().Setup(design.parse(design_data), "pa_cell", schematic.pa_cell(design.parse(design_data)))
+    levels = {name: value for name, value in PSAT_LEVELS.items() if name != "i(vcas)"}
+    with pytest.raises(settle.SettleError, match=r"did not save i\(vcas\)"):
+        setup.drawn(window(levels).mean, 1.2)
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "no subcircuit aux_cell"),
     (".subckt aux_cell INP INN OUTP OUTN VCAS2 VBIAS VDD GND\n.ends aux_cell\n", "has the ports"),
+    (".subckt aux_cell INP INN OUTP OUTN VCAS2 VCAS3 VBIAS VDD GND\n.ends aux_cell\n",
+     "the bench expects INP INN OUTP OUTN VCAS VBIAS VDD GND"),
 ])
 def test_a_netlist_that_is_not_the_cell_fails(design_data, text, message):
     with pytest.raises(bias.BiasError, match=message):

@@ -17,8 +17,7 @@ GRID_NM = 5
 PARALLEL = 4                # KLayout runs at a time
 
 # metal of each port label (GDS layer number)
-PORT_METALS = {"INP": 50, "INN": 67, "OUTP": 50, "OUTN": 67, "VCAS2": 67, "VCAS3": 67,
-               "VBIAS": 50, "VDD": 50, "GND": 8}
+PORT_METALS = {"INP": 50, "INN": 67, "OUTP": 50, "OUTN": 67, "VCAS": 50, "VBIAS": 50, "VDD": 50, "GND": 8}
 
 BAD = {
     "nx0": (CASES / "design_nx0.toml", "pa_cell", "pa_cell.hbt.nx = 0"),
@@ -178,8 +177,7 @@ def test_top_cell_is_named_after_the_cell(layouts, name):
 def test_port_labels_on_their_metals(layouts, name):
     cell = power_cell(name)
     expected = {port: [PORT_METALS[port]] for port in
-                ["INP", "INN", "OUTP", "OUTN", *(f"VCAS{level}" for level in range(2, cell.stack + 1)),
-                 "VBIAS", "VDD", "GND"]}
+                ["INP", "INN", "OUTP", "OUTN", "VCAS", "VBIAS", "VDD", "GND"]}
     assert labels(layouts[name]) == expected
 
 
@@ -188,21 +186,30 @@ def test_device_counts(layouts, name):
     cell = power_cell(name)
     upper = cell.stack - 1
     offset = 2 if cell.offset else 0
+    grounds = sum(cell.rail_source.ground(level) is not None for level in range(2, cell.stack + 1))
+    # the rail source: a pair, two sense resistors, a tail, a bleed and three capacitors a level, the
+    # reference divider and its two capacitors, and a sense ground where the level's target lies over REF
     assert instances(layouts[name]) == {
-        "npn13G2": cell.stack * (2 * cell.devices + 2) + 1,
-        "rppd": 2 * upper + 3 + offset,
-        "cmim": 2 * upper + 3,
+        "npn13G2": cell.stack * (2 * cell.devices + 2) + 1 + 2 * upper,
+        "rppd": 2 * upper + 3 + offset + 2 + 4 * upper + grounds,
+        "cmim": 2 * upper + 3 + 2 + 3 * upper,
         "nmos": 2,
-        "pmos": 3,
+        "pmos": 3 + 3 * upper,
     }
 
 
 @pytest.mark.parametrize("name", GOOD)
 def test_one_row_per_level(layouts, name):
     layout = layouts[name]
-    rows = {round(instance.dcplx_trans.disp.y, 3) for instance in layout.top_cell().each_inst()
-            if instance.cell.basic_name() == "npn13G2"}
-    assert len(rows) == power_cell(name).stack
+    rows = {}
+    for instance in layout.top_cell().each_inst():
+        if instance.cell.basic_name() == "npn13G2":
+            y = round(instance.dcplx_trans.disp.y, 3)
+            rows[y] = rows.get(y, 0) + 1
+    cell = power_cell(name)
+    # a row a level, and the rail source's pairs in a row of their own above them
+    assert len(rows) == cell.stack + 1
+    assert rows[max(rows)] == 2 * (cell.stack - 1)
 
 
 @pytest.mark.parametrize("name", GOOD)

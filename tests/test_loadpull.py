@@ -1,11 +1,13 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy
 import pytest
 
-from doherty import design, loadpull, settle
+from doherty import design, loadpull, schematic, settle
+from doherty.droop import DroopError
 from doherty.loadpull import Load, LoadPullError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,6 +107,11 @@ def test_twice_the_load_keeps_its_tuning():
 
 # STRESS
 
+def source_pair(name):
+    """Whether an instance is a device of the pair of a loop of the upper-base source."""
+    return re.fullmatch(r"xq[sr]\d+", name, re.I) is not None
+
+
 NETLIST = """* two levels, a reference and a dummy
 .subckt pa_cell INP INN OUTP OUTN VCAS2 VBIAS VDD GND
 X1 mid1 INP GND GND npn13g2 nx=10
@@ -128,6 +135,14 @@ def test_a_middle_level_is_named():
         "R1 a b 10", "X7 OUTP base3p mid3 GND npn13g2 nx=10")
     found = {device.name: device.level for device in loadpull.devices(text, "pa_cell")}
     assert found["X2"] == "middle2" and found["X7"] == "upper"
+
+
+def test_the_committed_cell_gives_its_stack_and_not_the_pair_of_its_upper_base_source():
+    text = (ROOT / "schematic" / "pa_cell.spice").read_text()
+    found = loadpull.devices(text, "pa_cell")
+    levels = [device.level for device in found]
+    assert {level: levels.count(level) for level in set(levels)} == {"lower": 8, "middle2": 8, "upper": 8, "reference": 1}
+    assert not [device.name for device in found if source_pair(device.name)]
 
 
 def test_a_device_on_an_unknown_base_fails():
@@ -299,6 +314,34 @@ def test_the_upper_base_capacitors_are_resized():
         module.resize_caps(text, {2: 8.0, 3: 6.0})
 
 
+def test_the_drawn_cell_takes_vcas_on_a_node_of_its_own():
+    module = bench()
+    ports = ["INP", "INN", "OUTP", "OUTN", "VCAS", "VBIAS", "VDD", "GND"]
+    assert module.outer_nodes(ports, {"VCAS": (0.0, 2.5)}) == ["inp", "inn", "outp", "outn", "vcas", "vbias", "vdd", "0"]
+    with pytest.raises(LoadPullError, match="port VCAS has no node"):
+        module.outer_nodes(ports, {})
+
+
+@pytest.mark.parametrize("vcas, message", [
+    ({"VCAS": (0.0, 2.5), "VCAS2": (1 / 3, 0.85)}, "the option sets VCAS2, which the cell has no port for"),
+    ({"VCAS2": (1 / 3, 0.85), "VCAS3": (2 / 3, 0.85)}, "port VCAS has no node"),
+])
+def test_an_option_that_sets_a_port_the_cell_lacks_is_refused(vcas, message):
+    ports = ["INP", "INN", "OUTP", "OUTN", "VCAS", "VBIAS", "VDD", "GND"]
+    with pytest.raises(LoadPullError, match=message):
+        bench().outer_nodes(ports, vcas)
+
+
+def test_a_hand_set_rail_option_on_the_drawn_cell_is_refused(design_data, tmp_path):
+    module = bench()
+    parsed = design.parse(design_data)
+    drawn = (ROOT / "schematic" / "pa_cell.spice").read_text()
+    settings = dict(module.settings_of("stack3_a", parsed), schematic=False)
+    with pytest.raises(LoadPullError, match="port VCAS has no node"):
+        module.prepare(tmp_path, tmp_path / "header.spice", drawn, "stack3_a", settings, loadpull.loads([(30, 95)]),
+                       "typical")
+
+
 def test_the_bench_nodes_of_each_option():
     module = bench()
     ports = ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VBIAS", "VDD", "GND"]
@@ -325,26 +368,70 @@ def test_the_drawn_cell_takes_the_design_supplies(design_data):
     settings = module.settings_of("as_drawn", design.parse(design_data))
     cell = design_data["pa_cell"]
     assert settings["stack"] == cell["stack"] and settings["vcc"] == (cell["vcc"],)
-    assert [module.rail_volts(settings["vcas"][port], cell["vcc"]) for port in ("VCAS2", "VCAS3")] == cell["cascode"]["rails"]
+    assert settings["vcas"] == {"VCAS": (0.0, cell["rail_source"]["supply"])}
+    assert module.rail_volts(settings["vcas"]["VCAS"], cell["vcc"]) == 2.5
     assert not settings["schematic"] and settings["cap"] is None
 
 
 def test_a_changed_design_reaches_the_drawn_option(variant):
     module = bench()
     variant("pa_cell.vcc", 2.0)
-    settings = module.settings_of("as_drawn", design.parse(variant("pa_cell.cascode.rails", [1.52, 2.19])))
+    variant("pa_cell.cascode.rails", [1.52, 2.19])
+    settings = module.settings_of("as_drawn", design.parse(variant("pa_cell.rail_source.supply", 2.6)))
     assert settings["vcc"] == (2.0,)
-    assert {port: module.rail_volts(rail, 2.0) for port, rail in settings["vcas"].items()} == {"VCAS2": 1.52, "VCAS3": 2.19}
+    assert {port: module.rail_volts(rail, 2.0) for port, rail in settings["vcas"].items()} == {"VCAS": 2.6}
 
 
-def test_the_stack_of_2_runs_from_the_schematic_and_the_stack_of_3_extracted(design_data):
+def test_the_rails_set_by_hand_run_the_ports_form_and_the_source_options_the_drawn_cell(design_data):
     module = bench()
     parsed = design.parse(design_data)
+    drawn = {"as_drawn", "source_a", "source_grid"}
     for option in module.OPTIONS:
         settings = module.settings_of(option, parsed)
-        assert settings["schematic"] == (settings["stack"] == 2), option
+        by_hand = any(port != "VCAS" for port in settings["vcas"])
+        assert settings["schematic"] == by_hand == (option not in drawn), option
         assert settings["stack"] in (2, parsed.pa_cell.stack)
-    assert {"stack2", "cap_8", "cap_16", "rail_015", "as_drawn", "stack3_a", "stack3_b", "stack3_grid"} == set(module.OPTIONS)
+        if option in drawn:
+            assert settings["vcas"] == {"VCAS": (0.0, 2.5)} and settings["vcc"] == (parsed.pa_cell.vcc,)
+    assert drawn | {"stack2", "cap_8", "cap_16", "rail_015", "stack3_a", "stack3_b", "stack3_grid", "division_a",
+                    "division_b"} == set(module.OPTIONS)
+
+
+def test_the_source_options_take_their_loads(design_data):
+    module = bench()
+    parsed = design.parse(design_data)
+    assert module.settings_of("source_a", parsed)["loads"] == ((35.0, 95.0),)
+    assert module.settings_of("source_grid", parsed)["loads"] == module.settings_of("stack3_grid", parsed)["loads"]
+    assert len(module.settings_of("source_grid", parsed)["loads"]) == 7
+
+
+# PORTS FORM
+
+def test_the_ports_form_has_the_rails_as_ports_and_no_source(design_data):
+    module = bench()
+    parsed = design.parse(design_data)
+    lines = module.ports_form(schematic.cell_lines(parsed, parsed.pa_cell), 3)
+    assert lines[0] == ".subckt pa_cell INP INN OUTP OUTN VCAS2 VCAS3 VBIAS VDD GND"
+    names = [line.split()[0] for line in lines if line.startswith("X")]
+    assert not [name for name in names if source_pair(name) or re.fullmatch(r"XMP\d|XRREF[TB]", name)]
+    assert "XQREF" in names
+    assert not any("VCAS" in line.split() or "SENSE2" in line for line in lines)
+    assert len([name for name in names if re.fullmatch(r"XCB[23][PN]", name)]) == 4 and lines[-1] == ".ends pa_cell"
+    # the source's block is all that goes
+    source = schematic.rail_source_lines(parsed.pa_cell)
+    assert len(lines) == len(schematic.cell_lines(parsed, parsed.pa_cell)) - len(source) - 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if line != "* UPPER-BASE SOURCE"], "0 '\\* UPPER-BASE SOURCE' blocks"),
+    (lambda lines: lines + ["* UPPER-BASE SOURCE"], "2 '\\* UPPER-BASE SOURCE' blocks"),
+    (lambda lines: [lines[0].replace(" VCAS ", " VTOP ")] + lines[1:], "not a .subckt with the port VCAS"),
+    (lambda lines: lines[:-1] + ["XCX VCAS GND cap_cmim w=1u l=1u m=1", lines[-1]], "still uses VCAS outside its source"),
+])
+def test_a_cell_the_ports_form_cannot_be_taken_from_fails(design_data, change, message):
+    parsed = design.parse(design_data)
+    with pytest.raises(LoadPullError, match=message):
+        bench().ports_form(change(schematic.cell_lines(parsed, parsed.pa_cell)), 3)
 
 
 @pytest.mark.parametrize("option, side", [("stack2", 11.5), ("cap_8", 8.0), ("cap_16", 16.0), ("rail_015", 11.5)])
@@ -356,6 +443,22 @@ def test_the_writer_draws_each_stack_of_2_option(design_data, option, side):
     assert {device.level for device in loadpull.devices(text, "pa_cell")} == {"lower", "upper", "reference"}
     caps = [line for line in text.split("\n") if line.startswith("xcb2")]
     assert len(caps) == 2 and all(f"w={side:g}u l={side:g}u" in line for line in caps)
+    assert not [line for line in text.split("\n") if source_pair(line.split()[0] if line else "")]
+
+
+@pytest.mark.parametrize("option, sides", [("stack3_a", (11.5, 6.0)), ("stack3_b", (9.5, 6.0)),
+                                           ("stack3_grid", (11.5, 6.0)), ("division_a", (11.5, 6.0)),
+                                           ("division_b", (11.5, 6.0))])
+def test_the_writer_draws_each_stack_of_3_option_in_its_ports_form(design_data, option, sides):
+    module = bench()
+    parsed = design.parse(design_data)
+    text = module.option_schematic(parsed, module.settings_of(option, parsed))
+    assert module.ports_of(text) == ["inp", "inn", "outp", "outn", "vcas2", "vcas3", "vbias", "vdd", "gnd"]
+    assert {device.level for device in loadpull.devices(text, "pa_cell")} == {"lower", "middle2", "upper", "reference"}
+    assert not [line for line in text.split("\n") if source_pair(line.split()[0] if line else "")]
+    for level, side in zip((2, 3), sides):
+        caps = [line for line in text.split("\n") if line.startswith(f"xcb{level}")]
+        assert len(caps) == 2 and all(f"w={side:g}u l={side:g}u" in line for line in caps)
 
 
 @pytest.mark.parametrize("cap", [None, {3: 6.0}])
@@ -426,8 +529,9 @@ def test_the_reduced_form_runs_the_drawn_cell_at_the_design_supplies(tmp_path, m
     assert module.main(Arguments()) == 1
     cell = design_data["pa_cell"]
     assert asked["option"] == "as_drawn" and asked["settings"]["vcc"] == (cell["vcc"],)
-    assert [module.rail_volts(rail, cell["vcc"]) for rail in asked["settings"]["vcas"].values()] == cell["cascode"]["rails"]
-    assert asked["loads"] == loadpull.loads(module.CI_LOADS)
+    assert {port: module.rail_volts(rail, cell["vcc"]) for port, rail in asked["settings"]["vcas"].items()} == {
+        "VCAS": cell["rail_source"]["supply"]}
+    assert asked["loads"] == loadpull.loads(module.CI_LOADS) and len(asked["loads"]) == 3
 
 
 def test_an_unknown_corner_fails_the_bench(tmp_path, monkeypatch, capsys):
@@ -447,6 +551,63 @@ def test_the_hand_check_fails_just_past_its_limits(fundamental, resistor):
 @pytest.mark.parametrize("fundamental", [0.9501, 1.0009])
 def test_the_hand_check_passes_just_inside_its_limits(fundamental):
     assert loadpull.hand_ratio(fundamental * 1e-3, 1e-3) == pytest.approx(fundamental)
+
+
+# DC POWER
+
+def window(levels, swing=1.0, count=3, per_cycle=400):
+    """A window of whole cycles: each vector of levels held at its value, the outputs swinging `swing` V peak
+    in opposite phase about VCC."""
+    times = numpy.linspace(0, count * PERIOD, count * per_cycle + 1)
+    sine = swing * numpy.sin(2 * math.pi * times / PERIOD)
+    vectors = {name: numpy.full(times.size, value) for name, value in levels.items()}
+    vectors.update({"v(outp)": 1.8 + sine, "v(outn)": 1.8 - sine})
+    return settle.Window(times, vectors, PERIOD, 0.0, count)
+
+
+# each H source gives its source's current as a voltage, negative where the source delivers power
+PSAT_LEVELS = {"v(icc)": -0.05, "v(ivcas)": -2e-3, "v(idd)": -3e-3, "v(vdd)": 1.2, "v(vbias)": 0.83}
+
+
+def test_the_efficiency_takes_vcc_power_alone():
+    # 2 V peak across 40 ohm is 50 mW; VCC 1.8 V x 50 mA is 90 mW, VCAS 2.5 V x 2 mA 5 mW
+    figures = bench().sweep_figures(window(PSAT_LEVELS), 40.0, 1.8, {"vbias": "v(vbias)"})
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(50.0), abs=1e-6)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 50 / 90, rel=1e-6)          # 55.56 %
+    assert figures["efficiency_pct"] != pytest.approx(100 * 50 / 95, rel=1e-3)          # 52.63 % with VCAS
+    assert figures["vbias_v"] == pytest.approx(0.83)
+
+
+def test_the_supplies_are_recorded_beside_vcc():
+    module = bench()
+    powers = module.supply_power(window(PSAT_LEVELS), 1.8, {"VCAS": 2.5})
+    assert powers == {"pdc_w": pytest.approx(0.09), "vcas_w": pytest.approx(5e-3), "vdd_w": pytest.approx(3.6e-3)}
+    # the ports form: the two rails' sources together, 1.45 V x 1 mA and 2.05 V x 2 mA
+    levels = dict(PSAT_LEVELS, **{"v(ivcas2)": -1e-3, "v(ivcas3)": -2e-3})
+    assert module.supply_power(window(levels), 1.8, {"VCAS2": 1.45, "VCAS3": 2.05})["vcas_w"] == pytest.approx(5.55e-3)
+    with pytest.raises(settle.SettleError, match=r"did not save v\(ivcas2\)"):
+        module.supply_power(window(PSAT_LEVELS), 1.8, {"VCAS2": 1.45})
+
+
+def test_no_vcc_power_gives_no_efficiency():
+    with pytest.raises(DroopError, match="no power"):
+        bench().sweep_figures(window(dict(PSAT_LEVELS, **{"v(icc)": 0.0})), 40.0, 1.8, {})
+
+
+def test_the_deck_reads_the_vcas_and_vdd_currents():
+    text = bench().deck({"label": "x", "vcc": 1.8, "rails": {"VCAS": 2.5}, "element": [40.0, "", 0.0]})
+    assert "VVCAS vcas 0 2.5\nHIVCAS ivcas 0 VVCAS 1" in text and "HIDD idd 0 VVDD 1" in text
+
+
+def test_the_report_line_gives_the_power_of_each_supply(capsys):
+    result = {"label": "as_drawn_typical_1.8V_40ohm_95fF", "psat_dbm": 14.5, "efficiency_pct": 55.6, "drive_v": 0.5,
+              "gain_db": 12.0, "peaks": {"lower": [1.2, 0.9]}, "cpu_s": 10.0, "pdc_w": 0.09, "vcas_w": 5e-3,
+              "vdd_w": 3.6e-3, "levels": [{"spur_dbc": -80.0, "spur_ghz": 5.0, "spur_mode": "common"}]}
+    bench().report([result])
+    assert "VCC 90.00 mW, VCAS 5.000 mW, VDD 3.600 mW" in capsys.readouterr().out
+    del result["vcas_w"]
+    with pytest.raises(KeyError, match="vcas_w"):
+        bench().report([result])
 
 
 # STUDY TABLES

@@ -22,9 +22,10 @@ AUX_PORTS = "AINP:P,AINN:N,AOUTP:P,AOUTN:N"
 
 
 def expected_roles(cell):
-    """Devices of each role in a drawn cell: the halves' stacks, a dummy at each row end, one reference."""
+    """Devices of each role in a drawn cell: the halves' stacks, a dummy at each row end, one reference
+    and the rail source's pair at each upper level."""
     half = cell.stack * cell.devices
-    return {"P": half, "N": half, "dummy": 2 * cell.stack, "reference": 1}
+    return {"P": half, "N": half, "dummy": 2 * cell.stack, "reference": 1, "loop": 2 * (cell.stack - 1)}
 
 
 DESIGN = design_file.load(design_file.DEFAULT_PATH)
@@ -311,7 +312,7 @@ def test_core_netlist_without_aux_reference(tmp_path):
 
 @pytest.mark.parametrize("cell, ports", [("pa_cell", MAIN_PORTS), ("aux_cell", AUX_PORTS)])
 def test_core_netlist_roles(cell, ports):
-    roles = npn_array.netlist_roles(CASES / "doherty28_core_roles.spice", npn_array.parse_ports(ports), cell)
+    roles = npn_array.netlist_roles(CASES / "doherty28_core_rail_roles.spice", npn_array.parse_ports(ports), cell)
     design = getattr(DESIGN, cell)
     assert roles == {**expected_roles(design), "dummy": 2 * expected_roles(design)["dummy"]}
 
@@ -482,8 +483,33 @@ def test_guard_ring_committed(built, name):
 
 def test_rules_accept_agreeing_netlist(good):
     for rule in ("centroid", "guard_ring"):
-        result = run(rule, good, "--netlist", CASES / "pa_cell_stack3_roles.spice")
+        result = run(rule, good, "--netlist", CASES / "pa_cell_stack3_rail_roles.spice")
         assert result.returncode == 0, result.stderr
+
+
+def test_rules_refuse_netlist_without_rail_source(good):
+    for rule in ("centroid", "guard_ring"):
+        result = run(rule, good, "--netlist", CASES / "pa_cell_stack3_roles.spice")
+        assert result.returncode == 1
+        assert "'loop': 4} by role" in result.stderr
+
+
+def test_rail_source_pairs_committed(good):
+    """The rail source's npn13G2 are taken for loop devices: a pair a level on its own tail, the pairs
+    sharing REF, and all of them above the halves' rows."""
+    found = npn_array.load(str(good)).devices
+    loops = [device for device in found if device.role == "loop"]
+    assert len(loops) == 2 * (DESIGN.pa_cell.stack - 1)
+
+    tails = {}
+    for device in loops:
+        tails.setdefault(device.emitter, []).append(device)
+    assert sorted(len(pair) for pair in tails.values()) == [2] * (DESIGN.pa_cell.stack - 1)
+    shared = set.intersection(*({device.base for device in pair} for pair in tails.values()))
+    assert len(shared) == 1
+
+    top = max(device.box.top for device in found if device.role in npn_array.HALVES)
+    assert all(device.box.bottom > top for device in loops)
 
 
 def test_centroid_mirrored(mirrored):
@@ -719,7 +745,8 @@ def test_contact_reach(good, tmp_path, columns, closed):
 # NETLIST ROLES
 
 @pytest.mark.parametrize("case, roles", [("pa_cell_roles.spice", {"P": 8, "N": 8, "reference": 1, "dummy": 4}),
-                                         ("pa_cell_stack3_roles.spice", expected_roles(DESIGN.pa_cell)),
+                                         ("pa_cell_stack3_roles.spice", {"P": 12, "N": 12, "reference": 1, "dummy": 6}),
+                                         ("pa_cell_stack3_rail_roles.spice", expected_roles(DESIGN.pa_cell)),
                                          ("stack3_pair_roles.spice", SMALL_ROLES)])
 def test_netlist_roles(case, roles):
     assert npn_array.netlist_roles(CASES / case) == roles
@@ -730,3 +757,55 @@ def test_netlist_roles(case, roles):
                                        ("base2p__w_2277_1746t0", "BASE2P")])
 def test_net_pieces(node, net):
     assert npn_array.net_name(node) == net
+
+
+# LEFTOVER DEVICES
+
+def listed(collector, base, emitter, name="subject"):
+    return npn_array.Device(name, db.DBox(), collector=collector, base=base, emitter=emitter)
+
+
+NET_LABELS = {"inp": {"INP"}, "inn": {"INN"}, "gnd": {"GND"}}
+
+
+def halves():
+    return [listed("midp", "inp", "gnd", "lower P"), listed("midn", "inn", "gnd", "lower N")]
+
+
+@pytest.mark.parametrize("nets, role", [(("vref", "vref", "gnd"), "reference"),
+                                        (("gate2", "ref", "tail2"), "reference"),
+                                        (("mirror2", "sense2", "gnd"), "reference"),
+                                        (("vref", "vref", "tail"), "reference")],
+                         ids=["diode_to_ground", "pair_device_alone", "not_a_diode", "diode_off_ground"])
+def test_leftover_role(nets, role):
+    """A device left over alone counts toward the one reference, whatever it is, so that a stray fails."""
+    found = npn_array.assign([*halves(), listed(*nets)], npn_array.PORTS, NET_LABELS)
+    assert [device.role for device in found] == ["P", "N", role]
+
+
+@pytest.mark.parametrize("pair, roles", [
+    ((("gate2", "ref", "tail2"), ("mirror2", "sense2", "tail2")), ["loop", "loop"]),
+    ((("gate2", "ref", "tail2"), ("mirror2", "ref", "tail2")), ["reference", "reference"]),
+    ((("gate2", "ref", "tail2"), ("sense2", "sense2", "tail2")), ["reference", "reference"]),
+    ((("gate2", "ref", "tail2"), ("mirror2", "sense2", "tail3")), ["reference", "reference"])],
+    ids=["pair", "same_base", "one_diode", "tails_apart"])
+def test_loop_pair(pair, roles):
+    """Two devices on a tail of their own, with different bases and neither a diode, are a loop's pair."""
+    found = npn_array.assign([*halves(), *(listed(*nets) for nets in pair)], npn_array.PORTS, NET_LABELS)
+    assert [device.role for device in found] == ["P", "N", *roles]
+
+
+def test_loop_devices_beside_the_reference():
+    found = [*halves(), listed("vref", "vref", "gnd"), listed("gate2", "ref", "tail2"),
+             listed("mirror2", "sense2", "tail2")]
+    npn_array.classify(found, npn_array.PORTS, NET_LABELS)
+    assert npn_array.count(found) == {"P": 1, "N": 1, "reference": 1, "loop": 2}
+
+
+@pytest.mark.parametrize("diodes", [[("vref", "vref", "gnd"), ("ref", "ref", "gnd")], []], ids=["two", "none"])
+def test_one_reference_expected(diodes):
+    found = [*halves(), listed("gate2", "ref", "tail2"), listed("mirror2", "sense2", "tail2"),
+             *(listed(*nets) for nets in diodes)]
+    with pytest.raises(npn_array.RuleError, match=f"{len(diodes)} npn13G2 reach neither a half nor GND, "
+                                                  "one reference expected"):
+        npn_array.classify(found, npn_array.PORTS, NET_LABELS)

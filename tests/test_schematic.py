@@ -1,4 +1,5 @@
 import copy
+import re
 import subprocess
 import sys
 import tomllib
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "schematic" / "pa_cell.spice"
 DESIGN_DATA = tomllib.loads(design.DEFAULT_PATH.read_text())
 LV_DOMAIN = {"VDD", "GND", "VBIAS", "VREF", "GATE", "MIRROR", "TAIL"}
+PORTS = ["INP", "INN", "OUTP", "OUTN", "VCAS", "VBIAS", "VDD", "GND"]
 
 
 def instances(text, model):
@@ -38,16 +40,19 @@ def test_hbt_counts(committed):
     stacked = [fields for fields in npn if fields[0].startswith("XQ") and fields[0][2].isdigit()]
     reference = [fields for fields in npn if fields[0] == "XQREF"]
     dummies = [fields for fields in npn if fields[0].startswith("XQD")]
+    pairs = [fields for fields in npn if re.fullmatch(r"XQ[SR]\d", fields[0])]
 
     assert len(stacked) == 2 * cell.stack * cell.devices
     assert all(fields[-1] == f"Nx={cell.nx}" for fields in stacked)
     assert len(reference) == 1
     assert len(dummies) == 2 * cell.stack
-    assert len(npn) == len(stacked) + len(reference) + len(dummies)
+    assert len(pairs) == 2 * (cell.stack - 1)
+    assert all(fields[-1] == f"Nx={cell.rail_source.pair_nx}" for fields in pairs)
+    assert len(npn) == len(stacked) + len(reference) + len(dummies) + len(pairs)
 
 
 def test_port_order():
-    assert subckt_ports(COMMITTED.read_text()) == ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VCAS3", "VBIAS", "VDD", "GND"]
+    assert subckt_ports(COMMITTED.read_text()) == PORTS
 
 
 def test_each_column_is_its_own_stack(committed):
@@ -71,20 +76,76 @@ def test_each_level_has_its_own_rail_and_capacitor(committed):
     assert {fields[1] for fields in top} == {"OUTP", "OUTN"}
 
 
+# UPPER-BASE SOURCE
+
+def by_name(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+@pytest.mark.parametrize("stack", [2, 3])
+def test_each_level_has_its_own_pair(design_data, stack):
+    data = stack2(design_data) if stack == 2 else design_data
+    devices = by_name(schematic.pa_cell(design.parse(data)))
+    for level in range(2, stack + 1):
+        sense = devices[f"XQS{level}"]
+        reference = devices[f"XQR{level}"]
+        assert sense[1:5] == [f"MIRROR{level}", f"SENSE{level}", f"TAIL{level}", "GND"]
+        assert reference[1:5] == [f"GATE{level}", "REF", f"TAIL{level}", "GND"]
+        assert devices[f"XRT{level}"][1:3] == [f"TAIL{level}", "GND"]
+    assert f"XQS{stack + 1}" not in devices and f"XQR{stack + 1}" not in devices
+
+
+@pytest.mark.parametrize("grounds", [[None, (0.5, 48.0)], [(0.5, 30.0), None], [None, None],
+                                     [(0.5, 30.0), (0.5, 48.0)]])
+def test_sense_ground_only_where_given(design_data, grounds):
+    design_data["pa_cell"]["rail_source"]["sense_ground"] = [
+        {} if ground is None else {"w": ground[0], "l": ground[1]} for ground in grounds]
+    devices = by_name(schematic.pa_cell(design.parse(design_data)))
+    for level, ground in zip((2, 3), grounds):
+        if ground is None:
+            assert f"XRG{level}" not in devices
+        else:
+            assert devices[f"XRG{level}"][1:3] == [f"SENSE{level}", "GND"]
+            assert f"l={ground[1]:g}u" in devices[f"XRG{level}"]
+
+
+def test_pass_device_drives_its_level(committed):
+    devices = by_name(COMMITTED.read_text())
+    for level in (2, 3):
+        assert devices[f"XMP{level}"][1:6] == [f"VCAS{level}", f"GATE{level}", "VCAS", "VCAS", "sg13_lv_pmos"]
+        assert devices[f"XRL{level}"][1:3] == [f"VCAS{level}", "GND"]
+        assert devices[f"XCC{level}"][1:3] == [f"GATE{level}", f"VCAS{level}"]
+        assert devices[f"XCR{level}"][1:3] == [f"VCAS{level}", "GND"]
+
+
+def test_bases_feed_their_level(committed):
+    devices = by_name(COMMITTED.read_text())
+    for level in (2, 3):
+        for half in schematic.HALVES:
+            assert devices[f"XCB{level}{half}"][1:3] == [f"BASE{level}{half}", f"VCAS{level}"]
+            assert devices[f"XRB{level}{half}"][1:3] == [f"BASE{level}{half}", f"VCAS{level}"]
+            assert devices[f"XRS{level}{half}"][1:3] == [f"BASE{level}{half}", f"SENSE{level}"]
+
+
 # STACK OF TWO
 
 def stack2(data):
     data["pa_cell"]["stack"] = 2
     data["pa_cell"]["cascode"]["caps"] = data["pa_cell"]["cascode"]["caps"][:1]
     data["pa_cell"]["cascode"]["rails"] = [data["pa_cell"]["vcc"]]
+    source = data["pa_cell"]["rail_source"]
+    source["sense_ground"] = source["sense_ground"][:1]
+    source["bleeds"] = source["bleeds"][:1]
+    source["passes"] = source["passes"][:1]
     return data
 
 
 def test_stack2_ports(design_data):
     text = schematic.pa_cell(design.parse(stack2(design_data)))
-    assert subckt_ports(text) == ["INP", "INN", "OUTP", "OUTN", "VCAS2", "VBIAS", "VDD", "GND"]
+    assert subckt_ports(text) == PORTS
     levels = {fields[0][2] for fields in instances(text, "npn13G2") if fields[0][2].isdigit()}
     assert levels == {"1", "2"}
+    assert not {"VCAS3", "SENSE3", "GATE3", "MIRROR3", "BASE3P", "BASE3N"} & set(text.split())
 
 
 @settings(max_examples=30, deadline=None)
@@ -103,16 +164,30 @@ def test_hbt_count_follows_design(stack, devices, nx):
 
 # LV MOS DOMAIN
 
+def rail_source_level(terminals):
+    """The level of an lv MOS of the rail source: source and bulk on VCAS, drain and gate on the rail,
+    gate or mirror of one level. None for any other MOS."""
+    drain, gate, source, bulk = terminals
+    for level in range(2, 4):
+        nets = {f"VCAS{level}", f"GATE{level}", f"MIRROR{level}"}
+        if (source, bulk) == ("VCAS", "VCAS") and {drain, gate} <= nets:
+            return level
+    return None
+
+
 @pytest.mark.parametrize("stack", [2, 3])
 @pytest.mark.parametrize("view", ["pa_cell", "aux_cell"])
 def test_lv_mos_stays_in_domain(design_data, stack, view):
+    """Every lv MOS sits in the VDD domain of the VBIAS loop or in one level of the rail source."""
     data = stack2(design_data) if stack == 2 else design_data
     text = schematic.VIEWS[view](design.parse(data))
-    mos = [line for line in text.splitlines() if "sg13_lv_" in line]
-    assert len(mos) == 5
-    for line in mos:
-        terminals = line.split()[1:5]
-        assert set(terminals) <= LV_DOMAIN | {"FB"}, line
+    mos = [line.split()[1:5] for line in text.splitlines() if "sg13_lv_" in line]
+    supply = [terminals for terminals in mos if set(terminals) <= LV_DOMAIN | {"FB"}]
+    source = [rail_source_level(terminals) for terminals in mos if terminals not in supply]
+
+    assert len(supply) == 5
+    assert None not in source, mos
+    assert sorted(source) == [level for level in range(2, stack + 1) for _ in range(3)]
 
 
 # AUXILIARY CELL AND CORE

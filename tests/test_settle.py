@@ -393,7 +393,7 @@ def classc(cases):
 
 def test_the_class_c_loop_is_held_at_the_gate_and_mirror(classc):
     held = settle.held_netlist(classc, "cell", "VBIAS", ("mirror",))
-    assert held.nets == ("gate", "mirror") and held.ammeters == ("sense1", "sense2")
+    assert held.nets == ("gate", "mirror") and held.ammeters == ("held_sense1", "held_sense2")
     lines = held.text.split("\n")
     assert "X5 VDD mirror__a_1t1 ammeter1 VDD sg13_lv_pmos w=2u l=2u" in lines
     assert "X6 ammeter2 vref tail GND sg13_lv_nmos w=2u l=2u" in lines

@@ -22,7 +22,7 @@ def cell(cases):
 def test_ports_brought_out(cell):
     held = settle.held_netlist(cell, "cell", "VBIAS", ("mirror",))
     header = next(line for line in held.text.split("\n") if line.lower().startswith(".subckt cell"))
-    assert header.split()[2:] == ["INP", "OUT", "VBIAS", "VDD", "GND", "gate", "mirror", "sense1", "sense2",
+    assert header.split()[2:] == ["INP", "OUT", "VBIAS", "VDD", "GND", "gate", "mirror", "held_sense1", "held_sense2",
                                   "thermal_x1", "thermal_x2"]
     assert held.nets == ("gate", "mirror")
     assert held.thermals == {"thermal_x1": 10, "thermal_x2": 2}
@@ -35,7 +35,7 @@ def test_ammeter_on_each_device_that_feeds_the_gate(cell):
     assert "X5 VDD mirror__a_1t1 ammeter1 VDD sg13_lv_pmos w=2u l=2u" in lines
     assert "va1 ammeter1 gate__a_2t2 0" in lines
     assert "X6 ammeter2 vref tail GND sg13_lv_nmos w=2u l=2u" in lines
-    assert "ha2 sense2 0 va2 1e+06" in lines
+    assert "ha2 held_sense2 0 va2 1e+06" in lines
     # the pass devices and the capacitor are left as they are
     assert "X3 VBIAS__label6xt1 gate VDD VDD sg13_lv_pmos w=5u l=0.13u" in lines
     assert "X8 gate__a_2t7 VBIAS__label6xt2 cap_cmim l=18u w=18u" in lines
@@ -239,7 +239,7 @@ class Model:
         hold = self.values["vt1"]
         node = (POWER_W + hold / settle.THERMAL_HOLD_OHM) / (1 / settle.THERMAL_HOLD_OHM + 1 / rth)
         return {"gate": holds[0], "mirror": holds[1], "vbias": holds[2] + currents[2] / settle.HOLD_SIEMENS,
-                "sense1": currents[0] * settle.SENSE_OHM, "hold2sense": currents[1] * settle.SENSE_OHM,
+                "held_sense1": currents[0] * settle.SENSE_OHM, "hold2sense": currents[1] * settle.SENSE_OHM,
                 "thermal_x1": node, "out": 1.0 + self.drift_db * len(self.times) / 1e4}
 
     def command(self, text):
@@ -272,7 +272,7 @@ class Model:
 
 
 def model_sweep(model):
-    held = settle.Held("", ("gate", "mirror"), {"thermal_x1": 10}, ("sense1",))
+    held = settle.Held("", ("gate", "mirror"), {"thermal_x1": 10}, ("held_sense1",))
     return settle.Sweep(model, held, ["gate", "mirror", "vbias"], PERIOD, PER_CYCLE, ["v(out)"], stiff=("mirror",))
 
 
@@ -305,8 +305,70 @@ def test_sweep_that_never_settles_fails():
 
 def test_sweep_with_a_dead_loop_fails():
     model = Model()
-    model.state = lambda: {**Model.state(model), "sense1": 0.0, "hold2sense": 0.0}
+    model.state = lambda: {**Model.state(model), "held_sense1": 0.0, "hold2sense": 0.0}
     sweep = model_sweep(model)
     rest, holds, temperatures = sweep.rest()
     with pytest.raises(SettleError, match="singular Jacobian"):
         sweep.begin(holds, temperatures)
+
+
+# HELD RAILS OF THE UPPER-BASE SOURCE
+# The model adds a rail (hold 4) whose two bases sit DROP_V a volt of drive under it, and REF; the
+# sweep must bring the bases back to their level at rest with the rail's gate left free.
+
+DROP_V = 0.04
+REF_V = 1.45
+
+
+class RailModel(Model):
+    """The loop of Model on holds 1, 2 and 4 (gate, mirror, VBIAS), and the rail on hold 3."""
+
+    def __init__(self, ratio=1.0):
+        super().__init__()
+        self.values.update(vhold4=0.0, vclamp1=0.0)
+        self.ratio = ratio
+
+    def state(self):
+        loop = dict(self.values)
+        self.values = dict(loop, vhold3=loop["vhold4"])
+        state = Model.state(self)
+        self.values = loop
+        base = loop["vhold3"] - DROP_V * loop["vamp"]
+        return {**state, "vcas2": loop["vhold3"], "gate2": loop["vclamp1"], "base2p": base, "base2n": base + 1e-3,
+                "ref": REF_V, "hold3sense": 0.0}
+
+
+def rail_sweep(model, stiff=("mirror", "vcas2")):
+    held = settle.Held("", ("gate", "mirror", "vcas2", "gate2"), {"thermal_x1": 10}, ("held_sense1",))
+    return settle.Sweep(model, held, ["gate", "mirror", "vcas2", "vbias"], PERIOD, PER_CYCLE, ["v(out)"], stiff=stiff,
+                        rails={"vcas2": (("v(base2p)", "v(base2n)"), "v(ref)", model.ratio)}, clamps=("gate2",))
+
+
+@pytest.mark.parametrize("ratio", [1.0, 0.7])
+def test_held_rail_brings_its_bases_back_to_rest(ratio):
+    model = RailModel(ratio)
+    model.values.update(vhold1=0.7, vhold2=0.69, vhold3=1.46, vhold4=0.81)
+    sweep = rail_sweep(model)
+    _, holds, temperatures = sweep.rest()
+    sweep.begin(holds, temperatures)
+    point = sweep.point(0.35, "0.35 V", out, {"pout_dbm": 0.05})
+    assert point.holds[2] == pytest.approx(1.46 + DROP_V * 0.35, abs=1e-5)
+    assert point.holds[3] == pytest.approx(model.solution()[2], abs=1e-4)
+
+
+def test_held_rail_must_be_stiff():
+    with pytest.raises(SettleError, match="a held rail must be stiff"):
+        rail_sweep(RailModel(), stiff=("mirror",))
+
+
+def test_rail_holds_pair_each_gate_with_its_rail():
+    text = ".subckt cell A B\nX1 vcas3 gate3 VCAS VCAS sg13_lv_pmos w=1u l=1u\nX2 vcas2__a_1t1 gate2 VCAS VCAS sg13_lv_pmos w=1u l=1u\n.ends\n"
+    assert settle.rail_holds(text, "cell") == ("vcas2", "vcas3")
+    assert settle.rail_holds(".subckt cell A\nX1 A B GND rppd w=1u l=1u\n.ends\n", "cell") == ()
+    with pytest.raises(SettleError, match="no rail vcas3"):
+        settle.rail_holds(text.replace("X1 vcas3", "X1 other"), "cell")
+
+
+def test_clamps_start_released():
+    assert settle.clamp_lines(["gate2", "gate3"]) == [
+        "RCLAMP1 gate2 clamp1set 1e+12", "VCLAMP1 clamp1set 0 DC 0", "RCLAMP2 gate3 clamp2set 1e+12", "VCLAMP2 clamp2set 0 DC 0"]

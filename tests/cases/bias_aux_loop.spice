@@ -1,5 +1,5 @@
 * a class-C loop cut down to its pair and offset, with the feedback net in pieces
-.subckt aux_cell INP INN OUTP OUTN VCAS2 VCAS3 VBIAS VDD GND
+.subckt aux_cell INP INN OUTP OUTN VCAS VBIAS VDD GND
 X1 gate VREF tail GND sg13_lv_nmos w=4u l=2u
 X2 mirror FB__2 tail GND
 + sg13_lv_nmos w=4u l=2u

@@ -24,7 +24,28 @@ resistor = { w = 1.0, l = 8.0 }    # rppd from VDD into the diode
 [pa_cell.cascode]
 caps = [{ w = 6.0, l = 6.0 }, { w = 11.5, l = 11.5 }]   # level 2 the smaller
 feed = { w = 2.6, l = 1.0 }        # rppd from each upper base to its rail
-rails = [1.45, 2.05]               # VCAS2 and VCAS3 at VCC 1.8 V
+rails = [1.45, 2.05]               # targets of the level-2 and level-3 bases at rest, at VCC 1.8 V
+
+# UPPER-BASE SOURCE
+# The VCAS port, a bias supply above VCC, feeds a loop for each upper level that holds the mean of its two
+# bases at the level's target in rails: an npn13G2 pair compares the sense node, an rppd divider from the
+# bases, with REF, divided from VCAS at the level-2 target; a PMOS mirror loads the pair and a wide PMOS from
+# VCAS drives the level's rail, which feeds the bases through the cascode feed resistors.
+[pa_cell.rail_source]
+supply = 2.5                                # the VCAS port, in V
+reference = { top = { w = 0.5, l = 29.0 }, bottom = { w = 0.5, l = 40.2 } }   # rppd VCAS to REF, REF to GND
+reference_cap = { w = 10.0, l = 10.0 }      # cap_cmim from REF to GND
+sense = { w = 1.0, l = 40.0 }               # rppd from each base to its level's sense node
+sense_ground = [{}, { w = 0.5, l = 24.3 }]  # rppd from each sense node to GND; none at level 2, whose target is REF
+pair_nx = 1                                 # npn13G2 pair of each loop
+mirror = { w = 2.0, l = 2.0, ng = 1 }       # sg13_lv_pmos load of the pair, on VCAS
+passes = [{ w = 32.0, l = 0.5, ng = 8 }, { w = 64.0, l = 0.5, ng = 16 }]   # sg13_lv_pmos from VCAS to each rail, level 2 first
+tail = { w = 0.5, l = 66.0 }                # rppd tail of the pair
+bleeds = [{ w = 0.5, l = 9.0 }, { w = 0.5, l = 10.5 }]   # rppd from each rail to GND, level 2 first, keeps the pass device conducting
+compensation = { w = 36.0, l = 36.0 }       # cap_cmim from the pass device's gate to the rail
+bypass = { w = 25.0, l = 25.0 }             # cap_cmim from the rail to GND
+sense_cap = { w = 3.0, l = 3.0 }            # cap_cmim from the sense node to GND
+supply_bypass = { w = 20.0, l = 20.0 }      # cap_cmim from VCAS to GND
 
 [pa_cell.loop]
 pass = { w = 320.0, l = 0.13, ng = 64 }   # sg13_lv_pmos, VDD to VBIAS

@@ -78,7 +78,7 @@ The cells sit where the combiner's coils will need them. Each cell's outputs fee
 |---|---|
 | MINP, MINN, AINP, AINN | lower bases of each cell's halves, at the interstage secondaries |
 | MOUTP, MOUTN, AOUTP, AOUTN | collectors of each cell's top devices, at the primaries of TF1 and TF2 |
-| MVCAS2, MVCAS3, AVCAS2, AVCAS3 | upper-base rails of each cell |
+| MVCAS, AVCAS | each cell's 2.5 V bias supply of its upper-base source |
 | MVBIAS, AVBIAS | each loop's output, at the interstage secondary's centre tap |
 | VDD, GND | shared bias supply and ground |
 

@@ -82,7 +82,7 @@ VBIAS and VDD are taken out at the pass device. When the VBIAS label sat at the 
 
 ### Bias bench
 
-`benches/pa_cell_bias.py` runs at every corner on the extracted cell, with the collectors at VCC (1.8 V), VCAS2 and VCAS3 at the design's rails (1.45 and 2.05 V), and VBIAS into each lower base through 2 ohm of winding resistance. `--cell aux_cell` runs it on the auxiliary cell, whose loop is broken at the gate that senses FB (`doc/aux_cell.md`). It prints, for each half, the quiescent collector current and the base voltage. One loop serves both halves, so the loop figures are the cell's.
+`benches/pa_cell_bias.py` runs at every corner on the extracted cell, with the collectors at VCC (1.8 V), the VCAS port at its 2.5 V, so that the cell's own source holds the upper bases, and VBIAS into each lower base through 2 ohm of winding resistance. `--cell aux_cell` runs it on the auxiliary cell, whose loop is broken at the gate that senses FB (`doc/aux_cell.md`). It prints, for each half, the quiescent collector current and the base voltage. One loop serves both halves, so the loop figures are the cell's.
 
 - The loop is broken at the gates of MFB, which are moved onto a probe in a copy of the extracted netlist. Two AC runs, one with 1 V in series and one with 1 A into the gate side, give the loop gain by Middlebrook's double-injection formula, which holds whatever the loading at the break. The gates are a few fF against the VBIAS node, so the voltage run alone would be close.
 - The phase margin is taken at every unity crossing, and the least is printed, once at rest and once with 3 mA of added DC load (above the base current at Psat drive).
@@ -98,7 +98,7 @@ The goals are a phase margin of at least 45 degrees at every corner, and a sourc
 | part | stand-in |
 |---|---|
 | collector feed | two coupled halves at k = 0.99 from the VCC tap (1.8 V), tuning 95 fF of differential output capacitance at 28 GHz, the closure study's tuning at R_opt. They are written as their T equivalent with no K element, because the ngspice library read and wrote freed memory after each pause of a transient that held a K element (`doherty/session.py`) |
-| upper bases | VCAS2 and VCAS3 at the design's rails, each feeding its bases through the cell's rppd |
+| upper bases | the cell's own source on the VCAS port (2.5 V), each rail held and iterated by the settling module as described in `doc/power_cell.md` (Upper-base source). The figures of the table below are from before the source, with VCAS2 and VCAS3 as ideal ports feeding the bases through the cell's rppd |
 | load | R_opt of the closure study, 35 ohm differential, the load-pull target (1 + alpha) R_opt / 2 of the main cell at full drive |
 | input | VBIAS to each lower base through 2 ohm, an ideal sine of opposite phase on each side, 5 ohm of source resistance bypassed at DC by 0.5 nH |
 | drive | 0.25 and 0.35 V amplitude first, then up or down the ladder 0.15, 0.25, 0.35, 0.5, 0.65, 0.8 V until a run drive lies on each side of the efficiency peak |
@@ -130,7 +130,7 @@ Both tables come from `signoff run signoff/doherty28.toml` at commit 4860d7a (th
 |---|---|---|---|
 | drive amplitude | 0.35 V | 0.5 V | 0.25 V |
 | output power into 35 ohm | 15.83 dBm | 14.18 dBm | 16.93 dBm |
-| collector efficiency (VCC and rails) | 25.2 % | 18.0 % | 30.8 % |
+| collector efficiency (VCC and the rails' ports, as the bench then counted it) | 25.2 % | 18.0 % | 30.8 % |
 | DC base current, both halves (the loop's feed) | 0.568 mA | 2.065 mA | 0.111 mA |
 | drop of VBIAS | 3.63 mV | 7.78 mV | 1.89 mV |
 | drop of INP, INN | 4.17, 4.18 mV | 9.79, 9.77 mV | 2.00, 2.00 mV |
@@ -142,7 +142,7 @@ Both tables come from `signoff run signoff/doherty28.toml` at commit 4860d7a (th
 | its largest line | 18.8 mV at 56 GHz | 21.6 mV at 56 GHz | 15.4 mV at 56 GHz |
 | cell output capacitance at rest | 92.8 fF | 99.1 fF | 86.2 fF |
 
-Both goals pass. The least phase margin is 61.6 degrees at bcs_ff_cold, and the least source capability, 3.66 mA at wcs_ss_cold, is 1.59 mA above the 2.07 mA that the bases draw at Psat drive at wcs_ss_hot. The stack of 3 is driven harder than the stack of 2 was (0.5 V against 0.35 V at wcs_ss_hot), and its bases draw 2.6 times the current there. The upper bases fall 29 to 33 mV at wcs_ss_hot and 11 to 12 mV at typical, because they are fed from their rails through rppd and not from a loop, and that stands on the pending list. The lower bases fall 9.8 mV at wcs_ss_hot, 0.2 mV inside the 10 mV row.
+Both goals pass. The least phase margin is 61.6 degrees at bcs_ff_cold, and the least source capability, 3.66 mA at wcs_ss_cold, is 1.59 mA above the 2.07 mA that the bases draw at Psat drive at wcs_ss_hot. The stack of 3 is driven harder than the stack of 2 was (0.5 V against 0.35 V at wcs_ss_hot), and its bases draw 2.6 times the current there. The upper bases fell 29 to 33 mV at wcs_ss_hot and 11 to 12 mV at typical, because they were fed from ideal rails through rppd and not from a loop. They now come from the cell's own source and stay within 0.5 mV (`doc/power_cell.md`, Upper-base source). The lower bases fall 9.8 mV at wcs_ss_hot, 0.2 mV inside the 10 mV row.
 
 The lower bases fall several times what the static load line of the bias bench gives for the same feed current. VBIAS carries 124 to 188 mV of ripple, almost all of it at twice the drive frequency, and VREF 28 to 43 mV. Both inputs of the loop's pair see that ripple, so it can shift the pair's balance, and that is the likely cause. It stays on the pending list as `pa_cell:vbias_ripple` until a bench separates the two.
 
