@@ -189,7 +189,7 @@ At the cold bcs corners the small-signal sweeps found the inputs drawing no powe
 
 ## Upper-base source
 
-The stack of 3 puts its level-3 bases above VCC, so the block needs a source for them. The cell's ports were RFIN, RFOUT, VCC, VCCD, VDD and GND at block level, and until this change every bench held VCAS2 and VCAS3 with ideal sources. Fed from those through their rppd, the upper bases fell 29 to 33 mV from rest to Psat drive at wcs_ss_hot. Two ways were studied: a DC division of the stack from VCC alone, and a bias supply port above VCC with a loop for each upper level.
+The stack of 3 puts its level-3 bases above VCC, so the block needs a source for them. The block's ports are RFIN, RFOUT, VCC, VCCD, VDD and GND, and until this change every bench held VCAS2 and VCAS3 with ideal sources. Fed from those through their rppd, the upper bases fell 29 to 33 mV from rest to Psat drive at wcs_ss_hot. Two ways were studied: a DC division of the stack from VCC alone, and a bias supply port above VCC with a loop for each upper level.
 
 ### The source as drawn
 
@@ -203,7 +203,7 @@ A VCAS port at 2.5 V feeds the reference and one loop for each upper level. The 
 | pass device | sg13_lv_pmos 32/0.5 um (level 2) and 64/0.5 um (level 3) from VCAS to the rail | drives VCAS2 or VCAS3 |
 | load and compensation | rppd bleed of 0.5 by 9 and 10.5 um to GND, cap_cmim 25 um to GND, cap_cmim 36 um from the pass gate to the rail | keeps the pass device on, bypasses the rail at RF, splits the gate and rail poles |
 
-The npn pair takes its inputs at about 1.38 V, where a lv MOS gate would hold more than 1.2 V to its bulk. The mirror's 2/2 um devices and the pass devices' length of 0.5 um set their gates low enough that no npn13G2 of the source holds more than 1.3 V of Vce at any corner. The pass device of level 2 holds 1.12 V from VCAS to its rail, the largest voltage on any lv MOS of the cell.
+The npn pair takes its inputs at about 1.38 V, where a lv MOS gate would hold more than 1.2 V to its bulk. The mirror's 2/2 um devices and the pass devices' length of 0.5 um set their gates low enough that no npn13G2 of the source holds 1.3 V of Vce at any corner. The pass device of level 2 holds 1.10 to 1.11 V from VCAS to its rail at rest, the largest voltage on any lv MOS of the cell.
 
 The source is drawn above the capacitor row of each cell, with its own channel of Metal4 tracks. Each base rises on TopMetal1 from its capacitor's top plate to its track, and its sense resistor stands over that tap. Magic extracts no wire resistance into an npn13G2 and hangs every HBT of a net on the terminal of one resistor of that net, which for each upper base is its sense resistor. With 0.5 um sense resistors at the far ends of their tracks that terminal lay 55 ohm of extracted wiring from the capacitor, and the droop bench gave 12.57 dBm at typical. Over its tap, 1.0 um wide and with four cuts a level, it lies 17.8 to 18.0 ohm away, against 19.4 ohm from the capacitor to the feed resistor, where the HBTs hung before. This stands in the pending list with the straps (`pa_cell:strap_resistance`).
 
@@ -216,7 +216,7 @@ Each way ran the load-pull of the drawn stack of 3 at the nine corners into 35 o
 | ideal rails above VCC (before) | rails at 1.45 and 2.05 V through the feeds | 14.53 / 14.07 | 17.4 / 17.4 | 14.58 (wcs_ff_hot) | 1.378 (lower, bcs_ff_hot, 35 ohm) | 1.35 (closure study) | 29 to 33 mV at wcs_ss_hot | ideal |
 | DC division a | level 3 on VCC (1.8 V), level 2 at (VCC + 0.85)/2 = 1.325 V | 12.47 / 12.51 | 14.2 / 14.2 | 12.98 (wcs_ss_hot) | 1.661 (upper, bcs_ff_cold, 70 ohm) | 0.94 | as the feeds give, and more for a real divider | none of its own |
 | DC division b | level 3 on VCC, level 2 at 1.45 V | 13.10 / 13.13 | 14.7 / 14.6 | 13.61 (wcs_ss_hot) | 1.587 (upper, bcs_ff_cold, 70 ohm) | 1.07 | as for a | none of its own |
-| VCAS port, bases held at 1.45 and 2.05 V | the loops of the table above at those targets | 14.72 / 14.20 | 17.6 / 17.5 | 14.71 (wcs_ff_hot) | 1.435 (lower, bcs_ff_hot, 35 ohm) | 1.13 | under 0.2 mV | 1.44 mA a base (level 3, wcs_ss_hot), in an earlier drawing |
+| VCAS port, bases held at 1.45 and 2.05 V | the loops of the table above at those targets | 14.72 / 14.20 | 17.6 / 17.5 | 14.71 (wcs_ff_hot) | 1.435 (lower, bcs_ff_hot, 35 ohm) | 1.13 | under 0.2 mV at typical | 1.44 mA a base (level 3, wcs_ss_hot), in an earlier drawing |
 | VCAS port, bases held at 1.38 and 2.03 V (chosen) | as drawn | 14.10 / 14.13 | 16.4 / 16.4 | 14.37 (wcs_ss_cold) | 1.335 (middle, typical, 70 ohm) | 1.00 | under 0.5 mV (droop bench) | 1.59 mA a base (level 3, wcs_ss_hot) |
 
 Neither division passes. With the level-3 base on VCC the top device holds a whole Vbe of DC (about 0.85 V against 0.6 V), and at twice the load it reaches 1.59 to 1.66 V at the cold bcs corners. Its output power falls 1.4 to 2.1 dB at the hot wcs corners, which puts the block under 14 dBm. Raising VCC to lift the level-3 base's share needs 2.55 V or more (2 VCC/3 + 0.85 V under VCC), where every device holds 0.85 V at rest.
@@ -229,8 +229,8 @@ We choose the VCAS port at 2.5 V with a loop for each upper level, holding the b
 
 `benches/rail_source.py` runs at every corner on each extracted cell (`rail`, `rail_aux`).
 
-- The loop of each level is broken at its amplifier's output, between the pair and mirror on one side and the pass device's gate and compensation capacitor on the other, because every path of the loop passes there. Broken at the pair's sense input, the loop through REF stayed closed (the rail's current moves the divider's ground by a few microvolts), and at the pass device's gate the loop through the compensation capacitor did, and either gave a loop gain whose phase started near 180 degrees.
-- The loop gain comes from Middlebrook's double injection at rest and with 0.5 mA added into each base of the level, above the rise of about 0.3 mA at Psat drive. The least phase margin of both runs is the goal (45 degrees).
+- The loop of each level is broken at its amplifier's output, between the pair and mirror on one side and the pass device's gate and compensation capacitor on the other, because every path of the loop passes there. Broken at the pair's sense input, the loop through REF stayed closed, through the ground wiring that the rail's current shares with the reference divider (with that wiring shorted in the extracted netlist the effect went away), and the loop gain's phase started near -174 degrees. Broken at the pass device's gate, the loop through the compensation capacitor stayed closed, and the phase climbed from 0 through 180 degrees before the crossover.
+- The loop gain comes from Middlebrook's double injection at rest and with 0.5 mA added into each base of the level, above the rise of at most 0.73 mA for all four bases together at Psat drive. The least phase margin of both runs is the goal (45 degrees).
 - The source capability is the current added into each base of a level, by a DC sweep, at which the mean of the level's bases falls 10 mV.
 - Every lv MOS and npn13G2 of the cell is held at rest against 1.2 V across any two terminals of a lv MOS, and 1.4 V of Vce and 3.8 V of Vcb of an npn13G2.
 - At typical the phase margin is read a second way, from the overshoot of the bases' mean after a 0.5 uA step into the sense node (about 5 mV at the bases), for a loop of two poles. The two must agree within 8 degrees, which a loop read at half or twice its margin, or the wrong loop, does not.
@@ -247,15 +247,15 @@ We choose the VCAS port at 2.5 V with a loop for each upper level, holding the b
 | bcs_ff_cold | 55.3 / 71.6 | 28.4 / 19.7 | 3.63 / 2.19 | +3.7 / +10.7 | 0.901 | 1.112 | 1.284 |
 | bcs_ff_hot | 59.4 / 74.1 | 20.6 / 14.1 | 2.42 / 1.71 | +4.0 / +11.6 | 0.928 | 1.109 | 1.107 |
 
-The pa_cell figures above are from the extracted cell of the sign-off run of this change (`signoff run`, `rail`). In `aux_cell` the least margins are 55.2 and 71.5 degrees, the least capabilities 2.17 and 1.64 mA a base, the largest voltage across a lv MOS 1.112 V and the largest Vce 1.296 V (`rail_aux`).
+The pa_cell figures above are from the extracted cell of `signoff run` on the tree of commit 74a238e (`rail`). In `aux_cell` the least margins are 55.2 and 71.5 degrees, the least capabilities 2.17 and 1.64 mA a base, the largest voltage across a lv MOS 1.112 V and the largest Vce 1.296 V (`rail_aux`).
 
 The least margin is 55.3 degrees, at level 2 at the cold corners, where its pair's current and so its unity-gain frequency are highest. The least capability, 1.59 mA a base at level 3 at wcs_ss_hot, is where the pass device has the least room, 0.44 V from VCAS to its rail. At typical the step gave 10.0 % of overshoot at level 2 and 0.05 % at level 3, that is 58.6 and 74.3 degrees against 57.8 and 73.1 by double injection (58.1 and 74.2 against 57.4 and 73.0 in aux_cell).
 
-The bases sit 3.4 to 4.1 mV (level 2) and 10.5 to 11.7 mV (level 3) over their targets at rest in the extracted cells, against 0.7 and 2.1 mV in the schematic. The sense dividers take their ground from the source's own GND track, which reaches the ring at its two ends, and the load-pull and droop figures are of the cells as extracted.
+The bases sit 3.4 to 4.1 mV (level 2) and 10.5 to 11.7 mV (level 3) over their targets at rest in the extracted cells, against 0.7 and 2.1 mV in the schematic. That was not traced further. The sense dividers and REF take their ground from the source's own GND track, which reaches the ring at its two ends, and a drop along it is the likely cause. The load-pull and droop figures are of the cells as extracted.
 
 ### Droop under drive
 
-The droop bench (`benches/pa_cell_droop.py`) now drives VCAS at 2.5 V and reads the cell's own rails. The settling module holds each rail stiffly, through 1 ohm, and iterates it so that the mean of its bases, times the sense divider's ratio, less REF keeps its value at rest, which is the loop's own balance. The bases are read and not the sense node, because the sense divider's time constant of about 0.7 ns made the holds hunt. Each loop's gate runs free beside its held rail, clamped at its rest value only in the operating points that give the first Jacobian and during the first window, since with the rail held and the gate free an operating point off balance swings the gate to a supply. At Psat drive the other holds are released for the free run and the rails stay held, because a secant search of the gates on the rails' hold currents did not converge at level 2 (`miss:rail_free_run`). The current that the rails' holds give at Psat drive is counted in the VCAS port's current, since the pass devices carry it when free.
+The droop bench (`benches/pa_cell_droop.py`) now drives VCAS at 2.5 V and reads the cell's own rails. The settling module holds each rail stiffly, through 1 ohm, and iterates it so that the mean of its bases, times the sense divider's ratio, less REF keeps its value at rest, which is the loop's own balance. The bases are read and not the sense node, because the sense divider's time constant of about 0.7 ns made the holds hunt. Each loop's gate runs free beside its held rail. The operating points that give the first Jacobian run with the rails released and their loops closed, and each gate is clamped at its rest value for the transient's own operating point and its first window, since with the rail held and the gate free an operating point off balance swings the gate to a supply or fails to converge. At Psat drive the other holds are released for the free run and the rails stay held, because a secant search of the gates on the rails' hold currents did not converge at level 2 (`miss:rail_free_run`). The current that the rails' holds give at Psat drive is counted in the VCAS port's current, since the pass devices carry it when free.
 
 | figure at Psat drive | typical | wcs_ss_hot | bcs_ff_cold |
 |---|---|---|---|
@@ -269,7 +269,7 @@ The droop bench (`benches/pa_cell_droop.py`) now drives VCAS at 2.5 V and reads 
 | VCAS current at rest and at Psat drive | 0.928, 1.180 mA | 1.018, 1.749 mA | 0.901, 0.979 mA |
 | power of VCAS, VDD and VCC at Psat drive | 2.95, 1.55, 140.6 mW | 4.37, 3.33, 138.1 mW | 2.45, 1.01, 146.1 mW |
 
-Every upper base stays within 0.5 mV of its value at rest, against the 10 mV of the droop rows, where the ideal rails behind the feeds let them fall 29 to 33 mV at wcs_ss_hot and 11 to 12 mV at typical. The rails rise instead, by as much as the feeds drop. In `aux_cell` at 0.8 V of drive into 35 ohm at wcs_ss_hot the upper bases move +2.29 and -2.29 mV (level 2) and -0.20 and +0.19 mV (level 3), the rails rise 34.9 and 42.6 mV, and VCAS draws 0.882 mA at rest and 1.680 mA at Psat drive (`droop_aux`). The whole rise of the VCAS current, at most 0.73 mA at wcs_ss_hot, lies well under twice the weaker level's capability of 1.59 mA a base, which the goals `rail_source_margin_ma` and `aux_rail_source_margin_ma` hold. The droop figures are of the sign-off run of this change.
+Every upper base stays within 0.5 mV of its value at rest, against the 10 mV of the droop rows, where the ideal rails behind the feeds let them fall 29 to 33 mV at wcs_ss_hot and 11 to 12 mV at typical. The rails rise instead, by as much as the feeds drop. In `aux_cell` at 0.8 V of drive into 35 ohm at wcs_ss_hot the upper bases move +2.29 and -2.29 mV (level 2) and -0.20 and +0.19 mV (level 3), the rails rise 34.9 and 42.6 mV, and VCAS draws 0.882 mA at rest and 1.680 mA at Psat drive (`droop_aux`). The whole rise of the VCAS current, at most 0.73 mA at wcs_ss_hot, lies well under twice the weaker level's capability of 1.59 mA a base, which the goals `rail_source_margin_ma` and `aux_rail_source_margin_ma` hold. The droop figures are from the same run.
 
 ## Runs and cost
 
@@ -283,7 +283,7 @@ The tables of the options and of the stack of 3 come from `make loadpull` on a c
 
 A settled drive point took 6.3 CPU s on average, and a sweep of four to six points 25 to 60 CPU s. The two runs shared the cores with each other and with two valgrind runs, so the wall times are longer than the CPU time over 8 cores. 12 sweeps were run again at 50 steps a cycle after 'timestep too small', and 13 gave no figure: 11 drive levels whose VBIAS hold still stepped 0.1 to 0.5 mV after 12 windows, and 2 operating points that did not converge with the holds engaged. Each counts against its load in the screen (`miss:loadpull_no_figure`).
 
-The rail-source study ran `signoff sim signoff/doherty28.toml loadpull_division` and `loadpull_source` at the nine corners, 4 workers on 4 cores. The division (36 sweeps, 164 settled points, 813 CPU s) ran on the extracted cell of commit c484b0a, whose upper bases were still ports, and the source at 1.45 and 2.05 V (18 sweeps, 81 points, 696 CPU s; at wcs_ff_cold the 0.65 V drive into 35 ohm did not settle, a VBIAS hold still stepping 0.22 mV) and at 1.38 and 2.03 V (18 sweeps, 88 points, 724 CPU s, every sweep with its figures) on the extracted cell as drawn for each. Since the source was drawn, the division options run from the schematic writer with the rails as ports.
+The rail-source study ran `signoff sim signoff/doherty28.toml loadpull_division` and `loadpull_source` at the nine corners, 4 workers on 4 cores, the chosen source on the tree of commit 74a238e. The division (36 sweeps, 164 settled points, 813 CPU s) ran on the extracted cell of commit c484b0a, whose upper bases were still ports, and the source at 1.45 and 2.05 V (18 sweeps, 81 points, 696 CPU s; at wcs_ff_cold the 0.65 V drive into 35 ohm did not settle, a VBIAS hold still stepping 0.22 mV) and at 1.38 and 2.03 V (18 sweeps, 88 points, 724 CPU s, every sweep with its figures) on the extracted cell as drawn for each. Since the source was drawn, the division options run from the schematic writer with the rails as ports.
 
 CI runs the reduced form, three sweeps at typical: 105 CPU s and 132 s of wall time on 2 workers in the clean-clone CI run of 616b3c6, pinned to 2 cores while the study ran beside it.
 
