@@ -1,15 +1,4 @@
-"""Rail-source bench: the upper-base source of a power cell at rest, its loops and its capability.
-
-The cell's ports as in use (collectors at VCC, VCAS at the bias supply, VBIAS into the lower bases), at the
-corner that signoff names. For each upper level it prints the rail and the bases at rest, the loop gain
-and phase margin by double injection at the output of the level's amplifier, at rest and with added
-base current, and the added base current at which the mean of the level's bases falls 10 mV. Every lv
-MOS and npn13G2 of the cell is held against its limits at rest. At typical each loop's phase margin
-is also read from the overshoot of its closed-loop response to a current step into its sense node, as for
-a loop of two poles.
-"""
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -19,7 +8,7 @@ from doherty import bias, design, ngspice, rails, schematic  # noqa: E402
 
 TAP_OHM = 2.0               # interstage winding from the centre tap to each lower base
 SWEEP = "dec 20 1k 100g"    # loop gain
-LOADED_MA = 0.5           # added DC current into each base of the level in the loaded loop-gain run, over its rise at Psat drive
+LOADED_MA = 0.5             # into each base of the level in the loaded loop-gain run, over the rise at Psat drive
 SINK_STEP_MA = 0.05         # source capability sweep, into each base of the level
 SINK_END_MA = 30.0
 SECOND_CORNER = "typical"   # the corner of the second method
