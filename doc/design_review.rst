@@ -580,4 +580,9 @@ study of ``doc/power_cell.md`` (Upper-base source).
        0.5 mV. ``tests/test_rails.py``, ``tests/test_sweep.py`` (held rails)
        and ``tests/test_design.py`` (supply bounds) cover the pieces.
        Open: ``sizing:rail_targets``, ``miss:rail_free_run``.
+   * - Supply order
+     - With VCC off and VCAS up, the upper-base loops run out of range and
+       source and stack devices exceed their ratings.
+     - The README states the power-up order (pa_cell).
+     - No bench runs a sequence.
 

@@ -88,16 +88,18 @@ The five transformers (TF1, TF2, the interstage, the splitter and the input balu
 
 ## pa_cell
 
-Each half is four columns in parallel, each a stack of three npn13G2 of Nx = 10: a common-emitter device under two common-base devices. The lower bases (INP, INN) take their DC bias at the differential virtual ground, which in the block is the centre tap of the interstage secondary, from the VBIAS port. A replica loop on VDD holds VBIAS at the base voltage of an npn13G2 reference diode fed through rppd: an NMOS pair with a PMOS mirror drives a wide sg13_lv_pmos pass device, and an rppd bleed keeps that device conducting at rest. The bases of each upper level sit on cap_cmim capacitors to their rail (VCAS2, VCAS3), with an rppd feed from the rail to each base. The rails come from the cell's own source on the VCAS port (2.5 V): for each upper level an npn13G2 pair compares the mean of the level's two bases, through an rppd divider, with a reference divided from VCAS, and a sg13_lv_pmos pass device from VCAS drives the rail, so that the bases stay at 1.45 and 2.05 V from rest to Psat drive. The replica loop's lv MOS devices sit between VDD (1.2 V) and GND, and the rail source's between VCAS and its rails, each within 1.2 V (`doc/power_cell.md`, Upper-base source).
+Each half is four columns in parallel, each a stack of three npn13G2 of Nx = 10: a common-emitter device under two common-base devices. The lower bases (INP, INN) take their DC bias at the differential virtual ground, which in the block is the centre tap of the interstage secondary, from the VBIAS port. A replica loop on VDD holds VBIAS at the base voltage of an npn13G2 reference diode fed through rppd: an NMOS pair with a PMOS mirror drives a wide sg13_lv_pmos pass device, and an rppd bleed keeps that device conducting at rest. The bases of each upper level sit on cap_cmim capacitors to their rail (VCAS2, VCAS3), with an rppd feed from the rail to each base. The rails come from the cell's own source on the VCAS port (2.5 V): for each upper level an npn13G2 pair compares the mean of the level's two bases, through an rppd divider, with a reference divided from VCAS, and a sg13_lv_pmos pass device from VCAS drives the rail, so that the bases stay at 1.38 and 2.03 V from rest to Psat drive. The replica loop's lv MOS devices sit between VDD (1.2 V) and GND, and the rail source's between VCAS and its rails, each within 1.2 V (`doc/power_cell.md`, Upper-base source).
 
 | port | use |
 |---|---|
 | INP, INN | RF input, lower bases |
 | OUTP, OUTN | RF output, top collectors, fed from VCC (1.8 V) at the combiner's centre tap |
-| VCAS | 2.5 V bias supply of the upper-base source, which holds the level-2 and level-3 bases at 1.45 and 2.05 V (a Vbe over a third and two thirds of VCC) |
+| VCAS | 2.5 V bias supply of the upper-base source, which holds the level-2 and level-3 bases at 1.38 and 2.03 V (about a Vbe over a third and two thirds of VCC) |
 | VBIAS | lower-base bias from the replica loop, to the interstage centre tap |
 | VDD | 1.2 V supply of the bias loop |
 | GND | ground and substrate, with the ptap guard ring |
+
+VDD, VCAS and VCC must rise together and slowly, and VCC must be up whenever VCAS is. With VCC off while VCAS is up, the upper-base loops run out of range, and lv MOS devices and npn13G2 of the upper-base source and of the stack hold more than their ratings for as long as VCC stays off. A supply that steps up overstresses the source's level-3 npn13G2 briefly. Every bench starts from an operating point with all supplies up, so none covers a sequence.
 
 `aux_cell` is the same cell at alpha times the devices, with its own column order and a class-C loop that holds VBIAS one rppd offset under a low-density reference. `doherty28_core` places the two cells at the pitch of the combiner's coils, with the main cell's ports prefixed M and the auxiliary cell's A (so MVCAS and AVCAS), and VDD and GND shared (`doc/aux_cell.md`).
 

@@ -2,7 +2,7 @@
 
 ## Array
 
-The cell is the stack of 3 that the closure study chose (`doc/power_cell.md`): three npn13G2 in series in each column, VCC 1.8 V at the output winding's tap, and each upper base held by its own cap_cmim and fed through rppd from its own rail, VCAS2 at 1.45 V and VCAS3 at 2.05 V. Every row of npn13G2 takes the column order `pa_cell.hbt.columns` of the design file, with a shorted dummy at each end. The committed order is P N N P R P N N P, so each row reads D P N N P R P N N P D. Each half then has its centroid on the reference column in every row, and a linear gradient along the row moves both half currents as it moves the reference. The reference diode sits in the R column of the lower row, and the feed resistors of each upper level sit in the R column of that level's row.
+The cell is the stack of 3 that the closure study chose (`doc/power_cell.md`): three npn13G2 in series in each column, VCC 1.8 V at the output winding's tap, and each upper base held by its own cap_cmim and fed through rppd from its own rail (VCAS2, VCAS3), which the cell's upper-base source sets so that the level-2 bases sit at 1.38 V and the level-3 bases at 2.03 V. Every row of npn13G2 takes the column order `pa_cell.hbt.columns` of the design file, with a shorted dummy at each end. The committed order is P N N P R P N N P, so each row reads D P N N P R P N N P D. Each half then has its centroid on the reference column in every row, and a linear gradient along the row moves both half currents as it moves the reference. The reference diode sits in the R column of the lower row, and the feed resistors of each upper level sit in the R column of that level's row.
 
 Each column is its own stack. A collector meets the emitter of the device above it by one Metal3 strap over each emitter stripe, so each inner node is one net per column (MID1P1 to MID2N4 in the schematic). Joining the inner nodes of a half would need another crossing bus, and the columns carry equal currents, so nothing flows between them.
 

@@ -203,7 +203,7 @@ A VCAS port at 2.5 V feeds the reference and one loop for each upper level. The 
 | pass device | sg13_lv_pmos 32/0.5 um (level 2) and 64/0.5 um (level 3) from VCAS to the rail | drives VCAS2 or VCAS3 |
 | load and compensation | rppd bleed of 0.5 by 9 and 10.5 um to GND, cap_cmim 25 um to GND, cap_cmim 36 um from the pass gate to the rail | keeps the pass device on, bypasses the rail at RF, splits the gate and rail poles |
 
-The npn pair takes its inputs at about 1.38 V, where a lv MOS gate would hold more than 1.2 V to its bulk. The mirror's 2/2 um devices and the pass devices' length of 0.5 um set their gates low enough that no npn13G2 of the source holds 1.3 V of Vce at any corner. The pass device of level 2 holds 1.10 to 1.11 V from VCAS to its rail at rest, the largest voltage on any lv MOS of the cell.
+The npn pair takes its inputs at about 1.38 V, where a lv MOS gate would hold more than 1.2 V to its bulk. The mirror's 2/2 um devices and the pass devices' length of 0.5 um set their gates low enough that no npn13G2 of the source holds 1.3 V of Vce at any corner. The pass device of level 2 holds 1.10 to 1.11 V from VCAS to its rail at rest, the largest voltage on any lv MOS of the cell. These figures hold with every supply up. The order in which VDD, VCAS and VCC must rise is given in the README (pa_cell, after the port table).
 
 The source is drawn above the capacitor row of each cell, with its own channel of Metal4 tracks. Each base rises on TopMetal1 from its capacitor's top plate to its track, and its sense resistor stands over that tap. Magic extracts no wire resistance into an npn13G2 and hangs every HBT of a net on the terminal of one resistor of that net, which for each upper base is its sense resistor. With 0.5 um sense resistors at the far ends of their tracks that terminal lay 55 ohm of extracted wiring from the capacitor, and the droop bench gave 12.57 dBm at typical. Over its tap, 1.0 um wide and with four cuts a level, it lies 17.8 to 18.0 ohm away, against 19.4 ohm from the capacitor to the feed resistor, where the HBTs hung before. This stands in the pending list with the straps (`pa_cell:strap_resistance`).
 
