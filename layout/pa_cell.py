@@ -6,7 +6,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 
 from doherty import design as design_file  # noqa: E402
-from sg13g2 import MIN_SPACE, Canvas, via_stack  # noqa: E402
+from sg13g2 import MIN_SPACE, WIDE_SPACE, Canvas, via_stack  # noqa: E402
 
 DEVICE_GAP = 0.5            # between npn13G2 outlines
 ROW_PITCH = 11.2            # between the emitter lines of neighbouring rows
@@ -36,6 +36,7 @@ HALVES = ("P", "N")
 GRID = 0.005
 NPN_PIN = 0.4               # width of each pin of a loop npn13G2
 NPN_PIN_GAP = 0.3
+LINE_GAP = 0.3              # between the source and drain lines of a wide MOS
 RAIL_GAP = 3.0              # capacitor row to the rail source's channel
 BUS_METAL = {"P": "Metal4", "N": "Metal5"}
 
@@ -137,7 +138,7 @@ class Pin:
 class Mos:
     """An SG13_dev MOS with its source comb above, drain comb below and gate contact on the left."""
 
-    def __init__(self, canvas, kind, size, x, y, source, drain, gate):
+    def __init__(self, canvas, kind, size, x, y, source, drain, gate, gap=LINE_GAP):
         params = {"w": f"{size.w:g}u", "l": f"{size.l:g}u", "ng": size.ng}
         self.cell = canvas.pcell(kind, params)
         canvas.place(self.cell, x, y)
@@ -183,8 +184,8 @@ class Mos:
         if size.ng >= 8:
             # wide device: source and drain each rise over half of the width
             split = (sources[0] + sources[-1]) / 2
-            self.pins += [Pin(source, sources[0] - half, split - 0.15, self.source_bar[1]),
-                          Pin(drain, split + 0.15, drains[-1] + half, self.drain_bar[1])]
+            self.pins += [Pin(source, sources[0] - half, split - gap / 2, self.source_bar[1]),
+                          Pin(drain, split + gap / 2, drains[-1] + half, self.drain_bar[1])]
         else:
             self.pins += [Pin(source, sources[0] - half, sources[0] + half, self.source_bar[1]),
                           Pin(drain, drains[-1] - half, drains[-1] + half, self.drain_bar[1])]
@@ -495,7 +496,10 @@ def generate(design, name, output):
     for name, size, net_drain, net_gate in (("MLD", cell.mirror, "MIRROR", "MIRROR"),
                                             ("MLO", cell.mirror, "GATE", "MIRROR"),
                                             ("MPASS", cell.pass_device, "VBIAS", "GATE")):
-        device = Mos(canvas, "pmos", size, x + 1.2, loop_top - size.finger_w - 1.0, "VDD", net_drain, net_gate)
+        # The pass device's source and drain lines are over 10 um wide and run side by side for over
+        # 10 um to their tracks, so they keep the wide-line space (Mn.f).
+        gap = WIDE_SPACE if name == "MPASS" else LINE_GAP
+        device = Mos(canvas, "pmos", size, x + 1.2, loop_top - size.finger_w - 1.0, "VDD", net_drain, net_gate, gap)
         devices.append(device)
         if name == "MPASS":
             pass_device = device

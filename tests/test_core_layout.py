@@ -1,4 +1,5 @@
 import re
+import sys
 import tomllib
 from collections import Counter
 from pathlib import Path
@@ -8,6 +9,9 @@ import pytest
 
 from doherty import transformer
 from test_layout import finish, start
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rules"))
+import wide_space  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -126,6 +130,11 @@ def core():
 
 def test_one_top_cell(core):
     assert [cell.name for cell in core.top_cells()] == [CORE]
+
+
+def test_space_beside_wide_lines(core):
+    faults = wide_space.check(core, core.top_cell())
+    assert faults == [], [fault.line(CORE) for fault in faults]
 
 
 def test_children_placed_once(core):

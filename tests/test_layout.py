@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -8,6 +9,9 @@ import klayout.db as db
 import pytest
 
 from doherty import design as design_file
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rules"))
+import wide_space  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -234,6 +238,13 @@ def test_ring_is_the_outline(layouts, name):
         if index != implant and not drawn.empty():
             assert drawn.inside(ring), layout.get_info(index)
     assert top.bbox() == ring.enlarged(100, 100)
+
+
+@pytest.mark.parametrize("name", GOOD)
+def test_space_beside_wide_lines(layouts, name):
+    layout = layouts[name]
+    faults = wide_space.check(layout, layout.top_cell())
+    assert faults == [], [fault.line(name) for fault in faults]
 
 
 def text_at(layout, port):

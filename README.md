@@ -53,7 +53,7 @@ Each of these needs a repair outside laygo2, and a repaired export would be a se
 | `design/` | the design file |
 | `schematic/` | generated SPICE subcircuits, written from the design file apart from the layout |
 | `layout/` | the KLayout generators and the SG13G2 layer and rule helpers |
-| `rules/` | the layout rules of our own: common centroid of the halves and the closed guard ring, for a cell alone or for each pair inside the core (`--cell`, `--ports`) |
+| `rules/` | the layout rules of our own: common centroid of the halves and the closed guard ring, for a cell alone or for each pair inside the core (`--cell`, `--ports`), and the space beside wide metal lines (M1.e, M1.f, Mn.e and Mn.f), which the kit's KLayout deck does not report |
 | `benches/` | ngspice benches run by `signoff`: the bias bench of either cell (`pa_cell_bias.py --cell`), the core's bias targets (`core_bias.py`), the droop bench of either cell (its deck is `pa_cell_droop.spice`), the load-pull (`pa_cell_loadpull.py`), and the ideal combiner networks of the combiner comparison |
 | `signoff/` | the sign-off configuration, the limits copy and the pending list |
 | `tests/` | unit tests, with the inputs we write in `tests/cases/` and the planted faults in `tests/faults/` |
